@@ -1,0 +1,284 @@
+# Upmix bench measurements
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require upmix::measure
+
+namespace eval bench {
+    variable directory ""
+    variable notes {}
+
+    # options and their defaults
+    variable defaults {
+        convert   {rf 50e6 lo 1.95e9 period 20e-9}
+        iip3      {f1 50e6 f2 75e6 lo 1.95e9 period 40e-9 rsource 100}
+        leak      {rf 50e6 lo 1.95e9 period 20e-9}
+        flatness  {period 20e-9 rf {50e6 450e6 850e6} lo {1.95e9 2.35e9 2.75e9}}
+        stability {gap 25e-9 kicks {}}
+    }
+    variable lists {flatness {rf lo} stability kicks}
+}
+
+proc bench::record {name} {
+    variable directory
+    set record [upmix::readRecord [file join $directory $name]]
+    puts "read $name: [dict get $record count] samples"
+    return $record
+}
+
+proc bench::note {text} {
+    variable notes
+    lappend notes $text
+}
+
+# Return IF minus RF level of one convert record, both differential
+proc bench::gain {name rf lo period} {
+    set record [record $name]
+    set input [upmix::signal $record v(rf_p) v(rf_n)]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    set frequency [expr {abs($lo - $rf)}]
+    return [expr {[upmix::level $record $output $period $frequency]
+        - [upmix::level $record $input $period $rf]}]
+}
+
+proc bench::convert {options} {
+    dict with options {}
+    foreach mode {hl lp} {
+        set gain($mode) [gain convert_$mode.dat $rf $lo $period]
+    }
+    return [list gain_hl_db $gain(hl) gain_lp_db $gain(lp) \
+        gain_db [expr {min($gain(hl), $gain(lp))}]]
+}
+
+proc bench::iip3 {options} {
+    dict with options {}
+    if {$f1 == $f2} {
+        error "tones must differ, both at $f1 Hz"
+    }
+    if {!($rsource > 0)} {
+        error "source resistance must be positive, got $rsource"
+    }
+    set tones(low) [expr {min($f1, $f2)}]
+    set tones(high) [expr {max($f1, $f2)}]
+    set products(low) [expr {2 * $tones(low) - $tones(high)}]
+    set products(high) [expr {2 * $tones(high) - $tones(low)}]
+    # dBV of a peak open-circuit voltage minus this is available power in dBm
+    set offset [expr {10 * log10(8 * $rsource * 1e-3)}]
+
+    set figures {}
+    foreach mode {hl lp} {
+        # measure both sides of the two-tone record
+        set record [record iip3_$mode.dat]
+        set source [upmix::signal $record v(src_p) v(src_n)]
+        set output [upmix::signal $record v(if_p) v(if_n)]
+        foreach side {low high} {
+            set input [expr {[upmix::level $record $source $period $tones($side)] - $offset}]
+            set fundamental [upmix::level $record $output $period [expr {abs($lo - $tones($side))}]]
+            set im3($side) [upmix::level $record $output $period [expr {abs($lo - $products($side))}]]
+            set intercept($side) [expr {$input + ($fundamental - $im3($side)) / 2.0}]
+        }
+        set worse [expr {$intercept(high) < $intercept(low) ? "high" : "low"}]
+
+        # compare with the one-tone record at the same bins
+        set record [record floor_$mode.dat]
+        set output [upmix::signal $record v(if_p) v(if_n)]
+        set floor [expr {max(
+            [upmix::level $record $output $period [expr {abs($lo - $products(low))}]],
+            [upmix::level $record $output $period [expr {abs($lo - $products(high))}]])}]
+
+        lappend figures \
+            iip3_${mode}_low_dbm $intercept(low) \
+            iip3_${mode}_high_dbm $intercept(high) \
+            iip3_${mode}_dbm $intercept($worse) \
+            floor_${mode}_db [expr {$im3($worse) - $floor}]
+    }
+    return $figures
+}
+
+proc bench::leak {options} {
+    dict with options {}
+    set record [record leak.dat]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    set wanted [upmix::level $record $output $period [expr {abs($lo - $rf)}]]
+    set carrier [upmix::level $record $output $period $lo]
+    return [list lo_leak_db [expr {$wanted - $carrier}]]
+}
+
+proc bench::flatness {options} {
+    dict with options {}
+    if {[llength $rf] < 2 || [llength $rf] != [llength $lo]} {
+        error "--rf and --lo need the same number of frequencies, at least two"
+    }
+    set figures {}
+    set gains {}
+    set index 0
+    foreach frequency $rf oscillator $lo {
+        set megahertz [expr {$frequency / 1e6}]
+        if {abs($megahertz - round($megahertz)) > 1e-6 * $megahertz} {
+            error "RF frequency $frequency Hz is not a whole MHz, so it cannot name a figure"
+        }
+        set name [format gain_rf%03d_db [expr {round($megahertz)}]]
+        set gain [gain flat_[incr index].dat $frequency $oscillator $period]
+        lappend figures $name $gain
+        lappend gains $gain
+    }
+    lappend figures flatness_db \
+        [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+    return $figures
+}
+
+# Return the mean over the 2 ns up to kick plus gap
+proc bench::settled {record values kick gap} {
+    set window [upmix::slice $record $values [expr {$kick + $gap - 2e-9}] [expr {$kick + $gap}]]
+    return [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
+}
+
+# Return the peak deviation from level over [time, time + 1 ns]
+proc bench::envelope {record values level time} {
+    set window [upmix::slice $record $values $time [expr {$time + 1e-9}]]
+    return [tcl::mathfunc::max {*}[lmap value $window {expr {abs($value - $level)}}]]
+}
+
+# Return the 5 to 20 ns decay after one kick and how it was found
+proc bench::decay {record values kick gap} {
+    set file [dict get $record file]
+    set level [settled $record $values $kick $gap]
+    set early [envelope $record $values $level [expr {$kick + 5e-9}]]
+    set late [envelope $record $values $level [expr {$kick + 20e-9}]]
+    if {$early >= 1e-6} {
+        if {!($late > 0)} {
+            error "$file: no deviation left 20 ns after the kick at $kick s"
+        }
+        return [list [upmix::db [expr {$late / $early}]] "read directly"]
+    }
+
+    # sample the envelope every 0.1 ns up to 5 ns after the kick
+    set times {}
+    set levels {}
+    for {set step 0} {$step <= 50} {incr step} {
+        set time [expr {$kick + $step * 1e-10}]
+        lappend times $time
+        lappend levels [envelope $record $values $level $time]
+    }
+
+    # keep the points from the peak to the first one below 1e-6 V
+    # The 1 ns look-ahead holds the peak for up to 1 ns, so start the fit at
+    # the last point of that hold.
+    set peak [lindex [lsearch -all -exact -real $levels [tcl::mathfunc::max {*}$levels]] end]
+    set stop -1
+    for {set step $peak} {$step <= 50} {incr step} {
+        if {[lindex $levels $step] < 1e-6} {
+            set stop $step
+            break
+        }
+    }
+    if {$stop < 0} {
+        error "$file: envelope stays above 1e-6 V up to 5 ns after the kick at $kick s"
+    }
+    set count [expr {$stop - $peak + 1}]
+    if {$count < 5} {
+        error "$file: $count envelope points from the peak to 1e-6 V after the kick at $kick s, 5 needed"
+    }
+
+    # fit a line to the envelope in dB from the peak on
+    set x [lrange $times $peak $stop]
+    set y {}
+    foreach value [lrange $levels $peak $stop] {
+        if {!($value > 0)} {
+            error "$file: envelope reaches zero after the kick at $kick s"
+        }
+        lappend y [upmix::db $value]
+    }
+    set meanX [expr {[tcl::mathop::+ {*}$x] / $count}]
+    set meanY [expr {[tcl::mathop::+ {*}$y] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach u $x v $y {
+        set covariance [expr {$covariance + ($u - $meanX) * ($v - $meanY)}]
+        set variance [expr {$variance + ($u - $meanX) ** 2}]
+    }
+    return [list [expr {15e-9 * $covariance / $variance}] "extrapolated from fit"]
+}
+
+proc bench::stability {options} {
+    dict with options {}
+    if {[llength $kicks] != 2} {
+        error "--kicks needs two times, the differential kick then the common one"
+    }
+    if {!($gap > 2e-9)} {
+        error "--gap must exceed the 2 ns settling window, got $gap"
+    }
+    lassign $kicks kick(diff) kick(common)
+
+    set figures {}
+    foreach mode {hl lp} {
+        set record [record stability_$mode.dat]
+        set positive [upmix::signal $record v(if_p)]
+        set negative [upmix::signal $record v(if_n)]
+        set signal(diff) [lmap p $positive n $negative {expr {$p - $n}}]
+        set signal(common) [lmap p $positive n $negative {expr {($p + $n) / 2.0}}]
+        foreach kind {diff common} {
+            lassign [decay $record $signal($kind) $kick($kind) $gap] figure how
+            lappend figures decay_${mode}_${kind}_db $figure
+            note "decay_${mode}_$kind: $how"
+        }
+    }
+    set worst [tcl::mathfunc::max {*}[dict values $figures]]
+    return [linsert $figures end decay_db $worst]
+}
+
+proc bench::fail {message} {
+    puts stderr "post.tcl: $message"
+    exit 1
+}
+
+# Parse the command line
+set usage "usage: tclsh measure/post.tcl [join [dict keys $bench::defaults] |] ?--option value ...? ?--dir DIR?"
+if {[llength $argv] == 0} {
+    bench::fail $usage
+}
+set name [lindex $argv 0]
+if {![dict exists $bench::defaults $name]} {
+    bench::fail "unknown bench \"$name\"\n$usage"
+}
+set options [dict get $bench::defaults $name]
+set listed [expr {[dict exists $bench::lists $name] ? [dict get $bench::lists $name] : {}}]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set bench::directory $env(SIGNOFF_DIR)
+}
+set arguments [lrange $argv 1 end]
+if {[llength $arguments] % 2} {
+    bench::fail "option [lindex $arguments end] needs a value"
+}
+foreach {option value} $arguments {
+    set key [string range $option 2 end]
+    if {$option eq "--dir"} {
+        set bench::directory $value
+        continue
+    }
+    if {![string match --* $option] || ![dict exists $options $key]} {
+        bench::fail "unknown option $option for bench $name\n$usage"
+    }
+    if {$key ni $listed && [llength $value] != 1} {
+        bench::fail "option $option takes one number, got \"$value\""
+    }
+    foreach number $value {
+        if {![regexp $upmix::number $number]} {
+            bench::fail "option $option takes numbers, got \"$value\""
+        }
+    }
+    dict set options $key $value
+}
+if {$bench::directory eq ""} {
+    bench::fail "no run folder, set SIGNOFF_DIR or pass --dir"
+}
+
+# Measure everything first so a failing file leaves no figure behind
+if {[catch {bench::$name $options} figures]} {
+    bench::fail $figures
+}
+foreach text $bench::notes {
+    puts $text
+}
+foreach {figure value} $figures {
+    puts [format "%s = %.5g" $figure $value]
+}

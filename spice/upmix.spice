@@ -1,0 +1,28 @@
+* Gerbera-Upmix top level
+
+.include upmix_bias.spice
+.include upmix_core.spice
+.include upmix_load.spice
+.include upmix_follower.spice
+
+.subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd vss vss_core
+
+xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss upmix_bias
+xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vss_core upmix_core
+xload out_p out_n vdd upmix_load
+xfol out_p out_n if_p if_n nfol hl vdd vss upmix_follower
+
+* Estimated wire loads
+* Gate and tank nets run about 100 um between blocks, near 0.2 fF/um on metal 2
+cw_rfg_p rfg_p vss 20f
+cw_rfg_n rfg_n vss 20f
+cw_log_p log_p vss 20f
+cw_log_n log_n vss 20f
+cw_out_p out_p vss 30f
+cw_out_n out_n vss 30f
+cw_ntail ntail vss 20f
+cw_nfol nfol vss 20f
+cw_if_p if_p vss 20f
+cw_if_n if_n vss 20f
+
+.ends upmix

@@ -1,0 +1,41 @@
+* Gerbera-Upmix bias and gate dividers
+
+.subckt upmix_bias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss
+
+* Reference diode
+* 100 uA into 5 um sets the 20 uA/um density that every sink copies
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Mirror lines
+* The tail line is left fast (about 3 ns with the sink gates) so a mode edge settles early.
+* The follower line is isolated so the finger kicks on the tail line do not reach it.
+xrnt iref ntail vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+xrnf iref nfol vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+
+* RF gate divider with an RF-half replica in its lower leg
+* The replica runs the pair's 30 uA/um, so the sink drains sit at the lower resistor's drop
+xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=19.4
+xmrr rfb rfb rfs vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
+xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=19.4
+
+* RF feed resistors and coupling
+* 5 kohm a side keeps the input above 1 kohm differential; 4 pF keeps the coupling time near 20 ns
+xrfp rfb rfg_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrfn rfb rfg_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xcrp rfg_p rf_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcrn rfg_n rf_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* LO gate divider with a switch replica stacked on the RF-drain target
+* The replica body sits on its source, as the quad's does in its isolated p-well
+xrl1 vdd lob vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+xmsr lob lob los los sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
+xrl2 los vss vss sky130_fd_pr__res_high_po w=0.69 l=17.4
+
+* LO feed resistors and coupling
+* 2 kohm and 2 pF give a 4 ns time constant; 2 pF is 41 ohm at 1.95 GHz
+xrlp lob log_p vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrln lob log_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xclp log_p lo_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcln log_n lo_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.ends upmix_bias

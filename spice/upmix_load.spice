@@ -1,0 +1,23 @@
+* Gerbera-Upmix tuned load
+
+.subckt upmix_load out_p out_n vdd
+
+* Coil, lumped, Q 8 at 1.9 GHz
+* Not drawn: 7 nH a side with 10.4 ohm in series
+lcp vdd cp 7n
+rcp cp out_p 10.4
+lcn vdd cn 7n
+rcn cn out_n 10.4
+
+* De-Q shunt
+* 600 ohm a side brings R_p near 310 ohm, a loaded Q near 3.6
+xrqp vdd out_p vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
+xrqn vdd out_n vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
+
+* Tank capacitors, one a side to vdd
+* Single-ended so that the common mode also resonates near 1.9 GHz. A differential capacitor
+* left the common mode near 5 GHz, where the followers' negative input resistance made it oscillate.
+xctp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+xctn out_n vdd sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+
+.ends upmix_load
