@@ -3,20 +3,20 @@
 .subckt upmix_bias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss
 
 * Reference diode
-* 100 uA into 5 um sets the 20 uA/um density that every sink copies
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 100 uA into 10 um sets the 10 uA/um density that every sink copies
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Mirror lines
-* The tail line is left fast (about 3 ns with the sink gates) so a mode edge settles early.
-* The follower line is isolated so the finger kicks on the tail line do not reach it.
+* Mirror lines, about 0.8 kohm each
+* Kept short against the 11 pF of sink gates, so a mode edge or a load kick settles in tens of ns
 xrnt iref ntail vss sky130_fd_pr__res_high_po w=1.41 l=2.26
-xrnf iref nfol vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrnf iref nfol vss sky130_fd_pr__res_high_po w=1.41 l=2.26
 
 * RF gate divider with an RF-half replica in its lower leg
-* The replica runs the pair's 30 uA/um, so the sink drains sit at the lower resistor's drop
-xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=19.4
+* The replica runs the pair's 30 uA/um, so the sink drains sit at the lower resistor's drop.
+* The lower leg takes 0.6 of what the replica leaves, so the sinks keep 0.36 V at the slow corners.
+xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=15.3
 xmrr rfb rfb rfs vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
-xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=19.4
+xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
 
 * RF feed resistors and coupling
 * 5 kohm a side keeps the input above 1 kohm differential; 4 pF keeps the coupling time near 20 ns

@@ -10,16 +10,16 @@ xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 
 xm2b dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Split tail sinks, base fingers
-* 2 mA from the 20 uA/um reference density; L 0.5 for matching and output resistance
-xmsp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xmsn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* 2 mA at the 10 uA/um reference density, which keeps Vdsat near 0.17 V; L 0.5 for matching
+xmsp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmsn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * High-linearity fingers with their drain switches
-* 4 mA more per side; the switch drops about 40 mV at 1.3 V of gate drive
-xmhp fp ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-xmhn fn ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-xmwp sp hl fp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
-xmwn sn hl fn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
+* 4 mA more per side; the switch drops about 25 mV at 1.3 V of gate drive
+xmhp fp ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmhn fn ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmwp sp hl fp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xmwn sn hl fn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * Degeneration between the sink drains
 * Each segment is two 5.73 um strips in parallel, because the head resistance of one strip is 59 ohm

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while the first-cut circuit was brought up, with its cause and the fix. Figures come from the schematic (SKY130 models, estimated junction areas and wire loads), run with `signoff sim signoff/upmix.toml BENCH --corner CORNER` unless another run is named.
+
+## Tank centred at 2.19 GHz
+
+The first tank used two crossed 8.5 um MIM capacitors. An AC scan of the tank with the quad balanced (a scratch deck, not committed) put the peak at 2.19 GHz, and the upper sideband at 2.0 GHz came out 0.6 dB above the wanted IF at 1.9 GHz. The quad drains and follower gates load each side with less capacitance than the plan assumed. The capacitors were enlarged until the scan peaked at 1.93 GHz at tt.
+
+## IIP3 of +3.4 dBm in high-linearity mode
+
+The first iip3 run at tt gave +3.43 dBm against the specification's +5 dBm, and low-power mode gave almost the same figure, so the transconductor was not the limit. Reading the IM3 at the gates, the sink drains, the tank and the IF output of one record showed a third-order ratio of 58 dB on the tank but 47 dB at the IF, so the followers set IIP3. The 0.25 pF loads draw about 0.3 mA a tone at 1.9 GHz, and the tank carries four tones (both sidebands of both RF tones), which is a large fraction of a 2.5 mA follower bias. The followers' bodies were moved to their sources (isolated p-wells, as for the quad) and the high-linearity follower finger was raised from 1 mA to 2.4 mA. IIP3 rose to +9.3 dBm at tt, for 5 mW more in high-linearity mode.
+
+## Common-mode oscillation near 4.95 GHz
+
+The first whole `signoff run signoff/upmix.toml` gave a stability figure of +4.2 dB at ss_hot and -18.2 dB at ss_cold, both on the common-mode kick. A scan of the IF common mode found a growing tone at 4.95 GHz. The tank capacitor sat between out_p and out_n, so the common mode saw only the coils and the parasitic capacitance and resonated near 5 GHz. There the followers, which see a purely capacitive common-mode load because the 2 kohm load floats, present a negative input resistance large enough to cancel the de-Q shunt. The tank capacitor is now one MIM from each side to vdd, so both modes resonate near 1.9 GHz, where the negative resistance is far smaller. The common-mode figure fell to about -24 dB.
+
+## Sink headroom at the slow corners
+
+The headroom bench at ss_hot showed the high-linearity tail finger 16 mV into triode at its operating point, before any signal swing. The sinks ran at 20 uA/um at L = 0.5 um (Vdsat near 0.3 V), the finger switch dropped about 55 mV, and the RF divider placed the sink drains at half of what the replica left. The reference density was halved to 10 uA/um by doubling every sink, the finger switches were doubled, and the lower leg of the RF divider now takes 0.6 of the drop, which moves margin from the RF pair to the sinks. The margins below are from the headroom bench at each corner, high-linearity mode, LO static (each switch at its crossover point).
+
+| Margin (Vds minus Vdsat) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Tail sink, base | 0.33 V | 0.21 V | 0.18 V | 0.45 V |
+| Tail sink, high-linearity finger | 0.30 V | 0.18 V | 0.14 V | 0.41 V |
+| RF pair | 0.25 V | 0.17 V | 0.15 V | 0.31 V |
+| LO switch | 0.74 V | 0.77 V | 0.70 V | 0.69 V |
+| Follower sink | 0.69 V | 0.49 V | 0.47 V | 0.89 V |
+
+| Node | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Sink drain | 0.50 V | 0.37 V | 0.38 V | 0.64 V |
+| RF gate | 1.45 V | 1.34 V | 1.33 V | 1.55 V |
+| RF drain (quad common source) | 0.88 V | 0.67 V | 0.70 V | 1.10 V |
+| LO gate | 1.72 V | 1.56 V | 1.55 V | 1.88 V |
+| Tank | 1.74 V | 1.56 V | 1.56 V | 1.92 V |
+
+The two -20 dBm tones swing the sink drains and RF sources by about 0.09 V peak, which the worst sink and RF margins (0.14 and 0.15 V at ss_hot) still hold. The switches keep far more margin than the tank swing of about 0.2 V needs, because the LO gate bias cannot rise above vdd. The RF drains sit 0.07 V below the 0.74 V of the plan's headroom table at ss_cold, and the switch margin shows that this costs nothing.
+
+## Slow common-mode settling read as ringing
+
+After the tank fix the stability figure was -22.7 dB at ff_hot, again on the common-mode kick, but the record showed no oscillation, only a slow drift of a few microvolts. The follower mirror line was isolated by 10 kohm, which with the sink gates gave a time constant near 15 ns, and the kick coupled into it through the sinks' drain capacitance. The line now has the same 0.8 kohm as the tail line, and the figure is -27.3 dB at ff_hot.
+
+## Reference power counted as IP power
+
+The first benches fed the 100 uA reference from vdd, so the bench's own source added 0.18 mW to both power rows. The reference now has its own supply in the testbench fixture.
