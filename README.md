@@ -83,4 +83,4 @@ Every bench drives RF and LO through 50 ohm a side, feeds iref from a 100 uA sou
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone took CI_TIME on 8 cores.
+`.ci/run` installs its Debian packages, checks that ngspice, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, with an empty HOME, took about 2.5 minutes on 8 cores, of which `make check` took 133 s.
