@@ -26,7 +26,8 @@ xcrp rfg_p rf_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcrn rfg_n rf_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * LO gate divider with a switch replica stacked on the RF-drain target
-* The replica body sits on its source, as the quad's does in its isolated p-well
+* The replica body sits on its source, as the quad's does in its isolated p-well.
+* The upper leg is only 0.8 kohm, so the LO gates stay within 0.1 V of vdd and the quad keeps its source high.
 xrl1 vdd lob vss sky130_fd_pr__res_high_po w=1.41 l=2.26
 xmsr lob lob los los sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 xrl2 los vss vss sky130_fd_pr__res_high_po w=0.69 l=17.4
