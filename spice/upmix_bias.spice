@@ -7,15 +7,16 @@
 xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Mirror lines, about 0.8 kohm each
-* Kept short against the 11 pF of sink gates, so a mode edge or a load kick settles in tens of ns
+* Kept short against the sink gates (3.3 pF on the tail line, 2.2 pF on the follower line),
+* so a mode edge or a load kick settles in tens of ns
 xrnt iref ntail vss sky130_fd_pr__res_high_po w=1.41 l=2.26
 xrnf iref nfol vss sky130_fd_pr__res_high_po w=1.41 l=2.26
 
 * RF gate divider with an RF-half replica in its lower leg
-* The replica runs the pair's 30 uA/um, so the sink drains sit at the lower resistor's drop.
+* The replica runs the pair's 30 uA/um at its 93 uA, so the sink drains sit at the lower resistor's drop.
 * The lower leg takes 0.6 of what the replica leaves, so the sinks keep 0.36 V at the slow corners.
 xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=15.3
-xmrr rfb rfb rfs vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
+xmrr rfb rfb rfs vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.90 as=0.90 pd=6.78 ps=6.78
 xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
 
 * RF feed resistors and coupling

@@ -15,7 +15,7 @@ xmsp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd
 xmsn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * High-linearity fingers with their drain switches
-* 4 mA more per side; the switch drops about 25 mV at 1.3 V of gate drive
+* 4 mA more per side; the switch drops about 30 mV at 1.3 V of gate drive
 xmhp fp ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmhn fn ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmwp sp hl fp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2

@@ -22,7 +22,7 @@ The headroom bench at ss_hot showed the high-linearity tail finger 16 mV into tr
 |---|---|---|---|---|
 | Tail sink, base | 0.33 V | 0.21 V | 0.18 V | 0.45 V |
 | Tail sink, high-linearity finger | 0.30 V | 0.18 V | 0.14 V | 0.41 V |
-| RF pair | 0.25 V | 0.17 V | 0.15 V | 0.31 V |
+| RF pair | 0.24 V | 0.17 V | 0.15 V | 0.31 V |
 | LO switch | 0.74 V | 0.77 V | 0.70 V | 0.69 V |
 | Follower sink | 0.69 V | 0.49 V | 0.47 V | 0.89 V |
 
@@ -43,3 +43,7 @@ After the tank fix the stability figure was -22.7 dB at ff_hot, again on the com
 ## Reference power counted as IP power
 
 The first benches fed the 100 uA reference from vdd, so the bench's own source added 0.18 mW to both power rows. The reference now has its own supply in the testbench fixture.
+
+## Follower finger switch drop
+
+A check of the operating point at tt found the high-linearity follower finger's drain switch (60 um) dropping 133 mV at 2.4 mA, because its gate sits only about 1 V above the IF level and its body is on vss. The sink behind it still had margin, but the drop was three times the first estimate. The switch was doubled to 120 um, which drops 78 mV at tt and 70 mV at ss_cold. The same check found the RF replica at 28 uA/um rather than the pair's 30 uA/um, so its width went from 3.33 to 3.1 um.
