@@ -13,10 +13,11 @@ xmsp if_p nfol vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1
 xmsn if_n nfol vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * High-linearity fingers, 2.4 mA more, switched in their drains
-* The switch drops about 80 mV, because its gate sees only 1 V above the IF level and its body is on vss
+* The switch drops about 130 mV, because its gate sees only 1 V above the IF level and its body is on vss.
+* The finger sink still keeps at least 0.33 V of margin, and a wider switch hangs more junction capacitance on the IF.
 xmhp fp nfol vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5
 xmhn fn nfol vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5
-xmwp if_p hl fp vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-xmwn if_n hl fn vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xmwp if_p hl fp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
+xmwn if_n hl fn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
 
 .ends upmix_follower

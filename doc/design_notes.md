@@ -46,4 +46,4 @@ The first benches fed the 100 uA reference from vdd, so the bench's own source a
 
 ## Follower finger switch drop
 
-A check of the operating point at tt found the high-linearity follower finger's drain switch (60 um) dropping 133 mV at 2.4 mA, because its gate sits only about 1 V above the IF level and its body is on vss. The sink behind it still had margin, but the drop was three times the first estimate. The switch was doubled to 120 um, which drops 78 mV at tt and 70 mV at ss_cold. The same check found the RF replica at 28 uA/um rather than the pair's 30 uA/um, so its width went from 3.33 to 3.1 um.
+A check of the operating point at tt found the high-linearity follower finger's drain switch (60 um) dropping 133 mV at 2.4 mA, because its gate sits only about 1 V above the IF level and its body is on vss. Doubling the switch to 120 um cut the drop to 78 mV, but the whole `signoff run signoff/upmix.toml` then gave iip3_hl of +8.0 dBm at tt instead of +9.6 dBm, because the switch's drain junction is a nonlinear capacitance on the IF node. The switch went back to 60 um, since the finger sink keeps about 0.3 V of margin behind the larger drop. The same check found the RF replica at 28 uA/um rather than the pair's 30 uA/um, so its width went from 3.33 to 3.1 um.
