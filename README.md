@@ -38,7 +38,7 @@ Every figure below comes from the schematic (first-cut transistors, estimated ju
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 1.76 dB | 0.26 dB (ss_hot) | schematic |
+| Conversion gain, high-linearity | at least -2 dB | 1.76 dB | 0.25 dB (ss_hot) | schematic |
 | Conversion gain, low-power | at least -2 dB | 1.65 dB | -0.14 dB (ss_hot) | schematic |
 | IIP3, high-linearity | at least +5 dBm | +9.6 dBm | +9.6 dBm (tt) | schematic |
 | IIP3, low-power | at least -3 dBm | +4.6 dBm | +4.6 dBm (tt) | schematic |
@@ -83,4 +83,4 @@ Every bench drives RF and LO through 50 ohm a side, feeds iref from a 100 uA sou
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, with an empty HOME, took about 2.5 minutes on 8 cores, of which `make check` took 133 s.
+`.ci/run` installs its Debian packages, checks that ngspice, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, with an empty HOME, took 2 min 13 s on 8 cores, of which `make check` took 130 s.
