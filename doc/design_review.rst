@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers read only the
 specification and the plan, worked each case by hand from the PDK model cards, and ran
-no simulation. A second review of the plan later added one case on the model. Every
-case below was taken into the plan, and the last column names the bench or run that
-now covers it.
+no simulation. A second review of the plan later added one case on the model. The
+first schematic was then read as at a design review, with waveforms of its convert and
+noise decks, and the plan for the drawn core was reviewed by hand once more. Every case
+below was taken into the plan, and the last column names the bench or run that now
+covers it. Where a later repair changed the architecture, its row says so.
 
 .. list-table::
    :header-rows: 1
@@ -45,16 +47,18 @@ now covers it.
        by zero.
      - moderate
      - The noise bench instantiates the leaf blocks and offsets log_p and log_n by a DC
-       source behind the feed resistors, then adds 0.9 dB for harmonic folding.
+       source behind the feed resistors. The 0.9 dB folding term that it first added
+       was replaced, as the conversion-gain case below describes.
      - noise bench (nf_dsb stretch row)
    * - The degeneration shunt gated by hl moves iip3_hl by only 1.5 dB, and swapped LO
        gates collapse the model's block-derived gain together with the transistor
        gain, so neither planted fault would be caught.
      - moderate
-     - The planted faults are the lp shunt across all three segments (iip3_lp), the RF
-       coupling capacitors ten times too small (model_gain) and a miswired
-       common-centroid quarter (lvs).
-     - not built yet, listed on the pending list
+     - The planted faults are the RF coupling capacitors ten times too small
+       (model_gain) and a miswired common-centroid quarter (lvs). The lp shunt across
+       all three segments (iip3_lp) was replaced by the follower fault below.
+     - miswired_quarter fault (lvs); the coupling-capacitor fault comes with the
+       model and is on the pending list
    * - About 95 LO transients at 5 minutes each would take an hour of CI on 8 cores.
      - moderate
      - Each LO transient stays under 250 ns of simulated time with an RF coupling
@@ -74,3 +78,58 @@ now covers it.
        sample of the core-and-load block run, and the high-linearity value is checked
        against the leak bench.
      - not built yet, the rule stands with the model on the pending list
+   * - The noise bench divided the frozen output noise by the frozen 1.9 GHz through-gain,
+       which is 3.1 dB above the conversion gain, so it reported 14.5 to 15.2 dB where
+       the estimate referred to the conversion gain is near 17.6 dB.
+     - moderate
+     - NF_DSB = S_out / (2 4kT0 R_s A_c^2), with A_c from a transient of the unfrozen
+       mixer in the same deck. This changes the architecture's noise method.
+     - noise bench (nf_dsb stretch row)
+   * - The isolated p-wells of the quad and the followers had no junction to their deep
+       n-wells, so about 100 fF on each RF drain was not simulated.
+     - moderate
+     - The junction at each well's planned area and perimeter, cathode on vdd. The
+       quad's junctions leave its schematic once drawn, because extraction carries
+       them. The kit's card could not be used as it is (see the design notes).
+     - convert and iip3 at every corner, design notes (p-well comparison)
+   * - upmix_core had no vdd port for its deep n-wells and their rings, so a drawn core
+       could not match its schematic, and a floating deep n-well would not isolate the
+       quad.
+     - serious
+     - upmix_core has a vdd port, and the top and every bench follow. This changes the
+       architecture's port list.
+     - lvs of upmix_core
+   * - The two pin states that no mode names (both high, both low) were never
+       simulated, yet a user can drive them.
+     - minor
+     - Their gain, IIP3 and power belong to the datasheet.
+     - datasheet, not written yet and on the pending list
+   * - The noise deck repeated the supply and reference lines of the bench fixture.
+     - minor
+     - Every deck includes one fixture.
+     - every bench
+   * - vss_core and vss are separate pins, but the substrate joins them on silicon.
+     - minor
+     - The datasheet says that both pins go to ground together, and no bench drives
+       them apart.
+     - datasheet, not written yet and on the pending list
+   * - With the sinks side by side and vss entering at one end, 11 mV between the two
+       source returns would unbalance the tails by about 0.66 mA and cost about 5 dB
+       of leakage margin, unseen by a capacitance-only extraction.
+     - serious
+     - Both sinks' base and high-linearity fingers form one common-centroid row with
+       vss fed from its centre and mirror-image straps. The design notes give each
+       side's return resistance and a leak run on a resistance extraction.
+     - leak row, design notes
+   * - Magic extracts one device per finger, so the first schematic's 240 core fingers
+       would have taken CI near 100 minutes on 8 cores once the model was added.
+     - serious
+     - The drawn core uses the widest fingers each device allows (66 active fingers).
+       The model's leak samples are operating points of the core.
+     - CI time and core-minutes in the README
+   * - Once the core is drawn, a planted patch to its schematic moves no figure, so the
+       lp-shunt fault would go uncaught.
+     - moderate
+     - Circuit faults patch blocks that stay schematics. The follower's high-linearity
+       switches gated by lp instead of hl add about 8.6 mW in low-power mode.
+     - follower_finger_on_lp fault (power_lp)

@@ -8,7 +8,7 @@
 .subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd vss vss_core
 
 xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss upmix_bias
-xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vss_core upmix_core
+xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss_core upmix_core
 xload out_p out_n vdd upmix_load
 xfol out_p out_n if_p if_n nfol hl vdd vss upmix_follower
 

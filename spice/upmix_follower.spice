@@ -20,4 +20,16 @@ xmhn fn nfol vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 p
 xmwp if_p hl fp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
 xmwn if_n hl fn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
 
+* Junction of an isolated p-well to its deep n-well
+* The kit's pw2dn card, with its corner variables, less its 9e-10 ohm series resistance,
+* which stalls ngspice's transient at the first LO edge
+.model pw2dn d level=3 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ js=1.4693e-29 jsw=7.41e-24 n=1.0791 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
+
+* Follower p-wells on their deep n-well
+* Planned well 9 by 14 um for ten 10 um fingers, about 45 fF on each IF node at 0.8 V reverse
+dwp if_p vdd pw2dn area=126 pj=46
+dwn if_n vdd pw2dn area=126 pj=46
+
 .ends upmix_follower
