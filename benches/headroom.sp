@@ -1,4 +1,4 @@
-* Gerbera-Upmix operating-point margins
+* Gerbera-Upmix operating-point headroom
 .include harness.sp
 
 * LO static puts every switch at its crossover point
@@ -19,12 +19,12 @@ vloadn load_n 0 0
 .control
 op
 
-* Saturation margins, drain-source voltage over saturation voltage
-let sink_margin_v = @m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-let finger_margin_v = @m.xdut.xcore.xmhp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmhp.msky130_fd_pr__nfet_01v8[vdsat]
-let rf_margin_v = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-let switch_margin_v = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
-let follower_sink_margin_v = @m.xdut.xfol.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfol.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+* Drain-source voltages
+let sink_vds_v = v(xdut.xcore.sp) - v(vss_core)
+let finger_vds_v = v(xdut.xcore.fp) - v(vss_core)
+let rf_vds_v = v(xdut.xcore.dp) - v(xdut.xcore.sp)
+let switch_vds_v = v(xdut.out_p) - v(xdut.xcore.dp)
+let follower_sink_vds_v = v(if_p)
 
 * Node voltages against the headroom table
 let sink_drain_v = v(xdut.xcore.sp)
@@ -32,7 +32,7 @@ let rf_gate_v = v(xdut.rfg_p)
 let rf_drain_v = v(xdut.xcore.dp)
 let lo_gate_v = v(xdut.log_p)
 let tank_v = v(xdut.out_p)
-print sink_margin_v finger_margin_v rf_margin_v switch_margin_v follower_sink_margin_v
+print sink_vds_v finger_vds_v rf_vds_v switch_vds_v follower_sink_vds_v
 print sink_drain_v rf_gate_v rf_drain_v lo_gate_v tank_v
 .endc
 .end

@@ -1,51 +1,62 @@
-* Gerbera-Upmix DSB noise figure, switches frozen
-.include ../spice/upmix.spice
+* Gerbera-Upmix DSB noise figure
+.include fixture.sp
 
-* Supply and reference
-vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-iref refsup iref_src 100u
-rref refsup iref_src 200k
-vref iref_src iref 0
+.param rf_dbm=-20 lo_dbm=0 f_rf=50e6 f_lo=1.95e9
+.param a_rf={sqrt(8*100*1e-3*10**(rf_dbm/10))/2}
 
-* RF source, 100 ohm, driven from one side
-vin src_p 0 dc 0 ac 1
-rrfp src_p rf_p 50
-rrfn 0 rf_n 50
-
-* LO pins idle through the source resistance
-rlop lo_p 0 50
-rlon lo_n 0 50
+* RF tone, with the noise input on the p side
+vrfp src_p 0 dc 0 ac 1 sin(0 {a_rf} {f_rf})
+vrfn src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
 
 * High-linearity mode
 vhl hl_src 0 {vdd}
 vlp lp_src 0 0
-rhl hl_src hl 1k
-rlp lp_src lp 1k
 
-* Quad frozen by a DC offset behind the feed resistors
-* The lo_p switches carry the whole tail and the lo_n switches are off
-voffp log_bp log_p -0.3
-voffn log_bn log_n 0.7
+* Load capacitor returns
+vloadp load_p 0 0
+vloadn load_n 0 0
 
-* Leaf blocks
+* Quad frozen by a DC offset behind the LO feed resistors
+* The lo_p switches carry the whole tail and the lo_n switches are off.
+* The transient sets both offsets to zero.
+.param freeze_p=-0.3 freeze_n=0.7
+voffp log_bp log_p {freeze_p}
+voffn log_bn log_n {freeze_n}
+
+* Leaf blocks, wired as in the top with the offsets in the LO gate lines
+* The top's estimated wire loads are left out. At tt they lower A_c by 0.24 dB
+* and S_out by 0.2 dB, so the figure moves by only 0.05 dB.
 xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn ntail nfol vdd 0 upmix_bias
-xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp 0 upmix_core
+xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss_core upmix_core
 xload out_p out_n vdd upmix_load
 xfol out_p out_n if_p if_n nfol hl vdd 0 upmix_follower
 
-* Next filter input
-rif if_p if_n 2k
-cifp if_p 0 0.25p
-cifn if_n 0 0.25p
-
 .control
-noise v(if_p, if_n) vin lin 1 1.9e9 1.9e9
-setplot noise1
+set wr_singlescale
+set wr_vecnames
+option interp
 
-* Frozen noise figure against 100 ohm at 290 K, plus 0.9 dB for harmonic folding
-let nf_frozen_db = 10*log10(inoise_spectrum^2 / (4*1.380649e-23*290*100))
-let nf_dsb_db = nf_frozen_db + 0.9
-print nf_frozen_db nf_dsb_db
+* Frozen output noise at the IF
+noise v(if_p, if_n) vrfp lin 1 1.9e9 1.9e9
+setplot noise1
+let s_out = onoise_spectrum^2
+wrdata noise_density.dat s_out
+
+* Tank centre through the frozen quad
+ac lin 201 1.5e9 2.5e9
+let tank = vm(if_p, if_n)
+meas ac tank_peak max tank
+meas ac tank_peak_hz when tank=tank_peak
+let tank_peak_ghz = tank_peak_hz / 1e9
+print tank_peak_ghz
+
+* Conversion gain with the quad switching
+alterparam freeze_p=0
+alterparam freeze_n=0
+reset
+save v(src_p) v(src_n) v(if_p) v(if_n)
+tran 2.5p 220n 200n
+linearize v(src_p) v(src_n) v(if_p) v(if_n)
+wrdata noise_gain.dat v(src_p) v(src_n) v(if_p) v(if_n)
 .endc
 .end

@@ -14,6 +14,7 @@ namespace eval bench {
         leak      {rf 50e6 lo 1.95e9 period 20e-9}
         flatness  {period 20e-9 rf {50e6 450e6 850e6} lo {1.95e9 2.35e9 2.75e9}}
         stability {gap 25e-9 kicks {}}
+        noise     {rf 50e6 lo 1.95e9 period 20e-9 rsource 100}
     }
     variable lists {flatness {rf lo} stability kicks}
 }
@@ -224,6 +225,72 @@ proc bench::stability {options} {
     }
     set worst [tcl::mathfunc::max {*}[dict values $figures]]
     return [linsert $figures end decay_db $worst]
+}
+
+# Return S_out in V^2/Hz from the density file, checking its frequency
+proc bench::density {name frequency} {
+    variable directory
+    set file [file join $directory $name]
+    if {![file isfile $file]} {
+        error "$file: missing file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+
+    # check the header and the single row
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [regexp -all -inline {\S+} $line]
+        }
+    }
+    if {[lindex $lines 0] ne {frequency s_out}} {
+        error "$file: wrong header, expected frequency and s_out"
+    }
+    if {[llength $lines] != 2} {
+        error "$file: [expr {[llength $lines] - 1}] rows, expected one"
+    }
+    set row [lindex $lines 1]
+    if {[llength $row] != 2} {
+        error "$file: row has [llength $row] fields, header has 2"
+    }
+    foreach field $row {
+        if {![regexp $upmix::number $field] || abs(double($field)) == Inf} {
+            error "$file: non-numeric field \"$field\""
+        }
+    }
+    lassign $row found value
+
+    if {abs($found - $frequency) > 1e-6 * $frequency} {
+        error [format "%s: density at %g Hz, expected the IF at %g Hz" $file $found $frequency]
+    }
+    if {!($value > 0)} {
+        error "$file: density $value is not positive"
+    }
+    puts [format "read %s: S_out %.5g V^2/Hz at %g Hz" $name $value $found]
+    return [expr {double($value)}]
+}
+
+# Return conversion gain and DSB noise figure against the source at 290 K
+proc bench::noise {options} {
+    dict with options {}
+    if {!($rsource > 0)} {
+        error "source resistance must be positive, got $rsource"
+    }
+    set frequency [expr {abs($lo - $rf)}]
+    set density [density noise_density.dat $frequency]
+
+    # measure the gain from the source EMF to the IF
+    set record [record noise_gain.dat]
+    set source [upmix::signal $record v(src_p) v(src_n)]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    set gain [expr {[upmix::level $record $output $period $frequency]
+        - [upmix::level $record $source $period $rf]}]
+
+    # The source noise reaches the IF from both sidebands.
+    set reference [expr {2.0 * 4.0 * 1.380649e-23 * 290.0 * $rsource * 10.0 ** ($gain / 10.0)}]
+    return [list conversion_db $gain nf_dsb_db [expr {10.0 * log10($density / $reference)}]]
 }
 
 proc bench::fail {message} {

@@ -477,6 +477,109 @@ test stability-5 {fit starts at the peak of a ring that starts late} -body {
         [lindex [notes $directory {*}$arguments] 0]
 } -result {ok {decay_hl_diff: extrapolated from fit}}
 
+# Noise figure
+puts "noise"
+
+set noiseNames {time v(src_p) v(src_n) v(rf_p) v(rf_n) v(if_p) v(if_n)}
+set boltzmann 1.380649e-23
+
+# Build rows whose pins see 0.8 of the source and whose IF holds both sidebands
+proc noiseRow {rf lo source gain settle time} {
+    set emf [tones $time [list $source $rf 0.3]]
+    set pin [tones $time [list [expr {0.8 * $source}] $rf 0.35]]
+    set output [tones $time [list \
+        [expr {$gain * $source}] [expr {$lo - $rf}] 1.1 \
+        [expr {0.4 * $gain * $source}] [expr {$lo + $rf}] 0.2 \
+        2e-3 $lo 0.0]]
+    if {$time < $settle} {
+        set output [expr {$output + 0.2 * sin(2.0 * $::pi * ($lo - $rf) * $time)}]
+    }
+    concat [pair 0.0 $emf] [pair 0.0 $pin] [pair 1.05 $output]
+}
+
+proc writeNoiseRecord {path gain} {
+    writeRecord $path $::noiseNames 40e-9 1e-11 2501 \
+        [list noiseRow 50e6 1.95e9 0.0894427191 $gain [expr {45e-9 - 5e-12}]]
+}
+
+# Write a density file laid out like ngspice wrdata on the noise plot
+proc writeDensity {path frequency density} {
+    set channel [open $path w]
+    puts $channel " frequency         s_out            "
+    puts $channel [format " %.10e  %.10e " $frequency $density]
+    close $channel
+}
+
+# Return S_out in V^2/Hz for a DSB noise figure at a conversion gain, 100 ohm at 290 K
+proc densityFor {figure gain} {
+    expr {2.0 * 4.0 * $::boltzmann * 290.0 * 100.0 * $gain ** 2 * 10.0 ** ($figure / 10.0)}
+}
+
+proc writeNoise {directory gain figure} {
+    writeNoiseRecord [file join $directory noise_gain.dat] $gain
+    writeDensity [file join $directory noise_density.dat] 1.9e9 [densityFor $figure $gain]
+}
+
+test noise-1 {known gain and density give the known noise figure} -body {
+    set directory [folder noise-1]
+    writeNoise $directory 1.25 17.5
+    set figures [figures $directory noise --rf 50e6 --lo 1.95e9 --period 20e-9 --rsource 100]
+    list [dict keys $figures] \
+        [near [dict get $figures conversion_db] [expr {20.0 * log10(1.25)}] 0.01] \
+        [near [dict get $figures nf_dsb_db] 17.5 0.01]
+} -result {{conversion_db nf_dsb_db} ok ok}
+
+test noise-2 {figure follows the gain squared and the density} -body {
+    set directory [folder noise-2]
+    writeNoiseRecord [file join $directory noise_gain.dat] 0.5
+    writeDensity [file join $directory noise_density.dat] 1.9e9 [densityFor 12.0 1.0]
+    near [dict get [figures $directory noise] nf_dsb_db] [expr {12.0 + 20.0 * log10(2.0)}] 0.01
+} -result ok
+
+test noise-3 {density read at another frequency than the IF} -body {
+    set directory [folder noise-3]
+    writeNoise $directory 1.25 17.5
+    writeDensity [file join $directory noise_density.dat] 1.95e9 [densityFor 17.5 1.25]
+    refusal $directory noise
+} -match glob -result {*noise_density.dat: density at 1.95e+09 Hz, expected the IF at 1.9e+09 Hz}
+
+test noise-4 {missing density file} -body {
+    set directory [folder noise-4]
+    writeNoiseRecord [file join $directory noise_gain.dat] 1.25
+    refusal $directory noise
+} -match glob -result {*noise_density.dat: missing file}
+
+test noise-5 {garbled density} -body {
+    set directory [folder noise-5]
+    writeNoiseRecord [file join $directory noise_gain.dat] 1.25
+    copyCase garbled_density.dat $directory noise_density.dat
+    refusal $directory noise
+} -match glob -result {*noise_density.dat: non-numeric field "2.68451385O5e-16"}
+
+test noise-6 {density file with a header and no row} -body {
+    set directory [folder noise-6]
+    writeNoiseRecord [file join $directory noise_gain.dat] 1.25
+    set channel [open [file join $directory noise_density.dat] w]
+    puts $channel " frequency         s_out            "
+    close $channel
+    refusal $directory noise
+} -match glob -result {*noise_density.dat: 0 rows, expected one}
+
+test noise-7 {zero density} -body {
+    set directory [folder noise-7]
+    writeNoise $directory 1.25 17.5
+    writeDensity [file join $directory noise_density.dat] 1.9e9 0.0
+    refusal $directory noise
+} -match glob -result {*noise_density.dat: density 0.0000000000e+00 is not positive}
+
+test noise-8 {missing or garbled transient record} -body {
+    set directory [folder noise-8]
+    writeDensity [file join $directory noise_density.dat] 1.9e9 [densityFor 17.5 1.25]
+    set missing [refusal $directory noise]
+    copyCase garbled_field.rec $directory noise_gain.dat
+    list $missing [refusal $directory noise]
+} -match glob -result {{*noise_gain.dat: missing file} {*noise_gain.dat: line 3 has a non-numeric field*}}
+
 # Failures
 puts "failures"
 
@@ -584,7 +687,7 @@ test fail-13 {stability without kick times} -body {
 } -match glob -result {*--kicks needs two times*}
 
 test fail-14 {unknown bench and unknown option} -body {
-    list [refusal [folder fail-14] noise] [refusal [folder fail-14] leak --if 1e9]
+    list [refusal [folder fail-14] headroom] [refusal [folder fail-14] leak --if 1e9]
 } -match glob -result {*unknown bench*unknown option --if*}
 
 file delete -force $scratch

@@ -47,3 +47,22 @@ The first benches fed the 100 uA reference from vdd, so the bench's own source a
 ## Follower finger switch drop
 
 A check of the operating point at tt found the high-linearity follower finger's drain switch (60 um) dropping 133 mV at 2.4 mA, because its gate sits only about 1 V above the IF level and its body is on vss. Doubling the switch to 120 um cut the drop to 78 mV, but the whole `signoff run signoff/upmix.toml` then gave iip3_hl of +8.0 dBm at tt instead of +9.6 dBm, because the switch's drain junction is a nonlinear capacitance on the IF node. The switch went back to 60 um, since the finger sink keeps about 0.3 V of margin behind the larger drop. The same check found the RF replica at 28 uA/um rather than the pair's 30 uA/um, so its width went from 3.33 to 3.1 um.
+
+## Kit junction card that stalls the transient
+
+The p-well junctions were first written as the kit's sky130_fd_pr__model__parasitic__diode_pw2dn subcircuit from its combined model library. Every transient with it stopped on "timestep too small" within the first LO period, and a one-diode deck driven by a 1 GHz sine failed the same way. The card sets a series resistance of 9e-10 ohm, which leaves an internal node with a time constant near 1e-25 s. The blocks now carry a diode model of their own, pw2dn, that keeps the kit card's junction capacitance, grading coefficients, potentials, temperature terms and corner variables (sw_pw_dnw_cj and sw_func_pw_dnw_cj) and drops the series resistance. At 1 V reverse and 1 GHz it gives 38.96 fF for 100 um^2 and 40 um, against 38.98 fF from the kit's card in an AC run, where the card does converge.
+
+## Crossings on the schematic
+
+The convert and iip3 benches were run once at each crossing that the specification's ranges allow and no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/crossings/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/crossings/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
+
+| Crossing | Process, supply, temperature, passives | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|---|
+| ss_1v98_cold | ss, 1.98 V, 0 C, high | 0.42 dB | 0.76 dB | +10.7 dBm | +6.6 dBm | 42.1 mW | 15.7 mW |
+| ff_1v62_hot | ff, 1.62 V, 85 C, low | 1.11 dB | 0.45 dB | +8.8 dBm | +5.1 dBm | 32.7 mW | 12.3 mW |
+| tt_cold | tt, 1.8 V, 0 C, typical | 1.90 dB | 1.85 dB | +8.9 dBm | +4.7 dBm | 37.3 mW | 13.9 mW |
+| tt_hot | tt, 1.8 V, 85 C, typical | 1.19 dB | 1.05 dB | +9.0 dBm | +5.2 dBm | 37.4 mW | 14.0 mW |
+| ss_low_rc | ss, 1.62 V, 85 C, low | 1.88 dB | 1.33 dB | +7.3 dBm | +4.8 dBm | 32.7 mW | 12.3 mW |
+| ff_high_rc | ff, 1.98 V, 85 C, high | -0.93 dB | -0.60 dB | +11.4 dBm | +6.7 dBm | 42.2 mW | 15.7 mW |
+
+Every gain and IIP3 limit holds at every crossing. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.07 dB above the gain limit. At the same corners the schematic at tt gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.

@@ -19,6 +19,7 @@ The records are read from the folder named by `SIGNOFF_DIR`, and `--dir` overrid
 | `leak` | `--rf 50e6 --lo 1.95e9 --period 20e-9` | `leak.dat` | `lo_leak_db` |
 | `flatness` | `--rf "50e6 450e6 850e6" --lo "1.95e9 2.35e9 2.75e9" --period 20e-9` | `flat_1.dat` to `flat_N.dat` | `gain_rfNNN_db` per RF point (MHz, three digits), `flatness_db` |
 | `stability` | `--kicks "T1 T2"` (required) `--gap 25e-9` | `stability_hl.dat`, `stability_lp.dat` | `decay_hl_diff_db`, `decay_hl_common_db`, `decay_lp_diff_db`, `decay_lp_common_db`, `decay_db` |
+| `noise` | `--rf 50e6 --lo 1.95e9 --period 20e-9 --rsource 100` | `noise_gain.dat`, `noise_density.dat` | `conversion_db`, `nf_dsb_db` |
 
 If any record of a bench cannot be measured, the script prints the file and the fault on stderr, exits with status 1 and prints no figure for that bench.
 
@@ -36,8 +37,12 @@ Every spectral figure is the peak amplitude of one DFT bin over the last whole p
 | `lo_leak_db` | 20 log10 of V_if(lo - rf) over V_if(lo). |
 | `flatness_db` | Largest minus smallest gain over the RF points. |
 | `decay_*_db` | Envelope change from 5 ns to 20 ns after a kick. `decay_db` is the largest. |
+| `conversion_db` | 20 log10 of V_if(lo - rf) over V_src(rf), the conversion gain A_c from the source EMF. |
+| `nf_dsb_db` | 10 log10 of S_out / (2 4kT0 rsource A_c^2), with T0 = 290 K. |
 
 Here fl and fh are the lower and upper tone, so `--f1` and `--f2` can be given in either order. L(x) is the IF level in dBV at |lo - x|. P_in is the available power of the source tone, 10 log10(|V_src|^2 / (8 rsource) / 1 mW), where V_src is the open-circuit differential amplitude at `v(src_p)` and `v(src_n)`.
+
+For `noise` the deck freezes the quad with a DC offset behind the LO feed resistors and writes S_out, the differential output noise density at the IF in V^2/Hz, to `noise_density.dat`. It then removes the offset and repeats the convert bench's high-linearity transient, whose record of `v(src_p)`, `v(src_n)`, `v(if_p)` and `v(if_n)` gives A_c. The factor 2 counts the source noise converted from both sidebands. The figure is an estimate, because a frozen quad leaves out the noise added during the switching transitions and folded in from the LO harmonics.
 
 For `stability` the first kick is read on the differential voltage and the second on the common mode (p + n) / 2. The settled level is the mean over the 2 ns before kick plus gap. The envelope e(t) is the peak deviation from that level over [t, t + 1 ns], and the decay is 20 log10(e(tk + 20 ns) / e(tk + 5 ns)). A growing ring gives a positive figure.
 
@@ -46,6 +51,8 @@ A well-damped tank is already at the simulator floor 5 ns after the kick. When e
 ## Records
 
 A record must have a header line starting with `time`, followed by rows of numbers with one field per column. The time step must be uniform within 1e-6 of the step plus the printed resolution of the time stamps, so decks must `linearize` before `wrdata`. A record shorter than one period, a missing file or column, a non-numeric field, a short row or a frequency off the bin grid is an error.
+
+The density file is what `wrdata` writes from the noise plot: a header `frequency s_out` and exactly one row. Its frequency must be |lo - rf| within 1e-6, and the density must be a positive number.
 
 ## Tests
 
