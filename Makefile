@@ -8,10 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-# Nothing is compiled yet; the Verilog-A model will be built here
+# Draw the mixer core into build/gds
+# Magic is fed /dev/null so that an error in the script ends it instead of waiting at its prompt.
 build:
-	@mkdir -p build
-	@echo "build: no compiled views yet"
+	@mkdir -p build/gds
+	@rm -f build/gds/upmix_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/upmix_core.tcl < /dev/null > build/upmix_core.magic.log 2>&1
+	@grep -E '^(placed|core|wrote)' build/upmix_core.magic.log
+	@test -s build/gds/upmix_core.gds || { tail -20 build/upmix_core.magic.log; exit 1; }
 
 test:
 	tclsh tests/all.tcl
