@@ -38,22 +38,11 @@ xrc2 db sn vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 xmlp da lp db vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161.2
 
 * LO quad in two isolated p-wells, bodies on the common sources
+* vdd reaches only the deep n-wells, so the well junctions come from the extraction
 * 100 um per switch holds 3 mA at balance near the replica's density of 30 uA/um
 xq1 out_p log_p dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
 xq2 out_n log_n dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
 xq3 out_p log_n dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
 xq4 out_n log_p dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
-
-* Junction of an isolated p-well to its deep n-well
-* The kit's pw2dn card, with its corner variables, less its 9e-10 ohm series resistance,
-* which stalls ngspice's transient at the first LO edge
-.model pw2dn d level=3 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ js=1.4693e-29 jsw=7.41e-24 n=1.0791 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-
-* Quad p-wells on their deep n-well
-* Planned well 8 by 29 um inside the n-well ring, about 90 fF on each RF drain at 0.9 V reverse
-dwp dp vdd pw2dn area=232 pj=74
-dwn dn vdd pw2dn area=232 pj=74
 
 .ends upmix_core
