@@ -1,0 +1,73 @@
+# Mixer core placement orders
+
+namespace eval placement {}
+
+# Return drain, gate and source nets of a device
+proc placement::nets {device} {
+    set table {
+        xm1a {dp rfg_p sp}  xm1b {dp rfg_p sp}
+        xm2a {dn rfg_n sn}  xm2b {dn rfg_n sn}
+        xmsp {sp ntail vss} xmsn {sn ntail vss}
+        xmhp {fp ntail vss} xmhn {fn ntail vss}
+        xmwp {sp hl fp}     xmwn {sn hl fn}
+        xmlp {da lp db}
+        xq1 {out_p log_p dp} xq2 {out_n log_n dp}
+        xq3 {out_p log_n dn} xq4 {out_n log_p dn}
+    }
+    return [dict get $table $device]
+}
+
+# Return the side (p or n) that a device belongs to
+proc placement::side {device} {
+    if {[regexp {^(xm1|xmsp|xmhp|xmwp|xra|xq1|xq2)} $device]} {
+        return p
+    }
+    if {[regexp {^(xm2|xmsn|xmhn|xmwn|xrc|xq3|xq4)} $device]} {
+        return n
+    }
+    return ""
+}
+
+# Return the RF pair halves, rows from the top and columns from the left
+proc placement::rf_quarters {} {
+    return {{xm1a xm2a} {xm2b xm1b}}
+}
+
+# Return the owner of each drain strip in a quad well, dummies at the ends
+proc placement::quad_well {well} {
+    switch -- $well {
+        p {return {dummy xq1 xq2 xq2 xq1 dummy}}
+        n {return {dummy xq3 xq4 xq4 xq3 dummy}}
+    }
+    error "unknown quad well $well"
+}
+
+# Return the sink owning each drain strip of the shared row
+proc placement::sink_row {} {
+    return {xmhp xmhn xmhn xmhp xmsp xmsn xmsn xmsp xmhp xmhn xmhn xmhp}
+}
+
+# Return the degeneration row from the left, shunt at the centre
+proc placement::resistor_row {} {
+    return {xra1 xra2 xrb1 xmlp xrb2 xrc1 xrc2}
+}
+
+# Expand a quad well into finger gates and strip nets, left to right
+proc placement::quad_fingers {well} {
+    set slots [quad_well $well]
+    set source [lindex [nets [lindex $slots 1]] 2]
+    set gates {}
+    set strips [list $source]
+    foreach owner $slots {
+        if {$owner eq "dummy"} {
+            lappend gates $source
+            lappend strips $source
+            continue
+        }
+        lassign [nets $owner] drain gate
+        lappend gates $gate $gate
+        lset strips end $source
+        lappend strips $drain $source
+    }
+    return [list $gates $strips]
+}

@@ -1,0 +1,398 @@
+# Gerbera-Upmix mixer core layout
+
+source [file join [file dirname [info script]] placement.tcl]
+
+drc off
+load upmix_core
+
+# Finger pitch of the kit's nfet at each gate length
+array set pitch {0.15 0.48 0.5 0.79}
+set barGap 0.4
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc setBox {x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    setBox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Place a generated device with its centre at x y
+proc device {name gencell x y args} {
+    set cell [magic::gencell_makecell sky130::$gencell {*}$args]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+    puts "placed $name at $x $y"
+}
+
+# Return the centres of the source and drain strips of a device
+proc strips {x nf length} {
+    set step $::pitch($length)
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend result [expr {$x + ($k - $nf / 2.0) * $step}]
+    }
+    return $result
+}
+
+proc fingers {x nf length} {
+    set step $::pitch($length)
+    set result {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend result [expr {$x + ($k - $nf / 2.0 + 0.5) * $step}]
+    }
+    return $result
+}
+
+# Draw a met2 bar with via1 and via2 tiles, each tile given as {x0 x1}
+proc bar {y0 y1 vias1 vias2} {
+    set tiles [concat $vias1 $vias2]
+    if {![llength $tiles]} {
+        return
+    }
+    set left [tcl::mathfunc::min {*}[lmap tile $tiles {lindex $tile 0}]]
+    set right [tcl::mathfunc::max {*}[lmap tile $tiles {lindex $tile 1}]]
+    rect metal2 [expr {$left - 0.2}] $y0 [expr {$right + 0.2}] $y1
+    # Pad met1 past each via1 tile, because a strip narrower than the tile
+    # leaves the tile's corners without the 0.03 um overlap of via.5a.
+    foreach tile $vias1 {
+        rect metal1 [lindex $tile 0] [expr {$y0 - 0.05}] [lindex $tile 1] [expr {$y1 + 0.05}]
+        rect via1 [lindex $tile 0] $y0 [lindex $tile 1] $y1
+    }
+    foreach tile $vias2 {
+        rect via2 [lindex $tile 0] $y0 [lindex $tile 1] $y1
+    }
+}
+
+proc stripTile {x} {
+    return [list [expr {$x - 0.13}] [expr {$x + 0.13}]]
+}
+
+# Vertical met3 spine, 1 um wide
+proc spine {x y0 y1} {
+    rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+}
+
+proc spineTile {x} {
+    return [list [expr {$x - 0.45}] [expr {$x + 0.45}]]
+}
+
+# Start a tap table with each net's spine, if it has one
+proc newTaps {args} {
+    set taps {}
+    foreach net $args {
+        set spines {}
+        if {[dict exists $::spineX $net]} {
+            lappend spines [dict get $::spineX $net]
+        }
+        dict set taps $net [list {} $spines]
+    }
+    return $taps
+}
+
+proc addTap {net x} {
+    global taps
+    dict update taps $net entry {
+        lset entry 0 [concat [lindex $entry 0] [list [stripTile $x]]]
+    }
+}
+
+# Fill a band with met2 bars in a repeated net pattern
+# Taps maps each net to its via1 tiles and its spine centres.
+proc channel {y0 y1 pattern count taps} {
+    set height [expr {floor((($y1 - $y0) - ($count - 1) * $::barGap) / $count / 0.005) * 0.005}]
+    set bars {}
+    for {set index 0} {$index < $count} {incr index} {
+        set bottom [expr {$y0 + $index * ($height + $::barGap)}]
+        set top [expr {$bottom + $height}]
+        foreach net [lindex $pattern [expr {$index % [llength $pattern]}]] {
+            lassign [dict get $taps $net] vias1 spines
+            bar $bottom $top $vias1 [lmap x $spines {spineTile $x}]
+            dict lappend bars $net [list $bottom $top]
+        }
+    }
+    return $bars
+}
+
+# Run met1 stubs from gate pads to the bar of their net
+# Pads are {x y net}; bars maps a net to {y0 y1}.
+proc stubs {pads bars} {
+    set tiles {}
+    foreach pad $pads {
+        lassign $pad x y net
+        lassign [dict get $bars $net] y0 y1
+        if {$y0 < $y} {
+            rect metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y0 - 0.1}]
+        } else {
+            rect metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y1 + 0.1}]
+        }
+        dict lappend tiles $net [stripTile $x]
+    }
+    return $tiles
+}
+
+proc pin {name layer x y {port 1}} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# Floor plan, p side on the left
+# Pad and strip offsets further down are those of the kit's generator at these sizes.
+set sinkY 0.0
+set switchX 12.75
+set resistorY 50.0
+set rfBottom 88.0
+set rfTop 118.1
+set rfColumn 2.4
+set quadY 152.1
+set quadX 9.0
+set spineX {sp -7.8 dp -6.4 rfg_p -5.0 log_p -1.0 log_n 1.0 rfg_n 5.0 dn 6.4 sn 7.8}
+set ring {-28.0 -32.0 28.0 171.0}
+
+# Sink row and finger switches
+# The row has no bottom gate contacts, so its strips sit 0.155 um below its centre.
+# The switches are lowered by as much, so that one set of bars crosses both.
+set rowNf [expr {2 * [llength [placement::sink_row]]}]
+device sink sky130_fd_pr__nfet_01v8 0 $sinkY w 50 l 0.5 nf $rowNf botc 0 viagb 100
+device xmwp sky130_fd_pr__nfet_01v8 -$switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
+device xmwn sky130_fd_pr__nfet_01v8 $switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
+
+# Collect sink band taps by net
+set rowStrips [strips 0 $rowNf 0.5]
+set taps [newTaps fp fn sp sn]
+foreach owner [placement::sink_row] slot [lsearch -all [placement::sink_row] *] {
+    addTap [lindex [placement::nets $owner] 0] [lindex $rowStrips [expr {2 * $slot + 1}]]
+}
+foreach name {xmwp xmwn} x [list -$switchX $switchX] {
+    lassign [placement::nets $name] drain gate source
+    foreach strip [strips $x 4 0.15] k {0 1 2 3 4} {
+        addTap [expr {$k % 2 ? $drain : $source}] $strip
+    }
+}
+set sinkBars [channel [expr {$sinkY - 19.955}] [expr {$sinkY + 19.645}] \
+    {fp sp sn fn fn sn sp fp} 24 $taps]
+
+# Tie sink sources to the vss bus below the row
+foreach x $rowStrips k [lsearch -all $rowStrips *] {
+    if {$k % 2 == 0} {
+        rect metal1 [expr {$x - 0.115}] [expr {$sinkY - 25.6}] [expr {$x + 0.115}] [expr {$sinkY - 25.1}]
+    }
+}
+rect metal1 -10.0 [expr {$sinkY - 29.5}] 10.0 [expr {$sinkY - 25.6}]
+rect metal2 -10.0 [expr {$sinkY - 29.5}] 10.0 [expr {$sinkY - 25.6}]
+rect via1 -9.9 [expr {$sinkY - 29.4}] 9.9 [expr {$sinkY - 25.9}]
+
+# Feed vss from the centre of the bus down to the tap ring
+set ringBottom [lindex $ring 1]
+rect metal1 -2.5 [expr {$ringBottom - 0.145}] 2.5 [expr {$sinkY - 29.0}]
+rect metal2 -2.5 [expr {$ringBottom - 0.145}] 2.5 [expr {$sinkY - 29.0}]
+rect via1 -2.4 [expr {$ringBottom + 0.3}] 2.4 [expr {$sinkY - 29.1}]
+
+# Strap the sink gates along the top pads
+rect metal1 -9.315 [expr {$sinkY + 25.005}] 9.315 [expr {$sinkY + 26.3}]
+
+# Strap switch gates on their outer sides and join them above the row
+set hlBar [list [expr {$sinkY + 27.0}] [expr {$sinkY + 27.6}]]
+set hlTiles {}
+foreach x [list -$switchX $switchX] side {-1 1} {
+    set y [expr {$sinkY - 0.155}]
+    set outer [expr {$x + $side * 1.75}]
+    set inner [expr {$x + $side * 1.35}]
+    set bottomEnd [expr {$side < 0 ? $x + 0.385 : $x - 0.865}]
+    set topEnd [expr {$side < 0 ? $x + 0.865 : $x - 0.385}]
+    rect metal1 $outer [expr {$y - 20.39}] $bottomEnd [expr {$y - 20.16}]
+    rect metal1 $outer [expr {$y + 20.16}] $topEnd [expr {$y + 20.39}]
+    rect metal1 $outer [expr {$y - 20.39}] $inner [expr {[lindex $hlBar 1] + 0.1}]
+    lappend hlTiles [list [expr {min($outer, $inner) + 0.02}] [expr {max($outer, $inner) - 0.02}]]
+}
+bar {*}$hlBar $hlTiles {}
+
+# Degeneration row with the lp shunt at its centre
+# Resistor terminals are listed top first. The shunt's middle strip is its drain.
+set terminals {xra {da sp} xrb {da db} xrc {sn db}}
+set resistorBars [dict create \
+    sp [list [expr {$resistorY - 2.4}] [expr {$resistorY - 1.9}]] \
+    db [list [expr {$resistorY - 1.5}] [expr {$resistorY - 0.9}]] \
+    da [list [expr {$resistorY + 0.9}] [expr {$resistorY + 1.5}]] \
+    sn [list [expr {$resistorY + 1.9}] [expr {$resistorY + 2.4}]]]
+set taps [newTaps sp sn da db]
+set row [placement::resistor_row]
+set centre [expr {([llength $row] - 1) / 2}]
+foreach name $row index [lsearch -all $row *] {
+    set offset [expr {$index - $centre}]
+    if {$offset == 0} {
+        lassign [placement::nets $name] drain gate source
+        device $name sky130_fd_pr__nfet_01v8 0 $resistorY w 40 l 0.15 nf 2
+        foreach x [strips 0 2 0.15] k {0 1 2} {
+            addTap [expr {$k == 1 ? $drain : $source}] $x
+        }
+        continue
+    }
+    set x [expr {($offset < 0 ? -1 : 1) * (6.0 + (abs($offset) - 1) * 8.0)}]
+    set length [expr {[string match xrb* $name] ? 0.85 : 1.2}]
+    device $name sky130_fd_pr__res_high_po_5p73 $x $resistorY l $length
+    foreach net [dict get $terminals [string range $name 0 2]] {
+        dict update taps $net entry {
+            lset entry 0 [concat [lindex $entry 0] [list [list [expr {$x - 2.5}] [expr {$x + 2.5}]]]]
+        }
+    }
+}
+dict for {net entry} $taps {
+    lassign $entry vias1 spines
+    bar {*}[dict get $resistorBars $net] $vias1 [lmap x $spines {spineTile $x}]
+}
+
+# Strap the shunt gate on its left side
+set y $resistorY
+rect metal1 -1.25 [expr {$y - 20.39}] -0.095 [expr {$y - 20.16}]
+rect metal1 -1.25 [expr {$y + 20.16}] 0.385 [expr {$y + 20.39}]
+rect metal1 -1.25 [expr {$y - 20.39}] -0.85 [expr {$y + 20.39}]
+
+# RF pair as a two-by-two common centroid
+set gateBars [dict create \
+    bottom [dict create rfg_p [list [expr {$rfBottom - 14.3}] [expr {$rfBottom - 13.8}]] \
+                        rfg_n [list [expr {$rfBottom - 15.3}] [expr {$rfBottom - 14.8}]]] \
+    middle [dict create rfg_p [list [expr {$rfBottom + 14.3}] [expr {$rfBottom + 14.8}]] \
+                        rfg_n [list [expr {$rfBottom + 15.3}] [expr {$rfBottom + 15.8}]]] \
+    top [dict create rfg_p [list [expr {$rfTop + 13.8}] [expr {$rfTop + 14.3}]] \
+                     rfg_n [list [expr {$rfTop + 14.8}] [expr {$rfTop + 15.3}]]]]
+set gatePads {bottom {} middle {} top {}}
+foreach names [placement::rf_quarters] y [list $rfTop $rfBottom] levels {{middle top} {bottom middle}} {
+    set taps [newTaps sp dp sn dn]
+    foreach name $names x [list -$rfColumn $rfColumn] {
+        device $name sky130_fd_pr__nfet_01v8 $x $y w 25 l 0.15 nf 4
+        lassign [placement::nets $name] drain gate source
+        foreach strip [strips $x 4 0.15] k {0 1 2 3 4} {
+            addTap [expr {$k % 2 ? $drain : $source}] $strip
+        }
+        foreach finger [fingers $x 4 0.15] k {0 1 2 3} {
+            set level [lindex $levels [expr {$k % 2}]]
+            set pad [expr {$y + ($k % 2 ? 12.775 : -12.775)}]
+            dict lappend gatePads $level [list $finger $pad $gate]
+        }
+    }
+    channel [expr {$y - 12.4}] [expr {$y + 12.4}] {sp dp dn sn sn dn dp sp} 16 $taps
+}
+dict for {level pads} $gatePads {
+    set bars [dict get $gateBars $level]
+    dict for {net tiles} [stubs $pads $bars] {
+        bar {*}[dict get $bars $net] $tiles [list [spineTile [dict get $spineX $net]]]
+    }
+}
+
+# LO quad, one isolated p-well for each RF drain
+set taps [newTaps dp dn out_p out_n]
+set gateBars [dict create \
+    bottom [dict create log_p [list [expr {$quadY - 14.3}] [expr {$quadY - 13.8}]] \
+                        log_n [list [expr {$quadY - 15.3}] [expr {$quadY - 14.8}]]] \
+    top [dict create log_p [list [expr {$quadY + 13.8}] [expr {$quadY + 14.3}]] \
+                     log_n [list [expr {$quadY + 14.8}] [expr {$quadY + 15.3}]]]]
+set gatePads {bottom {} top {}}
+foreach well {p n} x [list -$quadX $quadX] {
+    device quad_$well sky130_fd_pr__nfet_01v8 $x $quadY w 25 l 0.15 nf 10 viagl 100 viagr 100
+    lassign [placement::quad_fingers $well] gates nets
+    set source [lindex $nets 0]
+    foreach strip [strips $x 10 0.15] net $nets {
+        addTap $net $strip
+    }
+    foreach finger [fingers $x 10 0.15] gate $gates k [lsearch -all $gates *] {
+        if {$gate ne $source} {
+            set pad [expr {$quadY + ($k % 2 ? 12.775 : -12.775)}]
+            dict lappend gatePads [expr {$k % 2 ? "top" : "bottom"}] [list $finger $pad $gate]
+        }
+    }
+
+    # Tie the well body and the dummies to the source
+    rect metal1 [expr {$x - 3.0}] [expr {$quadY - 12.4}] [expr {$x - 2.4}] [expr {$quadY + 12.4}]
+    rect metal1 [expr {$x + 2.4}] [expr {$quadY - 12.4}] [expr {$x + 3.0}] [expr {$quadY + 12.4}]
+    rect metal1 [expr {$x - 2.515}] [expr {$quadY - 12.9}] [expr {$x - 1.805}] [expr {$quadY - 12.4}]
+    rect metal1 [expr {$x + 1.805}] [expr {$quadY + 12.4}] [expr {$x + 2.515}] [expr {$quadY + 12.9}]
+
+    # Isolate the well and tap its n-well ring at the top
+    setBox [expr {$x - 5.735}] [expr {$quadY - 16.05}] [expr {$x + 5.735}] [expr {$quadY + 16.05}]
+    sky130::deep_nwell_draw
+    rect mcon [expr {$x - 4.7}] [expr {$quadY + 15.995}] [expr {$x + 4.7}] [expr {$quadY + 16.165}]
+}
+set quadBars [channel [expr {$quadY - 12.4}] [expr {$quadY + 12.4}] \
+    {{dp dn} out_p out_n {dp dn} out_n out_p} 18 $taps]
+dict for {level pads} $gatePads {
+    set bars [dict get $gateBars $level]
+    dict for {net tiles} [stubs $pads $bars] {
+        bar {*}[dict get $bars $net] $tiles [list [spineTile [dict get $spineX $net]]]
+    }
+}
+spine [dict get $spineX log_p] [expr {$quadY - 14.4}] [expr {$quadY + 14.4}]
+spine [dict get $spineX log_n] [expr {$quadY - 15.4}] [expr {$quadY + 15.4}]
+rect metal1 [expr {-$quadX - 4.76}] [expr {$quadY + 15.935}] [expr {$quadX + 4.76}] [expr {$quadY + 16.225}]
+
+# Spines between the bands
+set sinkLow [expr {$sinkY - 20.055}]
+foreach net {sp sn} {
+    spine [dict get $spineX $net] $sinkLow [expr {$rfTop + 12.5}]
+}
+foreach net {dp dn} {
+    spine [dict get $spineX $net] [expr {$rfBottom - 12.5}] [expr {$quadY + 12.5}]
+}
+foreach net {rfg_p rfg_n} {
+    spine [dict get $spineX $net] [expr {$rfBottom - 15.4}] [expr {$rfTop + 15.4}]
+}
+
+# Substrate tap ring to vss
+lassign $ring left bottom right top
+setBox $left $bottom $right $top
+sky130::subconn_guard_draw
+foreach {x0 y0 x1 y1} [list $left $bottom $right $bottom $left $top $right $top] {
+    rect mcon [expr {$x0 + 0.5}] [expr {$y0 - 0.085}] [expr {$x1 - 0.5}] [expr {$y1 + 0.085}]
+    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
+}
+foreach {x0 y0 x1 y1} [list $left $bottom $left $top $right $bottom $right $top] {
+    rect mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.5}] [expr {$x1 + 0.085}] [expr {$y1 - 0.5}]
+    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
+}
+
+# Ports in the schematic's order, then probe labels
+proc barMiddle {bars net} {
+    lassign [lindex [dict get $bars $net] 0] y0 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+pin rfg_p metal3 [dict get $spineX rfg_p] [expr {$rfBottom + 15.05}]
+pin rfg_n metal3 [dict get $spineX rfg_n] [expr {$rfBottom + 15.05}]
+pin log_p metal3 [dict get $spineX log_p] $quadY
+pin log_n metal3 [dict get $spineX log_n] $quadY
+pin out_p metal2 0 [barMiddle $quadBars out_p]
+pin out_n metal2 0 [barMiddle $quadBars out_n]
+pin ntail metal1 0 [expr {$sinkY + 25.9}]
+pin hl metal2 0 [expr {$sinkY + 27.3}]
+pin lp metal1 -1.05 $resistorY
+pin vdd metal1 0 [expr {$quadY + 16.08}]
+pin vss metal1 10.0 [lindex $ring 1]
+pin sp metal3 [dict get $spineX sp] [expr {$resistorY + 10.0}] 0
+pin sn metal3 [dict get $spineX sn] [expr {$resistorY + 10.0}] 0
+pin dp metal3 [dict get $spineX dp] [expr {$rfTop + 20.0}] 0
+pin dn metal3 [dict get $spineX dn] [expr {$rfTop + 20.0}] 0
+pin fp metal2 0 [barMiddle $sinkBars fp] 0
+pin fn metal2 0 [barMiddle $sinkBars fn] 0
+pin da metal2 -10.0 [expr {$resistorY + 1.2}] 0
+pin db metal2 10.0 [expr {$resistorY - 1.2}] 0
+
+# Write the GDS
+select top cell
+units microns
+lassign [box values] left bottom right top
+puts [format "core bounding box %.3f x %.3f um, %.0f um^2" \
+    [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
+file mkdir build/gds
+gds write build/gds/upmix_core.gds
+puts "wrote build/gds/upmix_core.gds"
+quit -noprompt

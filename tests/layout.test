@@ -1,0 +1,128 @@
+# Layout placement tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout placement.tcl]
+
+proc sides {names} {
+    lmap name $names {placement::side $name}
+}
+
+# Return the mean slot index of each owner in a row
+proc centroids {row} {
+    set sums {}
+    foreach owner $row index [lsearch -all $row *] {
+        dict lappend sums $owner $index
+    }
+    dict map {owner indexes} $sums {
+        expr {[tcl::mathop::+ {*}$indexes] / double([llength $indexes])}
+    }
+}
+
+proc counts {row} {
+    set result {}
+    foreach owner $row {
+        dict incr result $owner
+    }
+    return [lsort -stride 2 $result]
+}
+
+puts "rf pair"
+
+test rf-1 {each side holds one diagonal of the two by two} -body {
+    lassign [placement::rf_quarters] upper lower
+    list [sides $upper] [sides $lower]
+} -result {{p n} {n p}}
+
+test rf-2 {every half is placed once} -body {
+    lsort [concat {*}[placement::rf_quarters]]
+} -result {xm1a xm1b xm2a xm2b}
+
+test rf-3 {halves of one side share drain, gate and source} -body {
+    list [string equal [placement::nets xm1a] [placement::nets xm1b]] \
+        [string equal [placement::nets xm2a] [placement::nets xm2b]]
+} -result {1 1}
+
+puts "quad"
+
+test quad-1 {dummy at both ends of each well} -body {
+    lmap well {p n} {
+        set slots [placement::quad_well $well]
+        list [lindex $slots 0] [lindex $slots end] [llength [lsearch -all $slots dummy]]
+    }
+} -result {{dummy dummy 2} {dummy dummy 2}}
+
+test quad-2 {switches interdigitated A B B A} -body {
+    lmap well {p n} {
+        lassign [lrange [placement::quad_well $well] 1 end-1] first second third fourth
+        expr {$first eq $fourth && $second eq $third && $first ne $second}
+    }
+} -result {1 1}
+
+test quad-3 {each well holds the switches of its own side} -body {
+    lmap well {p n} {
+        lsort -unique [sides [lrange [placement::quad_well $well] 1 end-1]]
+    }
+} -result {p n}
+
+test quad-4 {four fingers a switch, gates and strips of a dummy on the source} -body {
+    lmap well {p n} {
+        lassign [placement::quad_fingers $well] gates strips
+        list [llength $gates] [llength $strips] \
+            [lindex $gates 0] [lindex $gates end] [lrange $strips 0 1] [lrange $strips end-1 end]
+    }
+} -result {{10 11 dp dp {dp dp} {dp dp}} {10 11 dn dn {dn dn} {dn dn}}}
+
+test quad-5 {drain strips alternate with shared sources} -body {
+    lassign [placement::quad_fingers p] gates strips
+    lrange $strips 1 end-1
+} -result {dp out_p dp out_n dp out_n dp out_p dp}
+
+puts "sink row"
+
+test sink-1 {every sink centres on the middle of the row} -body {
+    set row [placement::sink_row]
+    set middle [expr {([llength $row] - 1) / 2.0}]
+    lsort -unique [lmap value [dict values [centroids $row]] {expr {$value == $middle}}]
+} -result 1
+
+test sink-2 {row is its own mirror image} -body {
+    set row [placement::sink_row]
+    expr {$row eq [lreverse $row]}
+} -result 1
+
+test sink-3 {drain strips a sink, two fingers of 50 um each} -body {
+    counts [placement::sink_row]
+} -result {xmhn 4 xmhp 4 xmsn 2 xmsp 2}
+
+test sink-4 {base and high-linearity groups alternate by side} -body {
+    sides [lrange [placement::sink_row] 0 5]
+} -result {p n n p p n}
+
+puts "degeneration row"
+
+test resistor-1 {shunt at the centre} -body {
+    set row [placement::resistor_row]
+    list [llength $row] [lindex $row [expr {[llength $row] / 2}]]
+} -result {7 xmlp}
+
+test resistor-2 {segments mirror about the shunt} -body {
+    set mirror {xra xrc xrb xrb xrc xra xml xml}
+    set row [lmap name [placement::resistor_row] {string range $name 0 2}]
+    set broken {}
+    foreach name $row other [lreverse $row] {
+        if {[dict get $mirror $name] ne $other} {
+            lappend broken $name
+        }
+    }
+    set broken
+} -result {}
+
+test resistor-3 {both strips of each segment are placed} -body {
+    lsort [placement::resistor_row]
+} -result {xmlp xra1 xra2 xrb1 xrb2 xrc1 xrc2}
+
+cleanupTests
