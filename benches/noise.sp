@@ -43,10 +43,10 @@ let s_out = onoise_spectrum^2
 wrdata noise_density.dat s_out
 
 * Tank centre through the frozen quad
-ac lin 201 1.5e9 2.5e9
+ac lin 401 1.5e9 2.5e9
 let tank = vm(if_p, if_n)
 meas ac tank_peak max tank
-meas ac tank_peak_hz when tank=tank_peak
+meas ac tank_peak_hz when tank=tank_peak*0.9999 rise=1
 let tank_peak_ghz = tank_peak_hz / 1e9
 print tank_peak_ghz
 

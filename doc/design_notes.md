@@ -54,7 +54,7 @@ The p-well junctions were first written as the kit's sky130_fd_pr__model__parasi
 
 ## Crossings on the schematic
 
-The convert and iip3 benches were run once at each crossing that the specification's ranges allow and no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/design/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/crossings/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
+The convert and iip3 benches were run once at each crossing that the specification's ranges allow and no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/design/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
 
 | Crossing | Process, supply, temperature, passives | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
 |---|---|---|---|---|---|---|---|
