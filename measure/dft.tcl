@@ -8,9 +8,8 @@ namespace eval upmix {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
-# Read a wrdata record into a dict: file, names, columns, start, step, count
-proc upmix::readRecord {file} {
-    variable number
+# Return the non-blank lines of a file as pairs of line number and fields
+proc upmix::readLines {file} {
     if {![file isfile $file]} {
         error "$file: missing file"
     }
@@ -18,7 +17,6 @@ proc upmix::readRecord {file} {
     set text [read $channel]
     close $channel
 
-    # split into non-blank lines
     set lines {}
     set index 0
     foreach line [split $text \n] {
@@ -27,6 +25,13 @@ proc upmix::readRecord {file} {
             lappend lines [list $index [regexp -all -inline {\S+} $line]]
         }
     }
+    return $lines
+}
+
+# Read a wrdata record into a dict: file, names, columns, start, step, count
+proc upmix::readRecord {file} {
+    variable number
+    set lines [readLines $file]
     if {[llength $lines] == 0} {
         error "$file: empty record"
     }

@@ -231,20 +231,9 @@ proc bench::stability {options} {
 proc bench::density {name frequency} {
     variable directory
     set file [file join $directory $name]
-    if {![file isfile $file]} {
-        error "$file: missing file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
 
     # check the header and the single row
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines [regexp -all -inline {\S+} $line]
-        }
-    }
+    set lines [lmap entry [upmix::readLines $file] {lindex $entry 1}]
     if {[lindex $lines 0] ne {frequency s_out}} {
         error "$file: wrong header, expected frequency and s_out"
     }

@@ -52,7 +52,7 @@ A check of the operating point at tt found the high-linearity follower finger's 
 
 The p-well junctions were first written as the kit's sky130_fd_pr__model__parasitic__diode_pw2dn subcircuit from its combined model library. Every transient with it stopped on "timestep too small" within the first LO period, and a one-diode deck driven by a 1 GHz sine failed the same way. The card sets a series resistance of 9e-10 ohm, which leaves an internal node with a time constant near 1e-25 s. The blocks now carry a diode model of their own, pw2dn, that keeps the kit card's junction capacitance, grading coefficients, potentials, temperature terms and corner variables (sw_pw_dnw_cj and sw_func_pw_dnw_cj) and drops the series resistance. At 1 V reverse and 1 GHz it gives 38.96 fF for 100 um^2 and 40 um, against 38.98 fF from the kit's card in an AC run, where the card does converge.
 
-## Crossings on the schematic
+## Crossings
 
 The convert and iip3 benches were run once at each crossing that the specification's ranges allow and no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/design/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
 
@@ -65,4 +65,73 @@ The convert and iip3 benches were run once at each crossing that the specificati
 | ss_low_rc | ss, 1.62 V, 85 C, low | 1.88 dB | 1.33 dB | +7.3 dBm | +4.8 dBm | 32.7 mW | 12.3 mW |
 | ff_high_rc | ff, 1.98 V, 85 C, high | -0.93 dB | -0.60 dB | +11.4 dBm | +6.7 dBm | 42.2 mW | 15.7 mW |
 
-Every gain and IIP3 limit holds at every crossing. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.07 dB above the gain limit. At the same corners the schematic at tt gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
+The same command with the core extracted (`--out build/crossings_ext`, after the tank was re-centred) took 25 min 0 s of CPU.
+
+| Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|
+| ss_1v98_cold | 0.46 dB | 0.91 dB | +10.6 dBm | +7.2 dBm | 42.1 mW | 15.7 mW |
+| ff_1v62_hot | 0.96 dB | 0.47 dB | +8.6 dBm | +6.6 dBm | 32.7 mW | 12.3 mW |
+| tt_cold | 1.78 dB | 1.87 dB | +8.8 dBm | +5.7 dBm | 37.3 mW | 13.9 mW |
+| tt_hot | 1.05 dB | 1.06 dB | +9.0 dBm | +5.7 dBm | 37.4 mW | 14.0 mW |
+| ss_low_rc | 1.82 dB | 1.43 dB | +7.4 dBm | +4.2 dBm | 32.7 mW | 12.3 mW |
+| ff_high_rc | -0.97 dB | -0.51 dB | +11.2 dBm | +8.0 dBm | 42.2 mW | 15.7 mW |
+
+Every gain and IIP3 limit holds at every crossing, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.03 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
+
+## Drawn core
+
+layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 203.3 um (11,477 um^2 as signoff reports it). It holds 66 active fingers and four dummies. Each quad p-well is 9.41 by 30.04 um (282.7 um^2, 78.9 um of perimeter), against the 232 um^2 and 74 um that the schematic had planned.
+
+| Group | Fingers | Placement |
+|---|---|---|
+| RF pair | 4 halves of 4 x 25 um, l 0.15 | two-by-two common centroid, xm1a xm2a over xm2b xm1b |
+| Tail sinks | one row of 24 x 50 um, l 0.5, 13 shared source strips | drain strips fp fn fn fp sp sn sn sp fp fn fn fp |
+| Finger switches | 2 x 4 x 40 um, l 0.15 | either side of the sink row |
+| Degeneration | six res_high_po 5.73 um strips | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
+| LO quad | 2 wells of 10 x 25 um, l 0.15 | dummy, A B B A by drain strip, dummy |
+
+`signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core, in 5 min 38 s of CPU.
+
+The extracted convert bench at tt took 72.6 s of CPU with 66 fingers, against 28.8 s for the schematic, and gave 0.59 dB (high-linearity) and 0.67 dB (low-power) before the tank was re-centred.
+
+### Sink source returns
+
+The 13 source strips of the sink row run into a bus of metal1 and metal2 stacked, 3.9 um wide, below the row. vss enters at the bus centre through a 5 um wide feed, 2.6 um long, to the tap ring, and the two halves of the bus are mirror images. From the centre to the farthest source strip each side sees 9.48 um of bus (2.43 squares), which is 0.15 ohm with the two layers in parallel at 0.125 ohm/sq each, plus about 7 mohm of via1 and 0.24 ohm of strip tail that every strip has alike. With 6 mA spread along each half, the far end of either side sits about 0.46 mV above the feed, and the two sides match by construction. At gm/Id near 10 per volt this is under 0.03 mA of dI even if one side alone carried it, against the 0.2 mA that 15 dB of leakage allows.
+
+### Problems met while drawing
+
+- In batch mode `magic::gencell` printed "Box tool must be present" and placed devices 0.265 um off. Devices are now made with `magic::gencell_makecell` and placed with `getcell ... child 0 0 parent X Y`, which puts the device centre exactly.
+- Below l 0.26 um the generator contacts the gates alternately at the top and the bottom, so an A B B A well has both LO nets at each end, and the guard ring's top and bottom metal blocked the way out. The well body is tied to its source through the ring's side metal, and metal1 stubs take the gate pads to metal2 bars.
+- Magic's via.5a rule gave 1,080 errors, because the 0.23 um strips are narrower than a via1 tile. Every via tile now has a metal1 pad that extends 0.05 um past it.
+- Magic moved the vss port label from metal1 onto the via array of the feed. The label now sits on the tap ring's metal1.
+- Deep n-wells must be 6.3 um apart, so the two quad wells sit at x = +/-9 um, and the gap carries the metal3 LO gate straps.
+- The miswired-quarter fault first broke the build instead of LVS, because the bar code asked for a net that the patch had left without pads. Bars are now drawn only for nets that have pads.
+- dp first coupled 25.4 fF to out_p but 22.4 fF to out_n. The quad's bars were reordered, which gave 25.2 and 24.2 fF.
+
+Known asymmetries that stay: fp and fn see 55.7 and 54.1 fF to vss, sp and sn 53.4 and 51.9 fF, and da and db 6.6 and 12.9 fF, because the resistor row's wiring is not mirrored. The shunt's 40 um strips are tapped by one metal2 bar each, which may add a few ohms to its 8 ohm on-resistance. It was not extracted with resistance.
+
+## Tank re-centred on the extracted core
+
+The noise bench prints the tank centre as the peak of the IF response through the frozen quad (tank_peak_ghz). With the quad's junctions drawn into the schematic it read 1.905 GHz at tt. On the extracted core it read 1.827 GHz, because the out nets carry about 70 fF of wiring and overlap to the RF drains that the schematic lacked, and the conversion gain fell to 0.59 dB at tt. The tank capacitor went from 20.4 to 19.35 um a side (0.83 to 0.75 pF), which put the peak at 1.900 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The whole `signoff run signoff/upmix.toml` then gave 1.52 dB at tt and 0.03 dB at worst (low-power mode, ss_hot).
+
+## Headroom on the extracted core
+
+The headroom bench now prints node voltages only, because an extracted core has no device names to probe. Saturation voltages were read once from the schematic at the same bias (a scratch deck of `@m` prints, not committed), and the margins below are the extracted Vds minus those. The commands were `signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/headroom_ext` and the same with `--schematic --out build/headroom_sch`. A capacitance-only extraction leaves the operating point where the schematic puts it: every node agrees within 0.3 mV, so one table serves both.
+
+| Margin (Vds minus Vdsat) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Tail sink, base | 0.34 V | 0.21 V | 0.18 V | 0.45 V |
+| Tail sink, high-linearity finger | 0.30 V | 0.18 V | 0.14 V | 0.42 V |
+| RF pair | 0.25 V | 0.18 V | 0.15 V | 0.31 V |
+| LO switch | 0.74 V | 0.77 V | 0.71 V | 0.69 V |
+| Follower sink | 0.69 V | 0.49 V | 0.47 V | 0.90 V |
+
+| Node | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Sink drain | 0.50 V | 0.37 V | 0.39 V | 0.65 V |
+| RF gate | 1.45 V | 1.34 V | 1.33 V | 1.55 V |
+| RF drain (quad common source) | 0.88 V | 0.67 V | 0.70 V | 1.10 V |
+| LO gate | 1.72 V | 1.56 V | 1.55 V | 1.88 V |
+| Tank | 1.74 V | 1.56 V | 1.56 V | 1.92 V |
+
+The saturation voltages used were 0.17, 0.15, 0.20 and 0.20 V for the sinks, 0.13, 0.13, 0.16 and 0.14 V for the RF pair, 0.12, 0.12, 0.15 and 0.13 V for the switches and 0.17, 0.15, 0.20 and 0.20 V for the follower sinks, at tt, ss_cold, ss_hot and ff_hot.
