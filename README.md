@@ -11,14 +11,16 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit in `spice/`, and `spice/upmix.spice` connects them with estimated wire loads.
+Every block is one hand-written SPICE subcircuit in `spice/`, and `spice/upmix.spice` connects them with estimated wire loads. The core is also drawn in Magic, and every bench simulates its extraction.
 
 | Block | Contents |
 |---|---|
 | upmix_bias | Reference diode for iref, mirror lines to the tail and follower sinks, RF gate divider with an RF-half replica, LO gate divider with a switch replica, res_high_po feed resistors and MIM coupling capacitors |
-| upmix_core | RF pair (four halves for a common centroid), split tail sinks with high-linearity fingers switched in their drains, three res_high_po degeneration segments with the lp shunt across the middle one, LO quad in isolated p-wells with bodies on the common sources |
+| upmix_core | RF pair (four halves for a common centroid), split tail sinks with high-linearity fingers switched in their drains, three res_high_po degeneration segments with the lp shunt across the middle one, LO quad in isolated p-wells with bodies on the common sources. Drawn by `layout/upmix_core.tcl` |
 | upmix_load | Lumped 7 nH coil of Q 8 per side to vdd, res_high_po de-Q shunt, MIM tank capacitor per side, no trim |
-| upmix_follower | NMOS source followers with bodies on their sources, mirrored sinks with high-linearity fingers |
+| upmix_follower | NMOS source followers in isolated p-wells with bodies on their sources, mirrored sinks with high-linearity fingers |
+
+The p-well junctions of the followers are in their schematic as a diode model of the project's own (`pw2dn`), which keeps the kit's junction card but drops its series resistance, because the kit's card stalls ngspice's transient. The design notes give the details.
 
 ## Pins
 
@@ -29,42 +31,64 @@ Every block is one hand-written SPICE subcircuit in `spice/`, and `spice/upmix.s
 | if_p, if_n | IF output, DC-coupled follower outputs into the next filter's input (2 kohm floating, 0.25 pF a side) |
 | iref | 100 uA reference sunk by the IP |
 | hl, lp | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
-| vdd, vss | Supply and ground of bias, load, followers and substrate |
+| vdd | Supply of bias, load and followers, and of the deep n-wells under the quad and the followers |
+| vss | Ground of bias and followers, and the substrate |
 | vss_core | Return of the tail sinks, so that a testbench can read the tail current |
+
+The IP has no control logic, so it has no logic bench, reset test or OpenROAD flow.
+
+## Layout
+
+The drawn core is 56.3 by 203.3 um (11,477 um^2) and holds 66 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`.
+
+![Drawn core](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (first-cut transistors, estimated junction areas and wire loads) in the run `signoff run signoff/upmix.toml` of 2026-12-24 on the commit that added this table. No layout is drawn and no model exists yet. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The figures below come from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-24, on the commit that added this table, with the core extracted by Magic (capacitance only) and the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt. No model exists yet.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 1.76 dB | 0.25 dB (ss_hot) | schematic |
-| Conversion gain, low-power | at least -2 dB | 1.65 dB | -0.14 dB (ss_hot) | schematic |
-| IIP3, high-linearity | at least +5 dBm | +9.6 dBm | +9.6 dBm (tt) | schematic |
-| IIP3, low-power | at least -3 dBm | +4.6 dBm | +4.6 dBm (tt) | schematic |
-| LO leakage below the wanted IF | at least 15 dB | | 30.3 dB (worst sample) | schematic |
-| Power, high-linearity | at most 40 mW | 37.1 mW | | schematic |
-| Power, low-power | at most 16 mW | 13.9 mW | | schematic |
-| Tail settling after a mode edge | at most 500 ns | 44 ns | 47 ns (ss_hot) | schematic |
-| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -30.3 dB | -27.3 dB (ff_hot) | schematic |
+| Conversion gain, high-linearity | at least -2 dB | 1.52 dB | 0.14 dB (ss_hot) | extracted core |
+| Conversion gain, low-power | at least -2 dB | 1.56 dB | 0.03 dB (ss_hot) | extracted core |
+| IIP3, high-linearity | at least +5 dBm | +9.0 dBm | +9.0 dBm (tt) | extracted core |
+| IIP3, low-power | at least -3 dBm | +5.8 dBm | +5.2 dBm (ss_hot) | extracted core |
+| LO leakage below the wanted IF | at least 15 dB | | 28.4 dB (worst sample) | extracted core |
+| Power, high-linearity | at most 40 mW | 37.3 mW | | extracted core |
+| Power, low-power | at most 16 mW | 13.9 mW | | extracted core |
+| Tail settling after a mode edge | at most 500 ns | 45 ns | 48 ns (ss_hot) | extracted core |
+| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -29.6 dB | -28.4 dB (ff_hot) | extracted core |
+| Main function of the drawn core | at least -6 dB | 1.52 dB | 0.03 dB (ss_hot) | extracted core |
 | Model against transistors, gain | at most 0.5 dB | not built | | model not built yet |
-| Gain flatness, RF 50 to 850 MHz (stretch) | at most 1.5 dB | 0.76 dB | | schematic |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 14.5 dB | 15.2 dB (ff_hot) | schematic, .noise with the quad frozen |
+| Gain flatness, RF 50 to 850 MHz (stretch) | at most 1.5 dB | 0.65 dB | | extracted core |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.5 dB | 18.4 dB (ss_hot), missed | extracted core, .noise with the quad frozen |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The quad is frozen by a DC offset behind the LO feed resistors, the frozen noise figure is read at 1.9 GHz against 100 ohm at 290 K, and 0.9 dB is added for harmonic folding. The differential stability figure is extrapolated from the envelope's decay rate, because a tank of loaded Q near 3.6 has already reached the simulator's floor 5 ns after the kick; the measurement code prints which figures were read directly.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench freezes the quad with a DC offset behind the LO feed resistors and reads the output noise density S_out at 1.9 GHz. It then switches the quad with the LO in the same deck and reads the conversion gain A_c from the source EMF, and reports NF_DSB = S_out / (2 4kT0 R_s A_c^2) with R_s = 100 ohm and T0 = 290 K. The stretch row misses at ss_hot, where the conversion gain is lowest, and stands on `signoff/pending`. The differential stability figure is extrapolated from the envelope's decay rate, because a tank of loaded Q near 3.6 has already reached the simulator's floor 5 ns after the kick; the measurement code prints which figures were read directly.
+
+The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow (slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives, fast transistors with high ones), on the schematic and on the extracted core. Every gain and IIP3 limit holds there, and the weakest case is fast transistors with high passives at -0.97 dB of gain. The tables are in `doc/design_notes.md`.
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, tclsh with tcllib, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, tclsh with tcllib, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, draw the core, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
 
 ```
 bash .ci/run
 make main
 ```
 
-`make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
+`make build` draws the core into `build/gds/upmix_core.gds`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
 
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. The project currently ends SIGNOFF OPEN: every failing item is on `signoff/pending`, which CI prints.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration ends SIGNOFF PASS. The whole mixer's ends SIGNOFF OPEN, because the model is not built yet: every failing item is on `signoff/pending`, which CI prints.
+
+## Configurations
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core extracted, at every corner, and the follower fault |
+| signoff/upmix_core.toml | analog | DRC in both of the kit's decks, LVS, extraction and the main function of the drawn core at every corner, and the miswired-quarter fault |
+| signoff/design/upmix_crossings.toml | (not run by CI) | The crossings of the specified ranges |
+| signoff/design/upmix_pwell.toml | (not run by CI) | The extracted core with the full p-well junction added on the RF drains |
+| signoff/design/upmix_rc.toml | (not run by CI) | LO leakage with a resistance and capacitance extraction of the core |
 
 ## Testbenches
 
@@ -76,11 +100,11 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | mode | LO static, mode pins stepped both ways with 1 ns edges | settle_ns |
 | stability | LO static, far ends of the load capacitors stepped in opposite directions, then together, both modes | decay_db |
 | flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz | flatness_db |
-| noise | Leaf blocks with the quad frozen, .noise at 1.9 GHz | nf_dsb_db |
-| headroom | Operating point with the LO static, each corner | saturation margins and node voltages |
+| noise | Leaf blocks with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
+| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages and node voltages |
 
-Every bench drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
+Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and the noise deck wires the leaf blocks itself. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, with an empty HOME, took 2 min 13 s on 8 cores, of which `make check` took 130 s.
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, tclsh, signoff and the PDK are present, and runs `make check`. CI_TIME_LINE
