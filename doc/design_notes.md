@@ -135,3 +135,16 @@ The headroom bench now prints node voltages only, because an extracted core has 
 | Tank | 1.74 V | 1.56 V | 1.56 V | 1.92 V |
 
 The saturation voltages used were 0.17, 0.15, 0.20 and 0.20 V for the sinks, 0.13, 0.13, 0.16 and 0.14 V for the RF pair, 0.12, 0.12, 0.15 and 0.13 V for the switches and 0.17, 0.15, 0.20 and 0.20 V for the follower sinks, at tt, ss_cold, ss_hot and ff_hot.
+
+## Quad p-well junction against Magic's well capacitance
+
+Magic extracts each quad p-well over its deep n-well as a linear 36.95 fF to vdd. The kit's pw2dn junction card for the drawn well (282.7 um^2, 78.9 um) gives 126 fF at the ss_hot bias (RF drain at 0.70 V, vdd 1.62 V, cap high) and 102 fF at tt, read by an AC run of the card in a scratch deck. The excess of 89 fF was added from each RF drain to vdd in a copy of the extraction, and convert and iip3 were run at ss_hot with `signoff sim signoff/design/upmix_pwell.toml convert iip3 --corner ss_hot -j 2 --out build/pwell_run`, against the plain extraction through the same configuration (`-D variant=pwell_none --out build/pwell_none_run`). The copies were made with `sed '/^\.ends/i ...'` on build/extracted/upmix_core.spice, which `signoff extract signoff/upmix_core.toml upmix_core` writes.
+
+| Figure at ss_hot | Extraction | With the junction excess | Change |
+|---|---|---|---|
+| Gain, high-linearity | 0.14 dB | 0.01 dB | -0.13 dB |
+| Gain, low-power | 0.03 dB | 0.37 dB | +0.34 dB |
+| IIP3, high-linearity | +13.2 dBm | +13.2 dBm | -0.03 dB |
+| IIP3, low-power | +5.2 dBm | +2.7 dBm | -2.4 dB |
+
+Every row still holds with the excess, but low-power IIP3 loses 2.4 dB of its 8.2 dB margin, so the linear extraction flatters that row. The capacitance on the quad's common sources is charged at twice the LO through each crossover, which is the likely path, but no run has isolated it.
