@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first-cut circuit was brought up, with its cause and the fix. Figures come from the schematic (SKY130 models, estimated junction areas and wire loads), run with `signoff sim signoff/upmix.toml BENCH --corner CORNER` unless another run is named.
+Each entry is a failure met while the circuit was brought up or drawn, with its cause and the fix, or a run made outside CI with its result. Figures up to the section on the kit's junction card come from the first schematic (SKY130 models, estimated junction areas and wire loads), run with `signoff sim signoff/upmix.toml BENCH --corner CORNER` unless another run is named. From the section on the drawn core on, the same command simulates the core from its Magic extraction, and each section says which netlist it used.
 
 ## Tank centred at 2.19 GHz
 
