@@ -4,7 +4,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check main lock
+.PHONY: all build test check main plots lock
 
 all: build
 
@@ -35,6 +35,10 @@ check: build test
 # Whole mixer at the typical corner, both modes
 main: build
 	signoff sim signoff/upmix.toml convert --corner tt
+
+# Redraw the committed pictures
+plots: build
+	$(PYTHON_EXE) doc/plot_layout.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
