@@ -32,8 +32,10 @@ The p-well junctions of the followers are in their schematic as a diode model of
 | iref | 100 uA reference sunk by the IP |
 | hl, lp | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
 | vdd | Supply of bias, load and followers, and of the deep n-wells under the quad and the followers |
-| vss | Ground of bias and followers, and the substrate |
-| vss_core | Return of the tail sinks, so that a testbench can read the tail current |
+| vss | Ground of bias and followers |
+| vss_core | Return of the tail sinks and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
+
+vss and vss_core are joined through the substrate, so both must go to ground together.
 
 The IP has no control logic, so it has no logic bench, reset test or OpenROAD flow.
 
