@@ -552,7 +552,7 @@ test noise-4 {missing density file} -body {
 test noise-5 {garbled density} -body {
     set directory [folder noise-5]
     writeNoiseRecord [file join $directory noise_gain.dat] 1.25
-    copyCase garbled_density.dat $directory noise_density.dat
+    copyCase garbled_density.rec $directory noise_density.dat
     refusal $directory noise
 } -match glob -result {*noise_density.dat: non-numeric field "2.68451385O5e-16"}
 
