@@ -4,11 +4,12 @@
 
 * RF pair, two halves per side for the common centroid
 * 200 um a side at 30 uA/um puts gm/Id near 9 at 6 mA, so 2/gm stays small against R_deg
-* 25 um fingers, because 850 MHz needs no shorter gate and every finger is a device once extracted
-xm1a dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-xm1b dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-xm2b dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+* 12.5 um fingers, because the kit contacts each poly gate at one end only, which keeps the gate
+* resistance near 130 ohm a side, small against the source and the degeneration
+xm1a dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xm1b dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xm2b dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 
 * Split tail sinks, base fingers
 * 2 mA at the 10 uA/um reference density, which keeps Vdsat near 0.17 V; L 0.5 for matching
@@ -40,9 +41,10 @@ xmlp da lp db vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=2 ad=11.6 as=23.2 pd=80
 * LO quad in two isolated p-wells, bodies on the common sources
 * vdd reaches only the deep n-wells, so the well junctions come from the extraction
 * 100 um per switch holds 3 mA at balance near the replica's density of 30 uA/um
-xq1 out_p log_p dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
-xq2 out_n log_n dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
-xq3 out_p log_n dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
-xq4 out_n log_p dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=4 ad=14.5 as=18.1 pd=101.2 ps=126.5
+* 12.5 um fingers, because one-ended 25 um poly gates put about 1 kohm before each switch and cost 6.4 dB
+xq1 out_p log_p dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xq2 out_n log_n dp dp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xq3 out_p log_n dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
+xq4 out_n log_p dn dn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 
 .ends upmix_core

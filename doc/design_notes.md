@@ -148,3 +148,17 @@ Magic extracts each quad p-well over its deep n-well as a linear 36.95 fF to vdd
 | IIP3, low-power | +5.2 dBm | +2.7 dBm | -2.4 dB |
 
 Every row still holds with the excess, but low-power IIP3 loses 2.4 dB of its 8.2 dB margin, so the linear extraction flatters that row. The capacitance on the quad's common sources is charged at twice the LO through each crossover, which is the likely path, but no run has isolated it.
+
+## LO gate resistance found by a resistance extraction
+
+A leak run on a resistance-and-capacitance extraction of the core was made outside CI with signoff/design/upmix_rc.toml. The full run of 20 mismatch samples was started with `signoff sim signoff/design/upmix_rc.toml leak --corner tt -j 3 --out build/rc_run` and stopped after 12.5 min of CPU on each of its first three samples, none finished, because the extraction holds 6,060 resistors (4,157 of them on vss) and 20 samples would have taken several CPU-hours. A nominal run took its place: `signoff sim signoff/design/upmix_rc.toml leak --corner tt --samples 0 --out build/rc_nominal`, 23 min 0 s of CPU. The same bench without mismatch was run on the capacitance-only extraction (`signoff sim signoff/upmix.toml leak --corner tt --samples 0 --out build/c_nominal`) and on the schematic (`--schematic --out build/s_nominal`).
+
+| Netlist of the core, tt, no mismatch | Wanted IF at the output | LO at the output | lo_leak_db |
+|---|---|---|---|
+| Schematic | -9.1 dBV | -76.0 dBV | 66.9 dB |
+| Capacitance-only extraction, 25 um quad fingers | -9.6 dBV | -61.5 dBV | 51.8 dB |
+| Resistance and capacitance, 25 um quad fingers | -16.0 dBV | -40.1 dBV | 24.1 dB |
+
+The resistance extraction lost 6.4 dB of conversion gain. Below l 0.26 um the kit's generator contacts each gate finger at one end only, so each 25 um quad finger put 4.24 kohm of poly in series with its gate in Magic's extraction, about 1 kohm a switch against roughly 0.2 pF of gate, a pole near 0.8 GHz under a 1.95 GHz LO. The source returns were not the cause: the operating point of the resistance extraction puts sp and sn within 1 uV of each other, so the sinks stay balanced. Adding 4,243 ohm in series with each quad gate of the capacitance-only netlist, by hand in a scratch copy, reproduced the loss (-16.1 dBV). Scaled to what 12.5 um fingers give (1,061 ohm a finger with eight fingers a switch), the same copy lost nothing (-9.2 dBV), and 471 and 265 ohm gave -9.3 and -9.4 dBV. The same test on the RF gates at 4,243 ohm a finger moved the noise estimate from 17.51 to 18.39 dB and the gain at 50 MHz by -0.23 dB, and at 1,061 ohm to 18.33 dB and -0.16 dB.
+
+The quad and the RF pair were redrawn with 12.5 um fingers, eight a switch and eight an RF half. The capacitance-only extraction, on which every row in CI runs, cannot show gate resistance, so the widest fingers are kept only for the sinks, the finger switches and the lp shunt, which carry DC or a mode level.
