@@ -36,8 +36,8 @@ proc placement::rf_quarters {} {
 # Return the owner of each drain strip in a quad well, dummies at the ends
 proc placement::quad_well {well} {
     switch -- $well {
-        p {return {dummy xq1 xq2 xq2 xq1 dummy}}
-        n {return {dummy xq3 xq4 xq4 xq3 dummy}}
+        p {return {dummy xq1 xq2 xq2 xq1 xq1 xq2 xq2 xq1 dummy}}
+        n {return {dummy xq3 xq4 xq4 xq3 xq3 xq4 xq4 xq3 dummy}}
     }
     error "unknown quad well $well"
 }

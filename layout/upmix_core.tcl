@@ -152,13 +152,13 @@ proc pin {name layer x y {port 1}} {
 set sinkY 0.0
 set switchX 12.75
 set resistorY 50.0
-set rfBottom 88.0
-set rfTop 118.1
-set rfColumn 2.4
-set quadY 152.1
-set quadX 9.0
+set rfBottom 81.75
+set rfTop 99.35
+set rfColumn 3.36
+set quadY 120.85
+set quadX 11.0
 set spineX {sp -7.8 dp -6.4 rfg_p -5.0 log_p -1.0 log_n 1.0 rfg_n 5.0 dn 6.4 sn 7.8}
-set ring {-28.0 -32.0 28.0 171.0}
+set ring {-28.0 -32.0 28.0 133.5}
 
 # Sink row and finger switches
 # The row has no bottom gate contacts, so its strips sit 0.155 um below its centre.
@@ -261,28 +261,30 @@ rect metal1 -1.25 [expr {$y - 20.39}] -0.85 [expr {$y + 20.39}]
 
 # RF pair as a two-by-two common centroid
 set gateBars [dict create \
-    bottom [dict create rfg_p [list [expr {$rfBottom - 14.3}] [expr {$rfBottom - 13.8}]] \
-                        rfg_n [list [expr {$rfBottom - 15.3}] [expr {$rfBottom - 14.8}]]] \
-    middle [dict create rfg_p [list [expr {$rfBottom + 14.3}] [expr {$rfBottom + 14.8}]] \
-                        rfg_n [list [expr {$rfBottom + 15.3}] [expr {$rfBottom + 15.8}]]] \
-    top [dict create rfg_p [list [expr {$rfTop + 13.8}] [expr {$rfTop + 14.3}]] \
-                     rfg_n [list [expr {$rfTop + 14.8}] [expr {$rfTop + 15.3}]]]]
+    bottom [dict create rfg_p [list [expr {$rfBottom - 8.05}] [expr {$rfBottom - 7.55}]] \
+                        rfg_n [list [expr {$rfBottom - 9.05}] [expr {$rfBottom - 8.55}]]] \
+    middle [dict create rfg_p [list [expr {$rfBottom + 8.05}] [expr {$rfBottom + 8.55}]] \
+                        rfg_n [list [expr {$rfBottom + 9.05}] [expr {$rfBottom + 9.55}]]] \
+    top [dict create rfg_p [list [expr {$rfTop + 7.55}] [expr {$rfTop + 8.05}]] \
+                     rfg_n [list [expr {$rfTop + 8.55}] [expr {$rfTop + 9.05}]]]]
 set gatePads {bottom {} middle {} top {}}
 foreach names [placement::rf_quarters] y [list $rfTop $rfBottom] levels {{middle top} {bottom middle}} {
     set taps [newTaps sp dp sn dn]
     foreach name $names x [list -$rfColumn $rfColumn] {
-        device $name sky130_fd_pr__nfet_01v8 $x $y w 25 l 0.15 nf 4
+        device $name sky130_fd_pr__nfet_01v8 $x $y w 12.5 l 0.15 nf 8
         lassign [placement::nets $name] drain gate source
-        foreach strip [strips $x 4 0.15] k {0 1 2 3 4} {
+        set centres [strips $x 8 0.15]
+        foreach strip $centres k [lsearch -all $centres *] {
             addTap [expr {$k % 2 ? $drain : $source}] $strip
         }
-        foreach finger [fingers $x 4 0.15] k {0 1 2 3} {
+        set centres [fingers $x 8 0.15]
+        foreach finger $centres k [lsearch -all $centres *] {
             set level [lindex $levels [expr {$k % 2}]]
-            set pad [expr {$y + ($k % 2 ? 12.775 : -12.775)}]
+            set pad [expr {$y + ($k % 2 ? 6.525 : -6.525)}]
             dict lappend gatePads $level [list $finger $pad $gate]
         }
     }
-    channel [expr {$y - 12.4}] [expr {$y + 12.4}] {sp dp dn sn sn dn dp sp} 16 $taps
+    channel [expr {$y - 6.15}] [expr {$y + 6.15}] {sp dp dn sn sn dn dp sp} 8 $taps
 }
 dict for {level pads} $gatePads {
     set bars [dict get $gateBars $level]
@@ -294,58 +296,60 @@ dict for {level pads} $gatePads {
 # LO quad, one isolated p-well for each RF drain
 set taps [newTaps dp dn out_p out_n]
 set gateBars [dict create \
-    bottom [dict create log_p [list [expr {$quadY - 14.3}] [expr {$quadY - 13.8}]] \
-                        log_n [list [expr {$quadY - 15.3}] [expr {$quadY - 14.8}]]] \
-    top [dict create log_p [list [expr {$quadY + 13.8}] [expr {$quadY + 14.3}]] \
-                     log_n [list [expr {$quadY + 14.8}] [expr {$quadY + 15.3}]]]]
+    bottom [dict create log_p [list [expr {$quadY - 8.05}] [expr {$quadY - 7.55}]] \
+                        log_n [list [expr {$quadY - 9.05}] [expr {$quadY - 8.55}]]] \
+    top [dict create log_p [list [expr {$quadY + 7.55}] [expr {$quadY + 8.05}]] \
+                     log_n [list [expr {$quadY + 8.55}] [expr {$quadY + 9.05}]]]]
 set gatePads {bottom {} top {}}
+set quadNf [llength [lindex [placement::quad_fingers p] 0]]
+set outerStrip [expr {$quadNf / 2.0 * $pitch(0.15)}]
 foreach well {p n} x [list -$quadX $quadX] {
-    device quad_$well sky130_fd_pr__nfet_01v8 $x $quadY w 25 l 0.15 nf 10 viagl 100 viagr 100
+    device quad_$well sky130_fd_pr__nfet_01v8 $x $quadY w 12.5 l 0.15 nf $quadNf viagl 100 viagr 100
     lassign [placement::quad_fingers $well] gates nets
     set source [lindex $nets 0]
-    foreach strip [strips $x 10 0.15] net $nets {
+    foreach strip [strips $x $quadNf 0.15] net $nets {
         addTap $net $strip
     }
-    foreach finger [fingers $x 10 0.15] gate $gates k [lsearch -all $gates *] {
+    foreach finger [fingers $x $quadNf 0.15] gate $gates k [lsearch -all $gates *] {
         if {$gate ne $source} {
-            set pad [expr {$quadY + ($k % 2 ? 12.775 : -12.775)}]
+            set pad [expr {$quadY + ($k % 2 ? 6.525 : -6.525)}]
             dict lappend gatePads [expr {$k % 2 ? "top" : "bottom"}] [list $finger $pad $gate]
         }
     }
 
     # Tie the well body and the dummies to the source
-    rect metal1 [expr {$x - 3.0}] [expr {$quadY - 12.4}] [expr {$x - 2.4}] [expr {$quadY + 12.4}]
-    rect metal1 [expr {$x + 2.4}] [expr {$quadY - 12.4}] [expr {$x + 3.0}] [expr {$quadY + 12.4}]
-    rect metal1 [expr {$x - 2.515}] [expr {$quadY - 12.9}] [expr {$x - 1.805}] [expr {$quadY - 12.4}]
-    rect metal1 [expr {$x + 1.805}] [expr {$quadY + 12.4}] [expr {$x + 2.515}] [expr {$quadY + 12.9}]
+    rect metal1 [expr {$x - $outerStrip - 0.6}] [expr {$quadY - 6.15}] [expr {$x - $outerStrip}] [expr {$quadY + 6.15}]
+    rect metal1 [expr {$x + $outerStrip}] [expr {$quadY - 6.15}] [expr {$x + $outerStrip + 0.6}] [expr {$quadY + 6.15}]
+    rect metal1 [expr {$x - $outerStrip - 0.115}] [expr {$quadY - 6.65}] [expr {$x - $outerStrip + 0.595}] [expr {$quadY - 6.15}]
+    rect metal1 [expr {$x + $outerStrip - 0.595}] [expr {$quadY + 6.15}] [expr {$x + $outerStrip + 0.115}] [expr {$quadY + 6.65}]
 
     # Isolate the well and tap its n-well ring at the top
-    setBox [expr {$x - 5.735}] [expr {$quadY - 16.05}] [expr {$x + 5.735}] [expr {$quadY + 16.05}]
+    setBox [expr {$x - $outerStrip - 3.335}] [expr {$quadY - 9.8}] [expr {$x + $outerStrip + 3.335}] [expr {$quadY + 9.8}]
     sky130::deep_nwell_draw
-    rect mcon [expr {$x - 4.7}] [expr {$quadY + 15.995}] [expr {$x + 4.7}] [expr {$quadY + 16.165}]
+    rect mcon [expr {$x - $outerStrip - 2.3}] [expr {$quadY + 9.745}] [expr {$x + $outerStrip + 2.3}] [expr {$quadY + 9.915}]
 }
-set quadBars [channel [expr {$quadY - 12.4}] [expr {$quadY + 12.4}] \
-    {{dp dn} out_p out_n {dp dn} out_n out_p} 18 $taps]
+set quadBars [channel [expr {$quadY - 6.15}] [expr {$quadY + 6.15}] \
+    {{dp dn} out_p out_n {dp dn} out_n out_p} 12 $taps]
 dict for {level pads} $gatePads {
     set bars [dict get $gateBars $level]
     dict for {net tiles} [stubs $pads $bars] {
         bar {*}[dict get $bars $net] $tiles [list [spineTile [dict get $spineX $net]]]
     }
 }
-spine [dict get $spineX log_p] [expr {$quadY - 14.4}] [expr {$quadY + 14.4}]
-spine [dict get $spineX log_n] [expr {$quadY - 15.4}] [expr {$quadY + 15.4}]
-rect metal1 [expr {-$quadX - 4.76}] [expr {$quadY + 15.935}] [expr {$quadX + 4.76}] [expr {$quadY + 16.225}]
+spine [dict get $spineX log_p] [expr {$quadY - 8.15}] [expr {$quadY + 8.15}]
+spine [dict get $spineX log_n] [expr {$quadY - 9.15}] [expr {$quadY + 9.15}]
+rect metal1 [expr {-$quadX - $outerStrip - 2.36}] [expr {$quadY + 9.685}] [expr {$quadX + $outerStrip + 2.36}] [expr {$quadY + 9.975}]
 
 # Spines between the bands
 set sinkLow [expr {$sinkY - 20.055}]
 foreach net {sp sn} {
-    spine [dict get $spineX $net] $sinkLow [expr {$rfTop + 12.5}]
+    spine [dict get $spineX $net] $sinkLow [expr {$rfTop + 6.25}]
 }
 foreach net {dp dn} {
-    spine [dict get $spineX $net] [expr {$rfBottom - 12.5}] [expr {$quadY + 12.5}]
+    spine [dict get $spineX $net] [expr {$rfBottom - 6.25}] [expr {$quadY + 6.25}]
 }
 foreach net {rfg_p rfg_n} {
-    spine [dict get $spineX $net] [expr {$rfBottom - 15.4}] [expr {$rfTop + 15.4}]
+    spine [dict get $spineX $net] [expr {$rfBottom - 9.15}] [expr {$rfTop + 9.15}]
 }
 
 # Substrate tap ring to vss
@@ -366,8 +370,8 @@ proc barMiddle {bars net} {
     lassign [lindex [dict get $bars $net] 0] y0 y1
     return [expr {($y0 + $y1) / 2.0}]
 }
-pin rfg_p metal3 [dict get $spineX rfg_p] [expr {$rfBottom + 15.05}]
-pin rfg_n metal3 [dict get $spineX rfg_n] [expr {$rfBottom + 15.05}]
+pin rfg_p metal3 [dict get $spineX rfg_p] [expr {$rfBottom + 8.8}]
+pin rfg_n metal3 [dict get $spineX rfg_n] [expr {$rfBottom + 8.8}]
 pin log_p metal3 [dict get $spineX log_p] $quadY
 pin log_n metal3 [dict get $spineX log_n] $quadY
 pin out_p metal2 0 [barMiddle $quadBars out_p]
@@ -375,12 +379,12 @@ pin out_n metal2 0 [barMiddle $quadBars out_n]
 pin ntail metal1 0 [expr {$sinkY + 25.9}]
 pin hl metal2 0 [expr {$sinkY + 27.3}]
 pin lp metal1 -1.05 $resistorY
-pin vdd metal1 0 [expr {$quadY + 16.08}]
+pin vdd metal1 0 [expr {$quadY + 9.83}]
 pin vss metal1 10.0 [lindex $ring 1]
 pin sp metal3 [dict get $spineX sp] [expr {$resistorY + 10.0}] 0
 pin sn metal3 [dict get $spineX sn] [expr {$resistorY + 10.0}] 0
-pin dp metal3 [dict get $spineX dp] [expr {$rfTop + 20.0}] 0
-pin dn metal3 [dict get $spineX dn] [expr {$rfTop + 20.0}] 0
+pin dp metal3 [dict get $spineX dp] [expr {$rfTop + 10.4}] 0
+pin dn metal3 [dict get $spineX dn] [expr {$rfTop + 10.4}] 0
 pin fp metal2 0 [barMiddle $sinkBars fp] 0
 pin fn metal2 0 [barMiddle $sinkBars fn] 0
 pin da metal2 -10.0 [expr {$resistorY + 1.2}] 0

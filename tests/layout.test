@@ -55,12 +55,13 @@ test quad-1 {dummy at both ends of each well} -body {
     }
 } -result {{dummy dummy 2} {dummy dummy 2}}
 
-test quad-2 {switches interdigitated A B B A} -body {
+test quad-2 {switches interdigitated A B B A A B B A by drain strip} -body {
     lmap well {p n} {
-        lassign [lrange [placement::quad_well $well] 1 end-1] first second third fourth
-        expr {$first eq $fourth && $second eq $third && $first ne $second}
+        set owners [lrange [placement::quad_well $well] 1 end-1]
+        lassign [lsort -unique $owners] first second
+        string map [list $first A $second B] $owners
     }
-} -result {1 1}
+} -result {{A B B A A B B A} {A B B A A B B A}}
 
 test quad-3 {each well holds the switches of its own side} -body {
     lmap well {p n} {
@@ -68,18 +69,26 @@ test quad-3 {each well holds the switches of its own side} -body {
     }
 } -result {p n}
 
-test quad-4 {four fingers a switch, gates and strips of a dummy on the source} -body {
+test quad-4 {every switch centres on the middle of its well} -body {
+    lmap well {p n} {
+        set slots [placement::quad_well $well]
+        set middle [expr {([llength $slots] - 1) / 2.0}]
+        lsort -unique [lmap value [dict values [centroids $slots]] {expr {$value == $middle}}]
+    }
+} -result {1 1}
+
+test quad-5 {eight fingers a switch, gates and strips of a dummy on the source} -body {
     lmap well {p n} {
         lassign [placement::quad_fingers $well] gates strips
-        list [llength $gates] [llength $strips] \
+        list [counts $gates] [llength $strips] \
             [lindex $gates 0] [lindex $gates end] [lrange $strips 0 1] [lrange $strips end-1 end]
     }
-} -result {{10 11 dp dp {dp dp} {dp dp}} {10 11 dn dn {dn dn} {dn dn}}}
+} -result {{{dp 2 log_n 8 log_p 8} 19 dp dp {dp dp} {dp dp}} {{dn 2 log_n 8 log_p 8} 19 dn dn {dn dn} {dn dn}}}
 
-test quad-5 {drain strips alternate with shared sources} -body {
+test quad-6 {drain strips alternate with shared sources} -body {
     lassign [placement::quad_fingers p] gates strips
     lrange $strips 1 end-1
-} -result {dp out_p dp out_n dp out_n dp out_p dp}
+} -result {dp out_p dp out_n dp out_n dp out_p dp out_p dp out_n dp out_n dp out_p dp}
 
 puts "sink row"
 
