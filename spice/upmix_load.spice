@@ -15,11 +15,11 @@ xrqp vdd out_p vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
 xrqn vdd out_n vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * Tank capacitors, one a side to vdd
-* 0.75 pF with the extracted quad drains and wiring and the follower gate resonates the 7 nH coil
+* 0.76 pF with the extracted quad drains and wiring and the follower gate resonates the 7 nH coil
 * at 1.90 GHz, read at tt through the frozen quad (noise bench, tank_peak_ghz).
 * Single-ended so that the common mode also resonates near 1.9 GHz. A differential capacitor
 * left the common mode near 5 GHz, where the followers' negative input resistance made it oscillate.
-xctp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
-xctn out_n vdd sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
+xctp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=19.45 l=19.45
+xctn out_n vdd sky130_fd_pr__cap_mim_m3_1 w=19.45 l=19.45
 
 .ends upmix_load
