@@ -124,8 +124,9 @@ covers it. Where a later repair changed the architecture, its row says so.
    * - Magic extracts one device per finger, so the first schematic's 240 core fingers
        would have taken CI near 100 minutes on 8 cores once the model was added.
      - serious
-     - The drawn core uses the widest fingers each device allows (66 active fingers).
-       The model's leak samples are operating points of the core.
+     - The sinks, finger switches and lp shunt use 40 to 50 um fingers, and the quad and
+       RF pair 12.5 um fingers because of their one-ended poly gates (98 active fingers).
+       The model's leak samples are to be operating points of the core, with the model.
      - CI time and core-minutes in the README
    * - Once the core is drawn, a planted patch to its schematic moves no figure, so the
        lp-shunt fault would go uncaught.

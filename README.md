@@ -41,7 +41,7 @@ The IP has no control logic, so it has no logic bench, reset test or OpenROAD fl
 
 ## Layout
 
-The drawn core is 56.3 by 203.3 um (11,477 um^2) and holds 66 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, which `make plots` runs.
+The drawn core is 56.3 by 165.8 um (9,361 um^2) and holds 98 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 40 to 50 um fingers, because every finger is a device in the extracted netlist. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, which `make plots` runs.
 
 ![Drawn core](doc/layout.png)
 

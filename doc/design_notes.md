@@ -80,19 +80,19 @@ Every gain and IIP3 limit holds at every crossing, on the schematic and on the e
 
 ## Drawn core
 
-layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 203.3 um (11,477 um^2 as signoff reports it). It holds 66 active fingers and four dummies. Each quad p-well is 9.41 by 30.04 um (282.7 um^2, 78.9 um of perimeter), against the 232 um^2 and 74 um that the schematic had planned.
+layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 98 active fingers and four dummies. Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
 
 | Group | Fingers | Placement |
 |---|---|---|
-| RF pair | 4 halves of 4 x 25 um, l 0.15 | two-by-two common centroid, xm1a xm2a over xm2b xm1b |
+| RF pair | 4 halves of 8 x 12.5 um, l 0.15 | two-by-two common centroid, xm1a xm2a over xm2b xm1b |
 | Tail sinks | one row of 24 x 50 um, l 0.5, 13 shared source strips | drain strips fp fn fn fp sp sn sn sp fp fn fn fp |
 | Finger switches | 2 x 4 x 40 um, l 0.15 | either side of the sink row |
 | Degeneration | six res_high_po 5.73 um strips | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
-| LO quad | 2 wells of 10 x 25 um, l 0.15 | dummy, A B B A by drain strip, dummy |
+| LO quad | 2 wells of 18 x 12.5 um, l 0.15 | dummy, A B B A A B B A by drain strip, dummy |
 
-`signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core, in 5 min 38 s of CPU.
+`signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core.
 
-The extracted convert bench at tt took 72.6 s of CPU with 66 fingers, against 28.8 s for the schematic, and gave 0.59 dB (high-linearity) and 0.67 dB (low-power) before the tank was re-centred.
+The first drawing used 25 um fingers for the quad and the RF pair (66 active fingers, 11,477 um^2). Its extracted convert bench at tt took 72.6 s of CPU, against 28.8 s for the schematic, and gave 0.59 dB (high-linearity) and 0.67 dB (low-power) before the tank was re-centred. Those fingers were shortened after the resistance extraction described below.
 
 ### Sink source returns
 
@@ -106,13 +106,13 @@ The 13 source strips of the sink row run into a bus of metal1 and metal2 stacked
 - Magic moved the vss port label from metal1 onto the via array of the feed. The label now sits on the tap ring's metal1.
 - Deep n-wells must be 6.3 um apart, so the two quad wells sit at x = +/-9 um, and the gap carries the metal3 LO gate straps.
 - The miswired-quarter fault first broke the build instead of LVS, because the bar code asked for a net that the patch had left without pads. Bars are now drawn only for nets that have pads.
-- dp first coupled 25.4 fF to out_p but 22.4 fF to out_n. The quad's bars were reordered, which gave 25.2 and 24.2 fF.
+- dp first coupled 25.4 fF to out_p but 22.4 fF to out_n. The quad's bars were reordered, which gave 25.2 and 24.2 fF, and the 12.5 um quad gives 23.2 and 23.0 fF.
 
 Known asymmetries that stay: fp and fn see 55.7 and 54.1 fF to vss, sp and sn 53.4 and 51.9 fF, and da and db 6.6 and 12.9 fF, because the resistor row's wiring is not mirrored. The shunt's 40 um strips are tapped by one metal2 bar each, which may add a few ohms to its 8 ohm on-resistance. It was not extracted with resistance.
 
 ## Tank re-centred on the extracted core
 
-The noise bench prints the tank centre as the peak of the IF response through the frozen quad (tank_peak_ghz). With the quad's junctions drawn into the schematic it read 1.905 GHz at tt. On the extracted core it read 1.827 GHz, because the out nets carry about 70 fF of wiring and overlap to the RF drains that the schematic lacked, and the conversion gain fell to 0.59 dB at tt. The tank capacitor went from 20.4 to 19.35 um a side (0.83 to 0.75 pF), which put the peak at 1.900 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The whole `signoff run signoff/upmix.toml` then gave 1.52 dB at tt and 0.03 dB at worst (low-power mode, ss_hot).
+The noise bench prints the tank centre as the peak of the IF response through the frozen quad (tank_peak_ghz). With the quad's junctions drawn into the schematic it read 1.905 GHz at tt. On the extracted core it read 1.827 GHz, because the out nets carry about 70 fF of wiring and overlap to the RF drains that the schematic lacked, and the conversion gain fell to 0.59 dB at tt. The tank capacitor went from 20.4 to 19.35 um a side (0.83 to 0.75 pF), which put the peak at 1.900 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The whole `signoff run signoff/upmix.toml` then gave 1.52 dB at tt and 0.03 dB at worst (low-power mode, ss_hot). After the quad and RF pair were redrawn with 12.5 um fingers the out nets carried about 6 fF less and the peak read 1.907 GHz, so the capacitor went to 19.45 um a side (0.76 pF), which read 1.900 GHz.
 
 ## Headroom on the extracted core
 
