@@ -51,18 +51,18 @@ The figures below come from `signoff run signoff/upmix.toml` and `signoff run si
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 1.52 dB | 0.14 dB (ss_hot) | extracted core |
-| Conversion gain, low-power | at least -2 dB | 1.56 dB | 0.03 dB (ss_hot) | extracted core |
+| Conversion gain, high-linearity | at least -2 dB | 1.52 dB | 0.12 dB (ss_hot) | extracted core |
+| Conversion gain, low-power | at least -2 dB | 1.51 dB | -0.07 dB (ss_hot) | extracted core |
 | IIP3, high-linearity | at least +5 dBm | +9.0 dBm | +9.0 dBm (tt) | extracted core |
-| IIP3, low-power | at least -3 dBm | +5.8 dBm | +5.2 dBm (ss_hot) | extracted core |
-| LO leakage below the wanted IF | at least 15 dB | | 28.4 dB (worst sample) | extracted core |
+| IIP3, low-power | at least -3 dBm | +5.7 dBm | +5.7 dBm (ss_hot) | extracted core |
+| LO leakage below the wanted IF | at least 15 dB | | 26.7 dB (worst sample) | extracted core |
 | Power, high-linearity | at most 40 mW | 37.3 mW | | extracted core |
 | Power, low-power | at most 16 mW | 13.9 mW | | extracted core |
 | Tail settling after a mode edge | at most 500 ns | 45 ns | 48 ns (ss_hot) | extracted core |
-| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -29.6 dB | -28.4 dB (ff_hot) | extracted core |
-| Main function of the drawn core | at least -6 dB | 1.52 dB | 0.03 dB (ss_hot) | extracted core |
+| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -29.5 dB | -28.3 dB (ff_hot) | extracted core |
+| Main function of the drawn core | at least -6 dB | 1.51 dB | -0.07 dB (ss_hot) | extracted core |
 | Model against transistors, gain | at most 0.5 dB | not built | | model not built yet |
-| Gain flatness, RF 50 to 850 MHz (stretch) | at most 1.5 dB | 0.65 dB | | extracted core |
+| Gain flatness, RF 50 to 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | extracted core |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.5 dB | 18.4 dB (ss_hot), missed | extracted core, .noise with the quad frozen |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench freezes the quad with a DC offset behind the LO feed resistors and reads the output noise density S_out at 1.9 GHz. It then switches the quad with the LO in the same deck and reads the conversion gain A_c from the source EMF, and reports NF_DSB = S_out / (2 4kT0 R_s A_c^2) with R_s = 100 ohm and T0 = 290 K. The stretch row misses at ss_hot, where the conversion gain is lowest, and stands on `signoff/pending`. The differential stability figure is extrapolated from the envelope's decay rate, because a tank of loaded Q near 3.6 has already reached the simulator's floor 5 ns after the kick; the measurement code prints which figures were read directly.
