@@ -65,18 +65,18 @@ The convert and iip3 benches were run once at each crossing that the specificati
 | ss_low_rc | ss, 1.62 V, 85 C, low | 1.88 dB | 1.33 dB | +7.3 dBm | +4.8 dBm | 32.7 mW | 12.3 mW |
 | ff_high_rc | ff, 1.98 V, 85 C, high | -0.93 dB | -0.60 dB | +11.4 dBm | +6.7 dBm | 42.2 mW | 15.7 mW |
 
-The same command with the core extracted (`--out build/crossings_ext`, after the tank was re-centred) took 25 min 0 s of CPU.
+The same command with the core extracted (`--out build/crossings_ext`), run on the redrawn core with 12.5 um quad and RF fingers and the tank re-centred, took 26 min 34 s of CPU.
 
 | Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
 |---|---|---|---|---|---|---|
-| ss_1v98_cold | 0.46 dB | 0.91 dB | +10.6 dBm | +7.2 dBm | 42.1 mW | 15.7 mW |
-| ff_1v62_hot | 0.96 dB | 0.47 dB | +8.6 dBm | +6.6 dBm | 32.7 mW | 12.3 mW |
-| tt_cold | 1.78 dB | 1.87 dB | +8.8 dBm | +5.7 dBm | 37.3 mW | 13.9 mW |
-| tt_hot | 1.05 dB | 1.06 dB | +9.0 dBm | +5.7 dBm | 37.4 mW | 14.0 mW |
-| ss_low_rc | 1.82 dB | 1.43 dB | +7.4 dBm | +4.2 dBm | 32.7 mW | 12.3 mW |
-| ff_high_rc | -0.97 dB | -0.51 dB | +11.2 dBm | +8.0 dBm | 42.2 mW | 15.7 mW |
+| ss_1v98_cold | 0.43 dB | 0.82 dB | +10.7 dBm | +7.1 dBm | 42.1 mW | 15.7 mW |
+| ff_1v62_hot | 0.98 dB | 0.45 dB | +8.6 dBm | +6.1 dBm | 32.7 mW | 12.3 mW |
+| tt_cold | 1.78 dB | 1.82 dB | +8.9 dBm | +5.5 dBm | 37.3 mW | 13.9 mW |
+| tt_hot | 1.05 dB | 1.01 dB | +9.1 dBm | +5.8 dBm | 37.4 mW | 14.0 mW |
+| ss_low_rc | 1.84 dB | 1.37 dB | +7.5 dBm | +4.6 dBm | 32.6 mW | 12.3 mW |
+| ff_high_rc | -0.98 dB | -0.56 dB | +11.3 dBm | +7.5 dBm | 42.2 mW | 15.7 mW |
 
-Every gain and IIP3 limit holds at every crossing, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.03 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
+Every gain and IIP3 limit holds at every crossing, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.02 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
 
 ## Drawn core
 
@@ -138,16 +138,16 @@ The saturation voltages used were 0.17, 0.15, 0.20 and 0.20 V for the sinks, 0.1
 
 ## Quad p-well junction against Magic's well capacitance
 
-Magic extracts each quad p-well over its deep n-well as a linear 36.95 fF to vdd. The kit's pw2dn junction card for the drawn well (282.7 um^2, 78.9 um) gives 126 fF at the ss_hot bias (RF drain at 0.70 V, vdd 1.62 V, cap high) and 102 fF at tt, read by an AC run of the card in a scratch deck. The excess of 89 fF was added from each RF drain to vdd in a copy of the extraction, and convert and iip3 were run at ss_hot with `signoff sim signoff/design/upmix_pwell.toml convert iip3 --corner ss_hot -j 2 --out build/pwell_run`, against the plain extraction through the same configuration (`-D variant=pwell_none --out build/pwell_none_run`). The copies were made with `sed '/^\.ends/i ...'` on build/extracted/upmix_core.spice, which `signoff extract signoff/upmix_core.toml upmix_core` writes.
+Magic extracts each quad p-well of the redrawn core over its deep n-well as a linear 30.2 fF to vdd. The kit's pw2dn junction card for the drawn well (232.4 um^2, 61.6 um) gives 102.7 fF at the ss_hot bias (RF drain at 0.70 V, vdd 1.62 V, cap high) and 82.8 fF at tt, read by an AC run of the card in a scratch deck. The excess of 72.5 fF was added from each RF drain to vdd in a copy of the extraction, and convert and iip3 were run at ss_hot with `signoff sim signoff/design/upmix_pwell.toml convert iip3 --corner ss_hot -j 2 --out build/pwell_run`, against the plain extraction through the same configuration (`-D variant=pwell_none --out build/pwell_none_run`). The copies were made with `sed '/^\.ends/i ...'` on build/extracted/upmix_core.spice, which `signoff extract signoff/upmix_core.toml upmix_core` writes.
 
 | Figure at ss_hot | Extraction | With the junction excess | Change |
 |---|---|---|---|
-| Gain, high-linearity | 0.14 dB | 0.01 dB | -0.13 dB |
-| Gain, low-power | 0.03 dB | 0.37 dB | +0.34 dB |
-| IIP3, high-linearity | +13.2 dBm | +13.2 dBm | -0.03 dB |
-| IIP3, low-power | +5.2 dBm | +2.7 dBm | -2.4 dB |
+| Gain, high-linearity | 0.12 dB | 0.01 dB | -0.11 dB |
+| Gain, low-power | -0.07 dB | 0.19 dB | +0.26 dB |
+| IIP3, high-linearity | +13.2 dBm | +13.3 dBm | +0.05 dB |
+| IIP3, low-power | +5.7 dBm | +3.6 dBm | -2.1 dB |
 
-Every row still holds with the excess, but low-power IIP3 loses 2.4 dB of its 8.2 dB margin, so the linear extraction flatters that row. The capacitance on the quad's common sources is charged at twice the LO through each crossover, which is the likely path, but no run has isolated it.
+Every row still holds with the excess, but low-power IIP3 loses 2.1 dB of its 8.7 dB margin, so the linear extraction flatters that row. The first drawing (282.7 um^2 wells, 89 fF of excess) showed the same pattern, with -2.4 dB on low-power IIP3. The capacitance on the quad's common sources is charged at twice the LO through each crossover, which is the likely path, but no run has isolated it.
 
 ## LO gate resistance found by a resistance extraction
 
