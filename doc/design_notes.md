@@ -116,7 +116,7 @@ The noise bench prints the tank centre as the peak of the IF response through th
 
 ## Headroom on the extracted core
 
-The headroom bench now prints node voltages only, because an extracted core has no device names to probe. Saturation voltages were read once from the schematic at the same bias (a scratch deck of `@m` prints, not committed), and the margins below are the extracted Vds minus those. The commands were `signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/headroom_ext` and the same with `--schematic --out build/headroom_sch`. A capacitance-only extraction leaves the operating point where the schematic puts it: every node agrees within 0.3 mV, so one table serves both.
+The headroom bench now prints node voltages only, because an extracted core has no device names to probe. Saturation voltages were read once from the schematic at the same bias (a scratch deck of `@m` prints, not committed), and the margins below are the extracted Vds minus those. The commands were `signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/headroom_ext` and the same with `--schematic --out build/headroom_sch`. A capacitance-only extraction leaves the operating point where the schematic puts it: every node agrees within 0.3 mV, so one table serves both. The extracted run was repeated on the core redrawn with 12.5 um quad and RF fingers, and no node moved by more than 2 mV.
 
 | Margin (Vds minus Vdsat) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
