@@ -47,7 +47,7 @@ The drawn core is 56.3 by 165.8 um (9,361 um^2) and holds 98 active fingers and 
 
 ## Results
 
-The figures below come from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-24, on the commit that added this table, with the core extracted by Magic (capacitance only) and the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt. No model exists yet.
+The figures below come from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-25, on the core redrawn with 12.5 um quad and RF fingers, with the core extracted by Magic (capacitance only) and the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt. No model exists yet.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
