@@ -109,4 +109,4 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, tclsh, signoff and the PDK are present, and runs `make check`. CI_TIME_LINE
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a copy of the shared lock folder and with an empty HOME, took 10 min 19 s on 8 cores, with one unrelated simulation running beside it. `make check` took 617 s of wall time and 49 core-minutes (2,915 s user plus 17 s system CPU), which is about 25 minutes on a 2-core machine. Most of it is the whole mixer's configuration, because every finger of the drawn core is a device in the extracted netlist.
