@@ -90,7 +90,7 @@ layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `ma
 | Degeneration | six res_high_po 5.73 um strips | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
 | LO quad | 2 wells of 18 x 12.5 um, l 0.15 | dummy, A B B A A B B A by drain strip, dummy |
 
-`signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core.
+`signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core. One extracted convert at tt (`signoff sim signoff/upmix_core.toml convert --corner tt`) took 82.6 s of CPU with the 102 transistors, and gave 1.52 dB (high-linearity) and 1.51 dB (low-power).
 
 The first drawing used 25 um fingers for the quad and the RF pair (66 active fingers, 11,477 um^2). Its extracted convert bench at tt took 72.6 s of CPU, against 28.8 s for the schematic, and gave 0.59 dB (high-linearity) and 0.67 dB (low-power) before the tank was re-centred. Those fingers were shortened after the resistance extraction described below.
 
