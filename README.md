@@ -67,6 +67,8 @@ The figures below come from `signoff run signoff/upmix.toml` and `signoff run si
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench freezes the quad with a DC offset behind the LO feed resistors and reads the output noise density S_out at 1.9 GHz. It then switches the quad with the LO in the same deck and reads the conversion gain A_c from the source EMF, and reports NF_DSB = S_out / (2 4kT0 R_s A_c^2) with R_s = 100 ohm and T0 = 290 K. The stretch row misses at ss_hot, where the conversion gain is lowest, and stands on `signoff/pending`. The differential stability figure is extrapolated from the envelope's decay rate, because a tank of loaded Q near 3.6 has already reached the simulator's floor 5 ns after the kick; the measurement code prints which figures were read directly.
 
+Every row above uses a capacitance-only extraction, which cannot show wire and gate resistance. A resistance-and-capacitance extraction run outside CI, at tt with no mismatch, gives 1.1 dB less gain and LO leakage of only 18.4 dB, against 50.3 dB for the capacitance-only extraction. The LO path is not isolated yet, so the leakage row overstates the drawn core, and the item stands on `signoff/pending`.
+
 The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow (slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives, fast transistors with high ones), on the schematic and on the extracted core. Every gain and IIP3 limit holds there, and the weakest case is fast transistors with high passives at -0.98 dB of gain. The tables are in `doc/design_notes.md`.
 
 ## Getting started

@@ -162,3 +162,14 @@ A leak run on a resistance-and-capacitance extraction of the core was made outsi
 The resistance extraction lost 6.4 dB of conversion gain. Below l 0.26 um the kit's generator contacts each gate finger at one end only, so each 25 um quad finger put 4.24 kohm of poly in series with its gate in Magic's extraction, about 1 kohm a switch against roughly 0.2 pF of gate, a pole near 0.8 GHz under a 1.95 GHz LO. The source returns were not the cause: the operating point of the resistance extraction puts sp and sn within 1 uV of each other, so the sinks stay balanced. Adding 4,243 ohm in series with each quad gate of the capacitance-only netlist, by hand in a scratch copy, reproduced the loss (-16.1 dBV). Scaled to what 12.5 um fingers give (1,061 ohm a finger with eight fingers a switch), the same copy lost nothing (-9.2 dBV), and 471 and 265 ohm gave -9.3 and -9.4 dBV. The same test on the RF gates at 4,243 ohm a finger moved the noise estimate from 17.51 to 18.39 dB and the gain at 50 MHz by -0.23 dB, and at 1,061 ohm to 18.33 dB and -0.16 dB.
 
 The quad and the RF pair were redrawn with 12.5 um fingers, eight a switch and eight an RF half. The capacitance-only extraction, on which every row in CI runs, cannot show gate resistance, so the widest fingers are kept only for the sinks, the finger switches and the lp shunt, which carry DC or a mode level.
+
+### Resistance extraction of the redrawn core
+
+The nominal leak run was repeated on both extractions of the redrawn core. The capacitance-only run was `signoff sim signoff/upmix.toml leak --corner tt --samples 0 --out build/c_nominal2`. `signoff sim signoff/design/upmix_rc.toml leak --corner tt --samples 0 --out build/rc_nominal2` stopped at signoff's 30 minute limit with a second simulation running beside it, so its deck (build/rc_nominal2/spec/leak/tt/run.sp, with 7,316 resistors in the core) was run by ngspice directly in a scratch folder, which took 31 min 24 s of CPU, and the record was read by `measure/post.tcl leak`.
+
+| Netlist of the core, tt, no mismatch | Wanted IF at the output | LO at the output | lo_leak_db |
+|---|---|---|---|
+| Capacitance-only extraction, 12.5 um quad fingers | -9.6 dBV | -59.9 dBV | 50.3 dB |
+| Resistance and capacitance, 12.5 um quad fingers | -10.7 dBV | -29.1 dBV | 18.4 dB |
+
+The shorter fingers recovered all but 1.1 dB of the conversion gain that the one-ended gates had cost. The LO at the output, however, rose from -40.1 to -29.1 dBV, so with resistance the core leaks 18.4 dB below the wanted IF before any mismatch, against the specification's 15 dB on the worst mismatch sample. The operating point of the first resistance extraction already showed the sinks balanced, so the feedthrough is an LO-frequency path and not a tail imbalance. The resistor networks of the two LO gate nets and of the two out nets are not alike (for example 168 resistors on out_p against 172 on out_n, with very different values), which points at the quad's gate and drain wiring, but no run has isolated the path yet. The capacitance-only extraction that CI simulates cannot show it, so the leak row's 26.7 dB in CI overstates the drawn core, and the item stands on the pending list until the path is found and the quad's wiring is mended.
