@@ -4,8 +4,8 @@
 
 * RF pair, two halves per side for the common centroid
 * 200 um a side at 30 uA/um puts gm/Id near 9 at 6 mA, so 2/gm stays small against R_deg
-* 12.5 um fingers, because the kit contacts each poly gate at one end only, which keeps the gate
-* resistance near 130 ohm a side, small against the source and the degeneration
+* 12.5 um fingers, because the kit contacts each poly gate at one end only. 25 um fingers put
+* about 530 ohm a side before the pair in Magic's extraction and raised the noise estimate by 0.9 dB.
 xm1a dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 xm1b dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
