@@ -43,8 +43,11 @@ proc placement::quad_well {well} {
 }
 
 # Return the sink owning each drain strip of the shared row
+# Both ends are one-finger drain strips, so that every source strip is shared by two fingers.
+# An unshared outer source strip drops half as much along its 50 um of metal1, which let an
+# end finger run about 3% above the others and gave its sink 20 uA more than the other side.
 proc placement::sink_row {} {
-    return {xmhp xmhn xmhn xmhp xmsp xmsn xmsn xmsp xmhp xmhn xmhn xmhp}
+    return {xmhp xmhn xmhp xmsn xmsp xmhn xmhp xmhn xmsp xmsn xmhp xmhn xmhp}
 }
 
 # Return the degeneration row from the left, shunt at the centre

@@ -163,7 +163,7 @@ set ring {-28.0 -32.0 28.0 133.5}
 # Sink row and finger switches
 # The row has no bottom gate contacts, so its strips sit 0.155 um below its centre.
 # The switches are lowered by as much, so that one set of bars crosses both.
-set rowNf [expr {2 * [llength [placement::sink_row]]}]
+set rowNf [expr {2 * ([llength [placement::sink_row]] - 1)}]
 device sink sky130_fd_pr__nfet_01v8 0 $sinkY w 50 l 0.5 nf $rowNf botc 0 viagb 100
 device xmwp sky130_fd_pr__nfet_01v8 -$switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
 device xmwn sky130_fd_pr__nfet_01v8 $switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
@@ -172,7 +172,7 @@ device xmwn sky130_fd_pr__nfet_01v8 $switchX [expr {$sinkY - 0.155}] w 40 l 0.15
 set rowStrips [strips 0 $rowNf 0.5]
 set taps [newTaps fp fn sp sn]
 foreach owner [placement::sink_row] slot [lsearch -all [placement::sink_row] *] {
-    addTap [lindex [placement::nets $owner] 0] [lindex $rowStrips [expr {2 * $slot + 1}]]
+    addTap [lindex [placement::nets $owner] 0] [lindex $rowStrips [expr {2 * $slot}]]
 }
 foreach name {xmwp xmwn} x [list -$switchX $switchX] {
     lassign [placement::nets $name] drain gate source
@@ -185,7 +185,7 @@ set sinkBars [channel [expr {$sinkY - 19.955}] [expr {$sinkY + 19.645}] \
 
 # Tie sink sources to the vss bus below the row
 foreach x $rowStrips k [lsearch -all $rowStrips *] {
-    if {$k % 2 == 0} {
+    if {$k % 2} {
         rect metal1 [expr {$x - 0.115}] [expr {$sinkY - 25.6}] [expr {$x + 0.115}] [expr {$sinkY - 25.1}]
     }
 }
@@ -240,7 +240,7 @@ foreach name $row index [lsearch -all $row *] {
         continue
     }
     set x [expr {($offset < 0 ? -1 : 1) * (6.0 + (abs($offset) - 1) * 8.0)}]
-    set length [expr {[string match xrb* $name] ? 0.85 : 1.2}]
+    set length [expr {[string match xrb* $name] ? 0.68 : 0.96}]
     device $name sky130_fd_pr__res_high_po_5p73 $x $resistorY l $length
     foreach net [dict get $terminals [string range $name 0 2]] {
         dict update taps $net entry {

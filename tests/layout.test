@@ -103,13 +103,25 @@ test sink-2 {row is its own mirror image} -body {
     expr {$row eq [lreverse $row]}
 } -result 1
 
-test sink-3 {drain strips a sink, two fingers of 50 um each} -body {
-    counts [placement::sink_row]
-} -result {xmhn 4 xmhp 4 xmsn 2 xmsp 2}
+test sink-3 {fingers of 50 um a sink, one at each end of the row} -body {
+    set fingers {}
+    set row [placement::sink_row]
+    foreach owner $row index [lsearch -all $row *] {
+        dict incr fingers $owner [expr {$index in [list 0 [expr {[llength $row] - 1}]] ? 1 : 2}]
+    }
+    lsort -stride 2 $fingers
+} -result {xmhn 8 xmhp 8 xmsn 4 xmsp 4}
 
-test sink-4 {base and high-linearity groups alternate by side} -body {
-    sides [lrange [placement::sink_row] 0 5]
-} -result {p n n p p n}
+test sink-4 {fingers of both sides sit at the same total distance from the middle} -body {
+    set row [placement::sink_row]
+    set middle [expr {([llength $row] - 1) / 2}]
+    set distance {p 0 n 0}
+    foreach owner $row index [lsearch -all $row *] {
+        set weight [expr {$index in [list 0 [expr {[llength $row] - 1}]] ? 1 : 2}]
+        dict incr distance [placement::side $owner] [expr {$weight * abs($index - $middle)}]
+    }
+    set distance
+} -result {p 36 n 36}
 
 puts "degeneration row"
 
