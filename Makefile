@@ -1,17 +1,19 @@
 # Gerbera-Upmix make targets
 
 SHELL := /bin/bash
+comma := ,
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check main plots lock
+.PHONY: all build test check main sweeps plots spectrum lock
 
 all: build
 
-# Draw the mixer core into build/gds
+# Compile the model and draw the mixer core into build/gds
 # Magic is fed /dev/null so that an error in the script ends it instead of waiting at its prompt.
 build:
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/model
+	openvaf model/upmix.va -o build/model/upmix.osdi > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@rm -f build/gds/upmix_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/upmix_core.tcl < /dev/null > build/upmix_core.magic.log 2>&1
@@ -36,9 +38,30 @@ check: build test
 main: build
 	signoff sim signoff/upmix.toml convert --corner tt
 
-# Redraw the committed pictures
+# Sweep the model at tt and the two extreme corners, with one transistor point a curve
+SWEEP_CORNERS := tt ss_hot ff_hot
+sweeps: build
+	signoff sim signoff/upmix.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) -j 3 --out build/sweeps
+	@status=0; pids=; \
+	for corner in $(SWEEP_CORNERS); do \
+	  tclsh model/sweeps.tcl build/sweeps $$corner > build/sweeps/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 2 build/sweeps/*.log; \
+	exit $$status
+	tclsh model/report.tcl build/sweeps $(SWEEP_CORNERS)
+
+# Redraw the committed pictures from the tables in doc/data
 plots: build
-	$(PYTHON_EXE) doc/plot_layout.py
+	tclsh doc/plot_spectrum.tcl
+	tclsh doc/plot_gain.tcl
+	tclsh doc/plot_compression.tcl
+	tclsh doc/plot_layout.tcl
+
+# Remake the two-tone spectrum table from a fresh iip3 run at tt
+spectrum: build
+	signoff sim signoff/upmix.toml iip3 --corner tt --out build/plots_iip3
+	tclsh doc/data/spectrum.tcl
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -21,6 +21,8 @@ xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
 
 * RF feed resistors and coupling
 * 5 kohm a side keeps the input above 1 kohm differential; 4 pF keeps the coupling time near 20 ns
+* 4 pF divides about 0.5 dB against the RF pair's input. A 12.8 pF trial gained 0.4 dB
+* but cost 1.8 dB of high-linearity IIP3 at tt.
 xrfp rfb rfg_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrfn rfb rfg_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xcrp rfg_p rf_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -1,0 +1,3 @@
+# Package index for upmix::model
+
+package ifneeded upmix::model 1.0 [list source [file join $dir model.tcl]]
