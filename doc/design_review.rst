@@ -77,7 +77,7 @@ covers it. Where a later repair changed the architecture, its row says so.
      - The model's leak for each mode must come from the worst fixed-seed mismatch
        sample of the core-and-load block run, and the high-linearity value is checked
        against the leak bench.
-     - not built yet, the rule stands with the model on the pending list
+     - model bench (worst of 20 samples per mode), design notes
    * - The noise bench divided the frozen output noise by the frozen 1.9 GHz through-gain,
        which is 3.1 dB above the conversion gain, so it reported 14.5 to 15.2 dB where
        the estimate referred to the conversion gain is near 17.6 dB.
@@ -103,7 +103,7 @@ covers it. Where a later repair changed the architecture, its row says so.
        simulated, yet a user can drive them.
      - minor
      - Their gain, IIP3 and power belong to the datasheet.
-     - datasheet, not written yet and on the pending list
+     - datasheet (states bench at tt, outside CI)
    * - The noise deck repeated the supply and reference lines of the bench fixture.
      - minor
      - Every deck includes one fixture.
@@ -112,7 +112,7 @@ covers it. Where a later repair changed the architecture, its row says so.
      - minor
      - The datasheet says that both pins go to ground together, and no bench drives
        them apart.
-     - datasheet, not written yet and on the pending list
+     - datasheet
    * - With the sinks side by side and vss entering at one end, 11 mV between the two
        source returns would unbalance the tails by about 0.66 mA and cost about 5 dB
        of leakage margin, unseen by a capacitance-only extraction.
@@ -126,8 +126,8 @@ covers it. Where a later repair changed the architecture, its row says so.
      - serious
      - The sinks, finger switches and lp shunt use 40 to 50 um fingers, and the quad and
        RF pair 12.5 um fingers because of their one-ended poly gates (98 active fingers).
-       The model's leak samples are to be operating points of the core, with the model.
-     - CI time and core-minutes in the README
+       The model's leak samples are operating points of the core.
+     - CI time and core-minutes in the README, model bench time in the design notes
    * - Once the core is drawn, a planted patch to its schematic moves no figure, so the
        lp-shunt fault would go uncaught.
      - moderate

@@ -13,10 +13,14 @@ namespace eval bench {
         iip3      {f1 50e6 f2 75e6 lo 1.95e9 period 40e-9 rsource 100}
         leak      {rf 50e6 lo 1.95e9 period 20e-9}
         flatness  {period 20e-9 rf {50e6 450e6 850e6} lo {1.95e9 2.35e9 2.75e9}}
+        response  {period 20e-9
+            rf {50e6 150e6 250e6 350e6 450e6 550e6 650e6 750e6 850e6}
+            lo {1.95e9 2.05e9 2.15e9 2.25e9 2.35e9 2.45e9 2.55e9 2.65e9 2.75e9}}
+        states    {rf 50e6 lo 1.95e9 period 20e-9 f1 50e6 f2 75e6 iip3_period 40e-9 rsource 100}
         stability {gap 25e-9 kicks {}}
         noise     {rf 50e6 lo 1.95e9 period 20e-9 rsource 100}
     }
-    variable lists {flatness {rf lo} stability kicks}
+    variable lists {flatness {rf lo} response {rf lo} stability kicks}
 }
 
 proc bench::record {name} {
@@ -50,8 +54,8 @@ proc bench::convert {options} {
         gain_db [expr {min($gain(hl), $gain(lp))}]]
 }
 
-proc bench::iip3 {options} {
-    dict with options {}
+# Return the IIP3 of both sides, the worse one and its margin over the floor
+proc bench::intercept {mode f1 f2 lo period rsource} {
     if {$f1 == $f2} {
         error "tones must differ, both at $f1 Hz"
     }
@@ -65,34 +69,56 @@ proc bench::iip3 {options} {
     # dBV of a peak open-circuit voltage minus this is available power in dBm
     set offset [expr {10 * log10(8 * $rsource * 1e-3)}]
 
+    # measure both sides of the two-tone record
+    set record [record iip3_$mode.dat]
+    set source [upmix::signal $record v(src_p) v(src_n)]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    foreach side {low high} {
+        set input [expr {[upmix::level $record $source $period $tones($side)] - $offset}]
+        set fundamental [upmix::level $record $output $period [expr {abs($lo - $tones($side))}]]
+        set im3($side) [upmix::level $record $output $period [expr {abs($lo - $products($side))}]]
+        set intercept($side) [expr {$input + ($fundamental - $im3($side)) / 2.0}]
+    }
+    set worse [expr {$intercept(high) < $intercept(low) ? "high" : "low"}]
+
+    # compare with the one-tone record at the same bins
+    set record [record floor_$mode.dat]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    set floor [expr {max(
+        [upmix::level $record $output $period [expr {abs($lo - $products(low))}]],
+        [upmix::level $record $output $period [expr {abs($lo - $products(high))}]])}]
+
+    return [dict create low $intercept(low) high $intercept(high) \
+        worse $intercept($worse) floor [expr {$im3($worse) - $floor}]]
+}
+
+proc bench::iip3 {options} {
+    dict with options {}
     set figures {}
     foreach mode {hl lp} {
-        # measure both sides of the two-tone record
-        set record [record iip3_$mode.dat]
-        set source [upmix::signal $record v(src_p) v(src_n)]
-        set output [upmix::signal $record v(if_p) v(if_n)]
-        foreach side {low high} {
-            set input [expr {[upmix::level $record $source $period $tones($side)] - $offset}]
-            set fundamental [upmix::level $record $output $period [expr {abs($lo - $tones($side))}]]
-            set im3($side) [upmix::level $record $output $period [expr {abs($lo - $products($side))}]]
-            set intercept($side) [expr {$input + ($fundamental - $im3($side)) / 2.0}]
-        }
-        set worse [expr {$intercept(high) < $intercept(low) ? "high" : "low"}]
-
-        # compare with the one-tone record at the same bins
-        set record [record floor_$mode.dat]
-        set output [upmix::signal $record v(if_p) v(if_n)]
-        set floor [expr {max(
-            [upmix::level $record $output $period [expr {abs($lo - $products(low))}]],
-            [upmix::level $record $output $period [expr {abs($lo - $products(high))}]])}]
-
+        set result [intercept $mode $f1 $f2 $lo $period $rsource]
         lappend figures \
-            iip3_${mode}_low_dbm $intercept(low) \
-            iip3_${mode}_high_dbm $intercept(high) \
-            iip3_${mode}_dbm $intercept($worse) \
-            floor_${mode}_db [expr {$im3($worse) - $floor}]
+            iip3_${mode}_low_dbm [dict get $result low] \
+            iip3_${mode}_high_dbm [dict get $result high] \
+            iip3_${mode}_dbm [dict get $result worse] \
+            floor_${mode}_db [dict get $result floor]
     }
     return $figures
+}
+
+# Gain and IIP3 with both mode pins high, then both low
+proc bench::states {options} {
+    dict with options {}
+    set gains {}
+    set intercepts {}
+    set floors {}
+    foreach state {both_high both_low} {
+        lappend gains gain_${state}_db [gain convert_$state.dat $rf $lo $period]
+        set result [intercept $state $f1 $f2 $lo $iip3_period $rsource]
+        lappend intercepts iip3_${state}_dbm [dict get $result worse]
+        lappend floors floor_${state}_db [dict get $result floor]
+    }
+    return [concat $gains $intercepts $floors]
 }
 
 proc bench::leak {options} {
@@ -104,26 +130,48 @@ proc bench::leak {options} {
     return [list lo_leak_db [expr {$wanted - $carrier}]]
 }
 
-proc bench::flatness {options} {
-    dict with options {}
-    if {[llength $rf] < 2 || [llength $rf] != [llength $lo]} {
-        error "--rf and --lo need the same number of frequencies, at least two"
+# Return the RF points as whole MHz, RF and LO, checking the lists
+proc bench::points {rf lo least} {
+    if {[llength $rf] < $least || [llength $rf] != [llength $lo]} {
+        error "--rf and --lo need the same number of frequencies, at least $least"
     }
-    set figures {}
-    set gains {}
-    set index 0
+    set points {}
     foreach frequency $rf oscillator $lo {
         set megahertz [expr {$frequency / 1e6}]
         if {abs($megahertz - round($megahertz)) > 1e-6 * $megahertz} {
             error "RF frequency $frequency Hz is not a whole MHz, so it cannot name a figure"
         }
-        set name [format gain_rf%03d_db [expr {round($megahertz)}]]
+        lappend points [expr {round($megahertz)}] $frequency $oscillator
+    }
+    return $points
+}
+
+proc bench::flatness {options} {
+    dict with options {}
+    set figures {}
+    set gains {}
+    set index 0
+    foreach {megahertz frequency oscillator} [points $rf $lo 2] {
         set gain [gain flat_[incr index].dat $frequency $oscillator $period]
-        lappend figures $name $gain
+        lappend figures [format gain_rf%03d_db $megahertz] $gain
         lappend gains $gain
     }
     lappend figures flatness_db \
         [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+    return $figures
+}
+
+# Gain at every RF point, high-linearity then low-power
+proc bench::response {options} {
+    dict with options {}
+    set figures {}
+    set points [points $rf $lo 1]
+    foreach mode {hl lp} {
+        foreach {megahertz frequency oscillator} $points {
+            set name [format %s_%03d $mode $megahertz]
+            lappend figures gain_${name}_db [gain response_$name.dat $frequency $oscillator $period]
+        }
+    }
     return $figures
 }
 

@@ -400,6 +400,72 @@ test flatness-1 {gain per RF point and the spread} -body {
         [near [dict get $figures flatness_db] 2.5 0.01]
 } -result {{gain_rf050_db gain_rf450_db gain_rf850_db flatness_db} ok ok}
 
+# Gain across the RF band in both modes
+puts "response"
+
+test response-1 {gain per mode and RF point, named in whole MHz} -body {
+    set directory [folder response-1]
+    foreach mode {hl lp} offset {0.0 -0.75} {
+        foreach rf {50e6 150e6 850e6} lo {1.95e9 2.05e9 2.75e9} gain {1.5 1.25 0.5} {
+            set name [format %s_%03d $mode [expr {round($rf / 1e6)}]]
+            writeConvert [file join $directory response_$name.dat] $rf $lo \
+                [expr {$gain + $offset}]
+        }
+    }
+    set figures [figures $directory response --rf "50e6 150e6 850e6" \
+        --lo "1.95e9 2.05e9 2.75e9" --period 20e-9]
+    list [dict keys $figures] \
+        [near [dict get $figures gain_hl_150_db] 1.25 0.01] \
+        [near [dict get $figures gain_lp_850_db] -0.25 0.01]
+} -result {{gain_hl_050_db gain_hl_150_db gain_hl_850_db gain_lp_050_db gain_lp_150_db gain_lp_850_db} ok ok}
+
+test response-2 {one missing point leaves no figure} -body {
+    set directory [folder response-2]
+    foreach name {hl_050 hl_850 lp_050} rf {50e6 850e6 50e6} lo {1.95e9 2.75e9 1.95e9} {
+        writeConvert [file join $directory response_$name.dat] $rf $lo 1.0
+    }
+    refusal $directory response --rf "50e6 850e6" --lo "1.95e9 2.75e9"
+} -match glob -result {*response_lp_850.dat: missing file}
+
+test response-3 {RF and LO lists of different lengths} -body {
+    refusal [folder response-3] response --rf "50e6 150e6" --lo "1.95e9"
+} -match glob -result {*--rf and --lo need the same number of frequencies*}
+
+# Mode-pin states outside the two named modes
+puts "states"
+
+# Write the convert, two-tone and one-tone records of one state
+proc writeState {directory state gain a3} {
+    writeConvert [file join $directory convert_$state.dat] 50e6 1.95e9 $gain
+    writeRecord [file join $directory iip3_$state.dat] $::iip3Names 40e-9 1e-11 5001 \
+        [list cubicRow 50e6 75e6 0.02 $a3 1.95e9 [expr {50e-9 - 5e-12}]]
+    writeRecord [file join $directory floor_$state.dat] $::iip3Names 40e-9 1e-11 5001 \
+        [list floorRow 50e6 75e6 0.02 $a3 1.95e9 {1e-9 3e-9}]
+}
+
+test states-1 {gain, IIP3 and floor margin of both unnamed states} -body {
+    set directory [folder states-1]
+    writeState $directory both_high 2.5 -0.3333333333333333
+    writeState $directory both_low -0.75 -0.08333333333333333
+    set figures [figures $directory states --rf 50e6 --lo 1.95e9 --period 20e-9 \
+        --f1 50e6 --f2 75e6 --iip3_period 40e-9 --rsource 100]
+    set floor [expr {20.0 * log10(0.375 / 3.0 * 1e-6 / 3e-9)}]
+    list [dict keys $figures] \
+        [near [dict get $figures gain_both_high_db] 2.5 0.01] \
+        [near [dict get $figures gain_both_low_db] -0.75 0.01] \
+        [near [dict get $figures iip3_both_high_dbm] [cubicIntercept -0.3333333333333333] 0.1] \
+        [near [dict get $figures iip3_both_low_dbm] [cubicIntercept -0.08333333333333333] 0.1] \
+        [near [dict get $figures floor_both_high_db] $floor 0.1]
+} -result {{gain_both_high_db gain_both_low_db iip3_both_high_dbm iip3_both_low_dbm floor_both_high_db floor_both_low_db} ok ok ok ok ok}
+
+test states-2 {two-tone record in the place of a convert record} -body {
+    set directory [folder states-2]
+    writeState $directory both_high 2.5 -0.3333333333333333
+    writeState $directory both_low -0.75 -0.08333333333333333
+    copyCase two_tone_as_convert.rec $directory convert_both_low.dat
+    refusal $directory states
+} -match glob -result {*convert_both_low.dat: column v(rf_p) absent}
+
 # Tank stability
 puts "stability"
 

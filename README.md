@@ -41,46 +41,42 @@ The IP has no control logic, so it has no logic bench, reset test or OpenROAD fl
 
 ## Layout
 
-The drawn core is 56.3 by 165.8 um (9,361 um^2) and holds 98 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 40 to 50 um fingers, because every finger is a device in the extracted netlist. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, which `make plots` runs.
+The drawn core is 56.3 by 165.8 um (9,361 um^2) and holds 98 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 40 to 50 um fingers, because every finger is a device in the extracted netlist. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.tcl`, which `make plots` runs.
 
 ![Drawn core](doc/layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-25, on the core redrawn with 12.5 um quad and RF fingers, with the core extracted by Magic (capacitance only) and the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt. No model exists yet.
+The full results, with the mode-pin states, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-25, on the core with 183 ohm of degeneration and the mended sink row, extracted by Magic (capacitance only), with the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 1.52 dB | 0.12 dB (ss_hot) | extracted core |
-| Conversion gain, low-power | at least -2 dB | 1.51 dB | -0.07 dB (ss_hot) | extracted core |
-| IIP3, high-linearity | at least +5 dBm | +9.0 dBm | +9.0 dBm (tt) | extracted core |
-| IIP3, low-power | at least -3 dBm | +5.7 dBm | +5.7 dBm (ss_hot) | extracted core |
-| LO leakage below the wanted IF | at least 15 dB | | 26.7 dB (worst sample) | extracted core |
+| Conversion gain, high-linearity | at least -2 dB | 2.14 dB | 0.70 dB (ss_hot) | extracted core |
+| Conversion gain, low-power | at least -2 dB | 2.04 dB | 0.48 dB (ss_hot) | extracted core |
+| IIP3, high-linearity | at least +5 dBm | +8.0 dBm | +8.0 dBm (tt) | extracted core |
+| IIP3, low-power | at least -3 dBm | +5.1 dBm | +5.0 dBm (ss_hot) | extracted core |
+| LO leakage below the wanted IF | at least 15 dB | | 31.2 dB (worst sample) | extracted core |
 | Power, high-linearity | at most 40 mW | 37.3 mW | | extracted core |
 | Power, low-power | at most 16 mW | 13.9 mW | | extracted core |
 | Tail settling after a mode edge | at most 500 ns | 45 ns | 48 ns (ss_hot) | extracted core |
 | Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -29.5 dB | -28.3 dB (ff_hot) | extracted core |
-| Main function of the drawn core | at least -6 dB | 1.51 dB | -0.07 dB (ss_hot) | extracted core |
-| Model against transistors, gain | at most 0.5 dB | not built | | model not built yet |
-| Gain flatness, RF 50 to 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | extracted core |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.5 dB | 18.4 dB (ss_hot), missed | extracted core, .noise with the quad frozen |
+| Main function of the drawn core | at least -6 dB | 2.04 dB | 0.48 dB (ss_hot) | extracted core |
+| Model against transistors, gain | at most 0.5 dB | 0.02 dB | 0.13 dB (ss_hot) | model and extracted core |
+| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.69 dB | | extracted core |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 16.8 dB | 17.7 dB (ss_hot) | extracted core, .noise with the quad frozen |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench freezes the quad with a DC offset behind the LO feed resistors and reads the output noise density S_out at 1.9 GHz. It then switches the quad with the LO in the same deck and reads the conversion gain A_c from the source EMF, and reports NF_DSB = S_out / (2 4kT0 R_s A_c^2) with R_s = 100 ohm and T0 = 290 K. The stretch row misses at ss_hot, where the conversion gain is lowest, and stands on `signoff/pending`. The differential stability figure is extrapolated from the envelope's decay rate, because a tank of loaded Q near 3.6 has already reached the simulator's floor 5 ns after the kick; the measurement code prints which figures were read directly.
-
-Every row above uses a capacitance-only extraction, which cannot show wire and gate resistance. A resistance-and-capacitance extraction run outside CI, at tt with no mismatch, gives 1.1 dB less gain and LO leakage of only 18.4 dB, against 50.3 dB for the capacitance-only extraction. The LO path is not isolated yet, so the leakage row overstates the drawn core, and the item stands on `signoff/pending`.
-
-The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow (slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives, fast transistors with high ones), on the schematic and on the extracted core. Every gain and IIP3 limit holds there, and the weakest case is fast transistors with high passives at -0.98 dB of gain. The tables are in `doc/design_notes.md`.
+Both planted circuit faults are caught in `signoff/upmix.toml` (the follower's finger switches on lp by power_lp, the RF coupling capacitors ten times too small by model_gain), and the miswired quarter of the RF pair by LVS in `signoff/upmix_core.toml`. A resistance-and-capacitance extraction of the core cannot yet be run faithfully through signoff, so that item stays on `signoff/pending`; the design notes trace its LO feedthrough to the way the netlist is written and to the sink row's ends, which were mended.
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, tclsh with tcllib, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, draw the core, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh with tcllib, gnuplot, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, draw the core, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
 
 ```
 bash .ci/run
 make main
 ```
 
-`make build` draws the core into `build/gds/upmix_core.gds`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
+`make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi` and draws the core into `build/gds/upmix_core.gds`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
 
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration ends SIGNOFF PASS. The whole mixer's ends SIGNOFF OPEN, because the model is not built yet: every failing item is on `signoff/pending`, which CI prints.
 
@@ -88,11 +84,12 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core extracted, at every corner, and the follower fault |
+| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core extracted, at every corner, the Verilog-A model's agreement, and the follower and RF coupling faults |
 | signoff/upmix_core.toml | analog | DRC in both of the kit's decks, LVS, extraction and the main function of the drawn core at every corner, and the miswired-quarter fault |
 | signoff/design/upmix_crossings.toml | (not run by CI) | The crossings of the specified ranges |
 | signoff/design/upmix_pwell.toml | (not run by CI) | The extracted core with the full p-well junction added on the RF drains |
 | signoff/design/upmix_rc.toml | (not run by CI) | LO leakage with a resistance and capacitance extraction of the core |
+| signoff/design/upmix_datasheet.toml | (not run by CI) | The unnamed mode-pin states and the gain across the RF band, for the datasheet |
 
 ## Testbenches
 
@@ -106,6 +103,9 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz | flatness_db |
 | noise | Leaf blocks with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
 | headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages and node voltages |
+| model | Command bench `model/bench.tcl`: block runs per mode, 20 mismatch operating points, then the model and the whole mixer at the convert point | gain_error_db, and the model's parameters |
+| states | Convert and two-tone runs with both mode pins high and both low (outside CI) | gain, IIP3 and power of the two states |
+| response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
 
 Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and the noise deck wires the leaf blocks itself. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 

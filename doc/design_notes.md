@@ -85,9 +85,9 @@ layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `ma
 | Group | Fingers | Placement |
 |---|---|---|
 | RF pair | 4 halves of 8 x 12.5 um, l 0.15 | two-by-two common centroid, xm1a xm2a over xm2b xm1b |
-| Tail sinks | one row of 24 x 50 um, l 0.5, 13 shared source strips | drain strips fp fn fn fp sp sn sn sp fp fn fn fp |
+| Tail sinks | one row of 24 x 50 um, l 0.5, 12 shared source strips | drain strips fp fn fp sn sp fn fp fn sp sn fp fn fp |
 | Finger switches | 2 x 4 x 40 um, l 0.15 | either side of the sink row |
-| Degeneration | six res_high_po 5.73 um strips | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
+| Degeneration | six res_high_po 5.73 um strips, l 0.96 um outer and 0.68 um middle | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
 | LO quad | 2 wells of 18 x 12.5 um, l 0.15 | dummy, A B B A A B B A by drain strip, dummy |
 
 `signoff run signoff/upmix_core.toml` passes DRC in both of the kit's decks, LVS and pex, and the convert bench on the extracted core. One extracted convert at tt (`signoff sim signoff/upmix_core.toml convert --corner tt`) took 82.6 s of CPU with the 102 transistors, and gave 1.52 dB (high-linearity) and 1.51 dB (low-power).
@@ -96,7 +96,7 @@ The first drawing used 25 um fingers for the quad and the RF pair (66 active fin
 
 ### Sink source returns
 
-The 13 source strips of the sink row run into a bus of metal1 and metal2 stacked, 3.9 um wide, below the row. vss enters at the bus centre through a 5 um wide feed, 2.6 um long, to the tap ring, and the two halves of the bus are mirror images. From the centre to the farthest source strip each side sees 9.48 um of bus (2.43 squares), which is 0.15 ohm with the two layers in parallel at 0.125 ohm/sq each, plus about 7 mohm of via1 and 0.24 ohm of strip tail that every strip has alike. With 6 mA spread along each half, the far end of either side sits about 0.46 mV above the feed, and the two sides match by construction. At gm/Id near 10 per volt this is under 0.03 mA of dI even if one side alone carried it, against the 0.2 mA that 15 dB of leakage allows.
+The source strips of the sink row run into a bus of metal1 and metal2 stacked, 3.9 um wide, below the row. vss enters at the bus centre through a 5 um wide feed, 2.6 um long, to the tap ring, and the two halves of the bus are mirror images. From the centre to the farthest source strip each side sees 9.48 um of bus (2.43 squares), which is 0.15 ohm with the two layers in parallel at 0.125 ohm/sq each, plus about 7 mohm of via1 and 0.24 ohm of strip tail that every strip has alike. With 6 mA spread along each half, the far end of either side sits about 0.46 mV above the feed, and the two sides match by construction. At gm/Id near 10 per volt this is under 0.03 mA of dI even if one side alone carried it, against the 0.2 mA that 15 dB of leakage allows.
 
 ### Problems met while drawing
 
@@ -172,4 +172,78 @@ The nominal leak run was repeated on both extractions of the redrawn core. The c
 | Capacitance-only extraction, 12.5 um quad fingers | -9.6 dBV | -59.9 dBV | 50.3 dB |
 | Resistance and capacitance, 12.5 um quad fingers | -10.7 dBV | -29.1 dBV | 18.4 dB |
 
-The shorter fingers recovered all but 1.1 dB of the conversion gain that the one-ended gates had cost. The LO at the output, however, rose from -40.1 to -29.1 dBV, so with resistance the core leaks 18.4 dB below the wanted IF before any mismatch, against the specification's 15 dB on the worst mismatch sample. The operating point of the first resistance extraction already showed the sinks balanced, so the feedthrough is an LO-frequency path and not a tail imbalance. The resistor networks of the two LO gate nets and of the two out nets are not alike (for example 168 resistors on out_p against 172 on out_n, with very different values), which points at the quad's gate and drain wiring, but no run has isolated the path yet. The capacitance-only extraction that CI simulates cannot show it, so the leak row's 26.7 dB in CI overstates the drawn core, and the item stands on the pending list until the path is found and the quad's wiring is mended.
+The shorter fingers recovered all but 1.1 dB of the conversion gain that the one-ended gates had cost. The LO at the output, however, rose from -40.1 to -29.1 dBV, so with resistance the core leaks 18.4 dB below the wanted IF before any mismatch, against the specification's 15 dB on the worst mismatch sample. The operating point of the first resistance extraction showed sp and sn balanced, and the resistor networks of the two LO gate nets and of the two out nets are not alike (for example 168 resistors on out_p against 172 on out_n), which first pointed at the quad's wiring. The next section traces the leak to two other causes.
+
+### LO feedthrough of the resistance extraction traced
+
+The 18.4 dB above was traced with a scratch testbench of the core alone (not committed): the core, load and followers, ideal sources at the bias levels that an operating point of the whole mixer gives, the bias block's LO feed network, no RF, high-linearity mode, 25 LO periods. It gave -60.0 dBV of LO at the IF on the capacitance-only extraction and -28.9 dBV on the resistance extraction, against -59.9 and -29.1 dBV from the leak bench. Copies of the resistance extraction were then edited one net family at a time, either joining the net's nodes to its port or moving coupling capacitors off nodes that sit behind large resistance.
+
+Two paths make up the difference. The larger one is not in the drawing. The netlist that `signoff extract` writes for parasitics "rc" splits each net's coupling capacitance into four equal parts on four of its nodes. For log_p and log_n one of those nodes is the far end of a single gate finger of xq4 and xq3, behind 2.2 kohm of poly, so one finger of each n-side switch lagged by about 14 ps and the n-side pair commutated about 1.7 ps after the p-side pair. Moving those parts, and the like ones on dp, dn, rfg, ntail, hl and lp, to the neighbouring low-resistance node gave -46.6 dBV. Magic's own flat netlist of the same extraction, which keeps each coupling capacitor on the net's port, gave -48.2 dBV without any edit.
+
+The smaller path is real. With the misplaced coupling moved, joining the sink sources to the vss port restored -59.5 dBV. An operating point with probe sources on the sink drains showed the two end fingers of the old row, both xmhp, carrying 370.8 and 362.5 uA against 360.3 and 353.3 uA for their neighbours. Their outer source strips were shared by no second finger, so each carried one finger's current along its 50 um of metal1 and sat about 3 mV lower, and the p side's tail ran about 20 uA above the n side's. The source-return estimate above had assumed every strip alike. The row now starts and ends on a one-finger drain strip, so every one of its 12 source strips is shared, with the order fp fn fp sn sp fn fp fn sp sn fp fn fp. Of four orders that end on drain strips, this one gave the smallest difference in an operating point of its resistance extraction (fp - fn -2.6 uA, sp - sn +2.7 uA, p - n +0.1 uA, against +19.9 uA for the old row).
+
+| Row | Netlist of the core | LO at the IF, scratch testbench |
+|---|---|---|
+| Old | capacitance only | -60.0 dBV |
+| Old | resistance extraction as signoff writes it | -28.9 dBV |
+| Old | resistance extraction, coupling moved | -46.6 dBV |
+| Old | Magic's own flat netlist, unedited | -48.2 dBV |
+| New | capacitance only | -64.0 dBV |
+| New | resistance extraction as signoff writes it | -29.0 dBV |
+| New | resistance extraction, coupling moved | -63.2 dBV |
+| New | Magic's own flat netlist, unedited | -57.2 dBV |
+
+These runs used the 201 ohm degeneration and were not repeated with 183 ohm. With the new row the resistance extraction, once its coupling sits where Magic puts it, leaks no more than the capacitance-only one. The whole leak bench on that edited netlist of the new row (its deck run by ngspice directly, read by `measure/post.tcl leak`) gave 52.2 dB below the wanted IF with no mismatch, against 36.2 dB for the old row, and took 45 min of CPU.
+
+The same operating points show a weakness that is not mended. The resistance extraction runs the tail at 8.65 mA against 12.16 mA on the capacitance-only one, because the sink sources sit about 32 mV above vss. The 50 um source strips and the 7.5 um of 0.29 um ring metal1 between the feed and the vss label both add to it, and their shares were not split. This likely accounts for most of the 1.1 dB of gain that the resistance extraction loses. The leak row is still judged only on the capacitance-only extraction, and the leak bench cannot be run on the resistance extraction as signoff writes it, so the item stays open on `signoff/pending` as a fault of the tool.
+
+## Model bench
+
+The model bench (`model/bench.tcl`, run by signoff as the command bench `model`) derives the Verilog-A model's parameters from block runs at each corner and then compares the model with the whole mixer at the convert point. The failures below were met while it was brought up, at tt with the core extracted.
+
+### Coupling loss that the block runs cannot see
+
+The first bench drove the core at its gates and compared the model, whose RF input was the pins, with the whole mixer. It gave a gain error of 0.70 dB in high-linearity and 0.97 dB in low-power mode, against the 0.5 dB of model_gain. A probe of the core gates in the whole mixer showed the 4 pF coupling capacitors losing 0.51 dB (high-linearity) and 0.57 dB (low-power) against the RF pair's input.
+
+Larger capacitors were tried first. With 12.8 pF a side the loss fell to about 0.12 dB, the conversion gain at tt rose to 1.89 dB and the noise estimate at ss_hot fell from 18.37 to 18.17 dB. The check points of a `make sweeps` run on that netlist gave +7.2 dBm of high-linearity IIP3 at tt and +3.4 dBm in low-power mode, against +9.0 and +5.7 dBm with 4 pF, so the capacitors went back to 4 pF. A lower impedance at the gates at the tones' difference frequency is the likely cause, but no run has isolated it.
+
+The model instead carries the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm at tt, read from an AC and an operating-point run of the kit's devices) and the gate admittance that the core presents, which the bench reads from the gate drive's current at 50 MHz in the two-tone run (0.20 pF a side in high-linearity and 0.23 pF in low-power mode at tt). The error at tt fell to 0.03 dB. A fault in the bias block still shows, because the model keeps the design values while the whole mixer simulates the block, and the planted small_rf_coupling fault is aimed at exactly that.
+
+### Follower gain under the LO
+
+With the coupling loss removed, low-power mode still disagreed by 0.26 dB more than high-linearity mode. The follower's gain read from the two-tone record (IF output against tank at the wanted tone) was 0.877 in high-linearity and 0.833 in low-power mode, against 0.884 and 0.858 from the follower's AC run. At its low-power bias the follower loses 0.26 dB under the full tank swing, which an AC run cannot show. The bench now takes the follower's gain from the two-tone record, and uses the AC run only for the follower's output impedance and the next filter's load, which turn the loaded gain into the model's open-circuit a1 and r_out.
+
+### Known imbalance lost in the transient
+
+The first leak figure from the model was 69 dB below the wanted IF, against 26.7 dB from the leak bench. The gate offset that sets the known imbalance was written as the drive's dc value, which sets only the operating point, and the transient started from the sine's own offset of zero, so the transient held no imbalance and the LO bin was the nominal residue. The offset now stands in the sine as well.
+
+In the run of `signoff run signoff/upmix.toml` that the datasheet quotes, the model's high-linearity leak at tt is 30.5 dB below the wanted IF (worst sample 32.8 uA of imbalance between the RF halves), against 31.2 dB from the leak bench's worst sample, which also holds the quad's own mismatch. In low-power mode the model gives 35.3 dB.
+
+### Run time
+
+The bench runs two core-and-load transients (two tones, then the known imbalance), two follower AC runs, 20 operating points and the whole-mixer convert transient for each corner. `signoff sim signoff/upmix.toml model --corner tt,ss_cold --out build/model_sim3 -j 2` took 8 min 26 s of CPU for the two corners, about 4.2 minutes a corner, with other simulations running beside it. The operating points take about 0.5 s each.
+
+## Noise estimate at ss_hot
+
+The stretch row nf_dsb missed at ss_hot on the extracted core, 18.37 dB against 18 dB, where the tank sits at 1.81 GHz and the conversion gain is lowest. Three changes were tried, each with the noise and iip3 benches at ss_hot on the extracted core in a scratch copy of the tree.
+
+| Attempt | Noise at ss_hot | IIP3, high-linearity | IIP3, low-power | Kept |
+|---|---|---|---|---|
+| 12.8 pF RF coupling capacitors | 18.17 dB | +7.2 dBm at tt (from +9.0) | +3.4 dBm at tt (from +5.7) | no |
+| De-Q shunt 800 ohm a side, with 12.8 pF | 18.14 dB | +9.4 dBm at ss_hot (from +10.0) | +2.8 dBm at ss_hot (from +3.4) | no |
+| Degeneration 183 ohm (from 201), 4 pF | 17.74 dB | +8.2 dBm at tt (from +9.0) | +5.0 dBm at ss_hot (from +5.7) | yes |
+
+The coupling capacitors are described under the model bench. The de-Q shunt (`signoff sim signoff/upmix.toml noise iip3 --corner ss_hot --out build/deq -j 2`, resistor length 4.0 to 5.33 um) raised the gain by 0.7 dB but moved the noise estimate by only 0.03 dB, so the shunt's own noise is not what sets the figure. The degeneration's thermal noise appears at the input almost as it stands, beside the 100 ohm source's, so it was shortened. It was first tried on the schematic (18.18 to 17.54 dB at ss_hot), then on the drawn core with each outer segment shortened from 1.2 to 0.96 um and the middle one from 0.85 to 0.68 um, which passes both DRC decks and LVS. `signoff sim signoff/upmix.toml noise iip3 --corner ss_hot,tt --out build/rdeg_ext -j 2` gave 17.74 dB at ss_hot and 16.83 dB at tt, for 0.8 dB of high-linearity IIP3 at tt. The segments measure 63.6 and 55.6 ohm (two strips in parallel at tt, from operating-point runs of one strip), so the total is 183 ohm.
+
+## Mode-pin states
+
+The two mode pins act independently. hl switches in the high-linearity fingers of the tail sinks and of the follower sinks, so it alone sets the supply current. lp switches the shunt across the middle degeneration segment, which carries no DC, so it sets the degeneration and leaves the power unchanged. The two states that the specification does not name were run at tt on the extracted core with the 183 ohm degeneration and the mended sink row, by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt --out build/datasheet_states`. The named states come from `signoff sim signoff/upmix.toml convert --corner tt --out build/datasheet_convert` and `signoff sim signoff/upmix.toml iip3 --corner tt --out build/datasheet_iip3`. `tclsh doc/data/collect.tcl` writes the table below to doc/data/states.txt.
+
+| State | hl | lp | Gain | IIP3 | Power |
+|---|---|---|---|---|---|
+| High-linearity | 1 | 0 | 2.14 dB | +8.02 dBm | 37.32 mW |
+| Low-power | 0 | 1 | 2.04 dB | +5.09 dBm | 13.93 mW |
+| Both high | 1 | 1 | 3.84 dB | +5.75 dBm | 37.32 mW |
+| Both low | 0 | 0 | 0.55 dB | +7.43 dBm | 13.93 mW |
+
+The tones were -20 dBm each for both high and -25 dBm each for both low, the levels that the iip3 bench uses for the mode with the same current, and the IM3 products stood 31.3 and 32.6 dB above the one-tone floor. On the previous drawing (201 ohm) the same runs repeated 5 dB lower moved the intercepts by +0.40 and -0.31 dB, so the levels lie in the third-order region. Both low is not a lower-power setting, because its power equals that of low-power mode. Both high trades IIP3 for gain at the high-linearity current, and both low trades gain for IIP3 at the low-power current. Neither was run at another corner, through the settling, stability or noise benches, or through the model, so the datasheet recommends only the two named states.

@@ -18,8 +18,12 @@ The records are read from the folder named by `SIGNOFF_DIR`, and `--dir` overrid
 | `iip3` | `--f1 50e6 --f2 75e6 --lo 1.95e9 --period 40e-9 --rsource 100` | `iip3_hl.dat`, `iip3_lp.dat`, `floor_hl.dat`, `floor_lp.dat` | `iip3_hl_low_dbm`, `iip3_hl_high_dbm`, `iip3_hl_dbm`, `floor_hl_db`, then the same for `lp` |
 | `leak` | `--rf 50e6 --lo 1.95e9 --period 20e-9` | `leak.dat` | `lo_leak_db` |
 | `flatness` | `--rf "50e6 450e6 850e6" --lo "1.95e9 2.35e9 2.75e9" --period 20e-9` | `flat_1.dat` to `flat_N.dat` | `gain_rfNNN_db` per RF point (MHz, three digits), `flatness_db` |
+| `states` | `--rf 50e6 --lo 1.95e9 --period 20e-9 --f1 50e6 --f2 75e6 --iip3_period 40e-9 --rsource 100` | `convert_both_high.dat`, `convert_both_low.dat`, `iip3_both_high.dat`, `iip3_both_low.dat`, `floor_both_high.dat`, `floor_both_low.dat` | `gain_both_high_db`, `gain_both_low_db`, `iip3_both_high_dbm`, `iip3_both_low_dbm`, `floor_both_high_db`, `floor_both_low_db` |
+| `response` | `--rf` and `--lo` lists of nine points, 50 to 850 MHz with the LO 1.9 GHz above, `--period 20e-9` | `response_hl_050.dat` to `response_lp_850.dat` | `gain_hl_050_db` to `gain_lp_850_db` |
 | `stability` | `--kicks "T1 T2"` (required) `--gap 25e-9` | `stability_hl.dat`, `stability_lp.dat` | `decay_hl_diff_db`, `decay_hl_common_db`, `decay_lp_diff_db`, `decay_lp_common_db`, `decay_db` |
 | `noise` | `--rf 50e6 --lo 1.95e9 --period 20e-9 --rsource 100` | `noise_gain.dat`, `noise_density.dat` | `conversion_db`, `nf_dsb_db` |
+
+The `states` and `response` benches serve the datasheet and run only from `signoff/design/upmix_datasheet.toml`, outside CI. The states deck prints the power of the two unnamed mode-pin states itself.
 
 If any record of a bench cannot be measured, the script prints the file and the fault on stderr, exits with status 1 and prints no figure for that bench.
 
