@@ -78,7 +78,7 @@ make main
 
 `make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi` and draws the core into `build/gds/upmix_core.gds`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
 
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. The drawn core's configuration ends SIGNOFF PASS. The whole mixer's ends SIGNOFF OPEN, because the model is not built yet: every failing item is on `signoff/pending`, which CI prints.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own: the leak row cannot yet be judged on a faithful resistance extraction, because of the way signoff writes that netlist (see the design notes).
 
 ## Configurations
 
@@ -111,4 +111,4 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, tclsh, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a copy of the shared lock folder and with an empty HOME, took 10 min 19 s on 8 cores, with one unrelated simulation running beside it. `make check` took 617 s of wall time and 49 core-minutes (2,915 s user plus 17 s system CPU), which is about 25 minutes on a 2-core machine. Most of it is the whole mixer's configuration, because every finger of the drawn core is a device in the extracted netlist.
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a read-only copy of the shared folder and with an empty HOME, took 16 min 26 s on 8 cores with nothing else running. `make check` took 983 s of wall time and 88 core-minutes (5,242 s user plus 36 s system CPU), which is about 45 minutes on a 2-core machine. Most of it is the whole mixer's configuration, because every finger of the drawn core is a device in the extracted netlist, and the model bench with its planted fault runs at every corner (about 4.2 core-minutes a corner each time).
