@@ -79,7 +79,7 @@ Power is specified at tt only. The leakage row holds the quad's own mismatch as 
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones. On the extracted core of the previous drawing (201 ohm degeneration) every gain and IIP3 limit held there, and the weakest case was fast transistors with high passives at -0.98 dB of gain. They were not rerun after the degeneration was shortened to 183 ohm, which raises the gain and lowers IIP3 by about 0.8 dB. The tables and commands are in `doc/design_notes.md`.
+The convert and iip3 benches were also run outside CI on the extracted core at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc`). Every gain and IIP3 limit holds there. The weakest gain is -0.35 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +6.4 dBm with slow transistors and low passives. The tables are in `doc/design_notes.md`.
 
 ## Noise
 
@@ -139,7 +139,6 @@ The quad and the RF pair use 12.5 um fingers because the kit contacts each short
 - The resistance extraction runs the tail at 8.65 mA against 12.16 mA on the capacitance-only one, because the sink sources sit about 32 mV above vss through the source strips and the ring metal to the vss label. That likely accounts for most of the 1.1 dB of gain that the resistance extraction loses, and it has not been mended.
 - The coil is a lumped model of Q 8 with no substrate coupling, and the bias block, load and followers are schematics with estimated wire loads.
 - The unnamed mode-pin states were run at tt only, and not through the settling, stability or noise benches.
-- The crossings were not rerun after the degeneration was shortened.
 - The noise figure is an estimate from a frozen quad, because ngspice has no periodic noise analysis.
 - The model is memoryless apart from its input network, so it does not follow the gain's variation across the RF band or the compression beyond its cubic term.
 - No ESD, packaging or electromigration check was made, and the antenna and density rules were not run.

@@ -78,6 +78,19 @@ The same command with the core extracted (`--out build/crossings_ext`), run on t
 
 Every gain and IIP3 limit holds at every crossing, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.02 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
 
+The extracted crossings were run once more on the final core, with 183 ohm of degeneration and the mended sink row, by the same command (`--out build/crossings_ext -j 6`), which took 34 min 48 s of CPU.
+
+| Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|
+| ss_1v98_cold | 1.07 dB | 1.39 dB | +9.9 dBm | +6.5 dBm | 42.1 mW | 15.7 mW |
+| ff_1v62_hot | 1.54 dB | 0.92 dB | +7.6 dBm | +5.6 dBm | 32.7 mW | 12.3 mW |
+| tt_cold | 2.40 dB | 2.35 dB | +7.9 dBm | +4.9 dBm | 37.3 mW | 13.9 mW |
+| tt_hot | 1.67 dB | 1.53 dB | +8.1 dBm | +5.1 dBm | 37.4 mW | 14.0 mW |
+| ss_low_rc | 2.40 dB | 1.86 dB | +6.4 dBm | +3.9 dBm | 32.6 mW | 12.3 mW |
+| ff_high_rc | -0.35 dB | -0.02 dB | +10.4 dBm | +7.0 dBm | 42.2 mW | 15.7 mW |
+
+Every gain and IIP3 limit still holds. The weakest gain is -0.35 dB at ff_high_rc, and the weakest high-linearity IIP3 is +6.4 dBm at ss_low_rc, where low resistors degenerate the pair less, 1.4 dB above the limit.
+
 ## Drawn core
 
 layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 98 active fingers and four dummies. Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
