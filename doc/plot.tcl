@@ -4,36 +4,26 @@ package require Tcl 8.6
 
 namespace eval plot {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
+lappend auto_path [file join $plot::root measure]
+package require upmix::measure
 
 # Read the rows of a table after its '#' lines
 # Each kind is either "number" or the list of words allowed in that column.
 proc plot::readTable {path kinds} {
-    variable number
-    if {![file isfile $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set rows {}
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
+    foreach entry [upmix::readLines $path] {
+        lassign $entry index fields
+        if {[string index [lindex $fields 0] 0] eq "#"} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $kinds]} {
             error "$path: line $index has [llength $fields] fields, expected [llength $kinds]"
         }
         set row {}
         foreach field $fields kind $kinds {
             if {$kind eq "number"} {
-                if {![regexp $number $field] || abs(double($field)) == Inf} {
+                if {![regexp $upmix::number $field] || abs(double($field)) == Inf} {
                     error "$path: line $index has a non-numeric field \"$field\""
                 }
                 lappend row [expr {double($field)}]
