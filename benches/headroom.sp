@@ -20,16 +20,16 @@ vloadn load_n 0 0
 op
 
 * Drain-source voltages
-let sink_vds_v = v(xdut.xcore.sp) - v(vss_core)
-let finger_vds_v = v(xdut.xcore.fp) - v(vss_core)
-let rf_vds_v = v(xdut.xcore.dp) - v(xdut.xcore.sp)
-let switch_vds_v = v(xdut.out_p) - v(xdut.xcore.dp)
+let sink_vds_v = v(xdut.xchan.xcore.sp) - v(vss_core)
+let finger_vds_v = v(xdut.xchan.xcore.fp) - v(vss_core)
+let rf_vds_v = v(xdut.xchan.xcore.dp) - v(xdut.xchan.xcore.sp)
+let switch_vds_v = v(xdut.out_p) - v(xdut.xchan.xcore.dp)
 let follower_sink_vds_v = v(if_p)
 
 * Node voltages against the headroom table
-let sink_drain_v = v(xdut.xcore.sp)
+let sink_drain_v = v(xdut.xchan.xcore.sp)
 let rf_gate_v = v(xdut.rfg_p)
-let rf_drain_v = v(xdut.xcore.dp)
+let rf_drain_v = v(xdut.xchan.xcore.dp)
 let lo_gate_v = v(xdut.log_p)
 let tank_v = v(xdut.out_p)
 print sink_vds_v finger_vds_v rf_vds_v switch_vds_v follower_sink_vds_v

@@ -23,13 +23,11 @@ vloadn load_n 0 0
 voffp log_bp log_p {freeze_p}
 voffn log_bn log_n {freeze_n}
 
-* Leaf blocks, wired as in the top with the offsets in the LO gate lines
-* The top's estimated wire loads are left out. At tt they lower A_c by 0.24 dB
-* and S_out by 0.2 dB, so the figure moves by only 0.05 dB.
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn ntail nfol vdd 0 upmix_bias
-xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss_core upmix_core
-xload out_p out_n vdd upmix_load
-xfol out_p out_n if_p if_n nfol hl vdd 0 upmix_follower
+* Blocks wired as in the top, with the offsets in the LO gate lines
+xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn itail ifol vdd 0 upmix_bias
+xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel
+xcoil out_p out_n vdd upmix_coil
+xwell if_p if_n vdd upmix_well
 
 .control
 set wr_singlescale

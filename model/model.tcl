@@ -78,13 +78,13 @@ proc model::body {path {replace {}}} {
 proc model::wireLoads {} {
     variable root
     set loads {}
-    foreach line [split [slurp [file join $root spice upmix.spice]] \n] {
+    foreach line [split [slurp [file join $root spice upmix_channel.spice]] \n] {
         if {[regexp {^cw_\S+\s+\S+\s+vss\s+\S+$} $line]} {
             lappend loads [regsub {\svss\s} $line " 0 "]
         }
     }
     if {[llength $loads] == 0} {
-        error "spice/upmix.spice: no wire loads (cw_*) found"
+        error "spice/upmix_channel.spice: no wire loads (cw_*) found"
     }
     return [join $loads \n]
 }
@@ -96,7 +96,7 @@ proc model::wireLoad {net} {
             return $value
         }
     }
-    error "spice/upmix.spice: no wire load on $net"
+    error "spice/upmix_channel.spice: no wire load on $net"
 }
 
 # Return the core's RF pair devices per side, as ngspice current vectors
@@ -119,7 +119,7 @@ proc model::halves {netlist} {
             set ends [lsort [list $drain $source]]
             if {$gate eq "rfg_$side" && $ends eq [lsort [list d$side s$side]]} {
                 dict lappend sides $side \
-                    "@m.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
+                    "@m.xchan.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
             }
         }
     }
@@ -277,11 +277,10 @@ proc model::gainAt {a1 a3 amplitude} {
 proc model::blocks {} {
     return [join [list \
         "* Blocks, the core driven at its gates" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n ntail nfol vdd 0 upmix_bias" \
-        "xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss_core upmix_core" \
-        "xload out_p out_n vdd upmix_load" \
-        "xfol out_p out_n if_p if_n nfol hl vdd 0 upmix_follower" \
-        [wireLoads] \
+        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol vdd 0 upmix_bias" \
+        "xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel" \
+        "xcoil out_p out_n vdd upmix_coil" \
+        "xwell if_p if_n vdd upmix_well" \
         "" \
         "* Gate drive, two tones on the bias level and a known offset" \
         "vg1p rfg_p mid_p dc {offset/2} sin({offset/2} {a_gate} {f_1})" \
@@ -353,8 +352,11 @@ proc model::followerDeck {header netlist mode tank} {
     set f_if [dict get $plan f_if]
     return [deck "Follower at the IF, $mode" $header $netlist [list \
         ".param lo_dbm=0 f_lo=[dict get $plan f_lo] hl_level=$level" \
-        "* Bias only" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n ntail nfol vdd 0 upmix_bias" \
+        "* Bias only, its follower current copied to the other two followers" \
+        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol_bias vdd 0 upmix_bias" \
+        "vifol ifol_bias ifol 0" \
+        "fifol_open vdd ifol_open vifol 1" \
+        "fifol_driven vdd ifol_driven vifol 1" \
         "vrfp src_p 0 0" \
         "vrfn src_n 0 0" \
         "vhl hl_src 0 {hl_level*vdd}" \
@@ -367,17 +369,20 @@ proc model::followerDeck {header netlist mode tank} {
         "vgn gate_n 0 dc $tank ac 0.5 180" \
         "" \
         "* Follower into the next filter's input" \
-        "xloaded gate_p gate_n if_p if_n nfol hl vdd 0 upmix_follower" \
+        "xloaded gate_p gate_n if_p if_n ifol hl vdd 0 upmix_follower" \
+        "xwell_loaded if_p if_n vdd upmix_well" \
         "cw_if_p if_p 0 [wireLoad if_p]" \
         "cw_if_n if_n 0 [wireLoad if_n]" \
         "" \
         "* Open follower" \
-        "xopen gate_p gate_n open_p open_n nfol hl vdd 0 upmix_follower" \
+        "xopen gate_p gate_n open_p open_n ifol_open hl vdd 0 upmix_follower" \
+        "xwell_open open_p open_n vdd upmix_well" \
         "cw_open_p open_p 0 [wireLoad if_p]" \
         "cw_open_n open_n 0 [wireLoad if_n]" \
         "" \
         "* Follower with its gates still, driven at its outputs" \
-        "xdriven still_p still_n drive_p drive_n nfol hl vdd 0 upmix_follower" \
+        "xdriven still_p still_n drive_p drive_n ifol_driven hl vdd 0 upmix_follower" \
+        "xwell_driven drive_p drive_n vdd upmix_well" \
         "vsp still_p 0 $tank" \
         "vsn still_n 0 $tank" \
         "iop 0 drive_p dc 0 ac 0.5" \

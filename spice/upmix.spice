@@ -4,25 +4,30 @@
 .include upmix_core.spice
 .include upmix_load.spice
 .include upmix_follower.spice
+.include upmix_channel.spice
+.include upmix_coil.spice
 
 .subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd vss vss_core
 
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss upmix_bias
-xcore rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss_core upmix_core
-xload out_p out_n vdd upmix_load
-xfol out_p out_n if_p if_n nfol hl vdd vss upmix_follower
-
-* Estimated wire loads
-* Gate and tank nets run about 100 um between blocks, near 0.2 fF/um on metal 2
-cw_rfg_p rfg_p vss 20f
-cw_rfg_n rfg_n vss 20f
-cw_log_p log_p vss 20f
-cw_log_n log_n vss 20f
-cw_out_p out_p vss 30f
-cw_out_n out_n vss 30f
-cw_ntail ntail vss 20f
-cw_nfol nfol vss 20f
-cw_if_p if_p vss 20f
-cw_if_n if_n vss 20f
+xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol vdd vss upmix_bias
+xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd vss vss_core upmix_channel
+xcoil out_p out_n vdd upmix_coil
+xwell if_p if_n vdd upmix_well
 
 .ends upmix
+
+* Junction of the follower p-wells to their deep n-well
+* The kit's pw2dn card, with its corner variables, less its 9e-10 ohm series resistance,
+* which stalls ngspice's transient at the first LO edge
+.model pw2dn d level=3 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ js=1.4693e-29 jsw=7.41e-24 n=1.0791 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
+
+.subckt upmix_well if_p if_n vdd
+
+* Follower p-wells, planned 9 by 14 um for ten 10 um fingers
+* The whole junction stands here until the followers are drawn.
+dwp if_p vdd pw2dn area=126 pj=46
+dwn if_n vdd pw2dn area=126 pj=46
+
+.ends upmix_well

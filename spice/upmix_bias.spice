@@ -1,16 +1,21 @@
 * Gerbera-Upmix bias and gate dividers
 
-.subckt upmix_bias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n ntail nfol vdd vss
+.subckt upmix_bias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol vdd vss
 
-* Reference diode
-* 100 uA into 10 um sets the 10 uA/um density that every sink copies
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Reference diode and its nfet output
+* L 1 um on both, because the output's drain sits 0.2 to 0.5 V below the diode's gate
+* 100 uA into 20 um, 50 uA out of 10 um
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmout pgate iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Mirror lines, about 0.8 kohm each
-* Kept short against the sink gates (3.3 pF on the tail line, 2.2 pF on the follower line),
-* so a mode edge or a load kick settles in tens of ns
-xrnt iref ntail vss sky130_fd_pr__res_high_po w=1.41 l=2.26
-xrnf iref nfol vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+* pfet diode and the current outputs to the core and the followers
+* 50 uA in 60 um at L 2 um puts VSG near 1.25 V at tt, so the nfet output keeps 0.33 V at ss_cold.
+* Each output is twice the diode. Its drain sits on a local nfet diode near 0.8 V, which leaves
+* 0.8 V of source-drain voltage at ss_cold, and L 2 um holds the drain-voltage offset to about 2%.
+* Delivered 97.6 uA at tt, 94.3 uA at ss_cold and 100.4 uA at ff_hot into a 10 um local diode.
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.2
+xmpt itail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
+xmpf ifol pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 
 * RF gate divider with an RF-half replica in its lower leg
 * The replica runs the pair's 30 uA/um at its 93 uA, so the sink drains sit at the lower resistor's drop.

@@ -1,6 +1,6 @@
 * Gerbera-Upmix mixer core
 
-.subckt upmix_core rfg_p rfg_n log_p log_n out_p out_n ntail hl lp vdd vss
+.subckt upmix_core rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss
 
 * RF pair, two halves per side for the common centroid
 * 200 um a side at 30 uA/um puts gm/Id near 9 at 6 mA, so 2/gm stays small against R_deg
@@ -11,16 +11,21 @@ xm1b dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 p
 xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 xm2b dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 
+* Local reference diode at the centre of the sink row, on the sinks' source bus
+* One 10 um finger at the row's length and density takes the delivered 0.1 mA, so each mirror
+* is closed where its current returns and a ground drop under the row moves both sides alike.
+xmref itail itail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * Split tail sinks, base fingers
 * 2 mA at the 10 uA/um reference density, which keeps Vdsat near 0.17 V; L 0.5 for matching
 * 50 um fingers give each side an even count, so one mirror-symmetric row holds both sides
-xmsp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
-xmsn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
+xmsp sp itail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
+xmsn sn itail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
 
 * High-linearity fingers with their drain switches
 * 4 mA more per side; the switch drops about 30 mV at 1.3 V of gate drive
-xmhp fp ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
-xmhn fn ntail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
+xmhp fp itail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
+xmhn fn itail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
 xmwp sp hl fp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=4 ad=23.2 as=34.8 pd=161.2 ps=241.7
 xmwn sn hl fn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=4 ad=23.2 as=34.8 pd=161.2 ps=241.7
 

@@ -2,13 +2,6 @@
 
 .subckt upmix_load out_p out_n vdd
 
-* Coil, lumped, Q 8 at 1.9 GHz
-* Not drawn: 7 nH a side with 10.4 ohm in series
-lcp vdd cp 7n
-rcp cp out_p 10.4
-lcn vdd cn 7n
-rcn cn out_n 10.4
-
 * De-Q shunt
 * 600 ohm a side brings R_p near 310 ohm, a loaded Q near 3.6
 xrqp vdd out_p vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
