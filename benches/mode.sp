@@ -1,13 +1,5 @@
 * Gerbera-Upmix tail settling after a mode-pin edge
-.include fixture.sp
-
-* Blocks wired as in the top, with the reference current to the core read on its way
-* The local diode's current returns through vss_core with the tail, so it is taken off.
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail_bias ifol vdd 0 upmix_bias
-vitail itail_bias itail 0
-xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel
-xcoil out_p out_n vdd upmix_coil
-xwell if_p if_n vdd upmix_well
+.include probed.sp
 
 * LO static: the source sits at zero and the quad at its bias
 .param lo_dbm=-300 f_lo=1.95e9
@@ -27,6 +19,8 @@ vloadn load_n 0 0
 .control
 save i(vcore) i(vitail)
 tran 0.1n 650n
+
+* Tail without the local diode's current, which also returns through vss_core
 let tail = i(vcore) - i(vitail)
 
 * Final currents from the last 50 ns before each next edge

@@ -7,8 +7,10 @@ proc placement::nets {device} {
     set table {
         xm1a {dp rfg_p sp}  xm1b {dp rfg_p sp}
         xm2a {dn rfg_n sn}  xm2b {dn rfg_n sn}
-        xmsp {sp ntail vss} xmsn {sn ntail vss}
-        xmhp {fp ntail vss} xmhn {fn ntail vss}
+        xmsp {sp itail vss} xmsn {sn itail vss}
+        xmhp {fp itail vss} xmhn {fn itail vss}
+        xmref {xd itail vss}
+        xmcp {itail rfg_p xd} xmcn {itail rfg_n xd}
         xmwp {sp hl fp}     xmwn {sn hl fn}
         xmlp {da lp db}
         xq1 {out_p log_p dp} xq2 {out_n log_n dp}
@@ -42,12 +44,27 @@ proc placement::quad_well {well} {
     error "unknown quad well $well"
 }
 
-# Return the sink owning each drain strip of the shared row
-# Both ends are one-finger drain strips, so that every source strip is shared by two fingers.
-# An unshared outer source strip drops half as much along its 50 um of metal1, which let an
-# end finger run about 3% above the others and gave its sink 20 uA more than the other side.
+# Return the sink owning each drain strip of the left half of the sink row
+# The right half is its mirror image, and the reference diode sits between them.
+# Both ends of a half are one-finger drain strips, so that every source strip is shared by two
+# fingers. An unshared outer source strip drops half as much along its 50 um of metal1, which let
+# an end finger run about 3% above the others and gave its sink 20 uA more than the other side.
+proc placement::sink_half {} {
+    return {xmhp xmhn xmhp xmsn xmsp xmhn xmhp}
+}
+
+# Return the whole sink row by drain strip, with the reference diode at its centre
 proc placement::sink_row {} {
-    return {xmhp xmhn xmhp xmsn xmsp xmhn xmhp xmhn xmsp xmsn xmhp xmhn xmhp}
+    set half [sink_half]
+    return [concat $half xmref [lreverse $half]]
+}
+
+# Return the fingers on each drain strip of the sink row
+proc placement::sink_fingers {} {
+    set half [lmap owner [sink_half] {expr {2}}]
+    lset half 0 1
+    lset half end 1
+    return [concat $half 1 $half]
 }
 
 # Return the degeneration row from the left, shunt at the centre

@@ -85,6 +85,13 @@ proc spineTile {x} {
     return [list [expr {$x - 0.45}] [expr {$x + 0.45}]]
 }
 
+# Stack via1 and via2 on a small metal2 pad
+proc viaStack {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # Start a tap table with each net's spine, if it has one
 proc newTaps {args} {
     set taps {}
@@ -150,7 +157,10 @@ proc pin {name layer x y {port 1}} {
 # Floor plan, p side on the left
 # Pad and strip offsets further down are those of the kit's generator at these sizes.
 set sinkY 0.0
-set switchX 12.75
+set switchX 14.75
+set diodeGap 1.975
+set replicaY 31.5
+set groundX {-10.2 -4.0 0.0 4.0 10.2}
 set resistorY 50.0
 set rfBottom 81.75
 set rfTop 99.35
@@ -161,18 +171,27 @@ set spineX {sp -7.8 dp -6.4 rfg_p -5.0 log_p -1.0 log_n 1.0 rfg_n 5.0 dn 6.4 sn 
 set ring {-28.0 -32.0 28.0 133.5}
 
 # Sink row and finger switches
-# The row has no bottom gate contacts, so its strips sit 0.155 um below its centre.
-# The switches are lowered by as much, so that one set of bars crosses both.
-set rowNf [expr {2 * ([llength [placement::sink_row]] - 1)}]
-device sink sky130_fd_pr__nfet_01v8 0 $sinkY w 50 l 0.5 nf $rowNf botc 0 viagb 100
+# The row is two halves with the local reference diode between them. The row has no bottom
+# gate contacts, so its strips sit 0.155 um below its centre, and the switches are lowered as much.
+set halfNf [expr {2 * ([llength [placement::sink_half]] - 1)}]
+set halfX [expr {$diodeGap + $halfNf / 2.0 * $pitch(0.5)}]
+device sink_left sky130_fd_pr__nfet_01v8 -$halfX $sinkY w 50 l 0.5 nf $halfNf botc 0 viagb 100
+device xmref sky130_fd_pr__nfet_01v8 0 $sinkY w 10 l 0.5 nf 1 topc 0 guard 0
+device sink_right sky130_fd_pr__nfet_01v8 $halfX $sinkY w 50 l 0.5 nf $halfNf botc 0 viagb 100
 device xmwp sky130_fd_pr__nfet_01v8 -$switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
 device xmwn sky130_fd_pr__nfet_01v8 $switchX [expr {$sinkY - 0.155}] w 40 l 0.15 nf 4
 
 # Collect sink band taps by net
-set rowStrips [strips 0 $rowNf 0.5]
+set rowStrips [concat [strips -$halfX $halfNf 0.5] [strips $halfX $halfNf 0.5]]
+set rowOwners [concat [placement::sink_half] [lreverse [placement::sink_half]]]
 set taps [newTaps fp fn sp sn]
-foreach owner [placement::sink_row] slot [lsearch -all [placement::sink_row] *] {
-    addTap [lindex [placement::nets $owner] 0] [lindex $rowStrips [expr {2 * $slot}]]
+dict set taps vss [list {} $groundX]
+foreach x $rowStrips k [lsearch -all $rowStrips *] {
+    if {$k % 2} {
+        addTap vss $x
+    } else {
+        addTap [lindex [placement::nets [lindex $rowOwners [expr {$k / 2}]]] 0] $x
+    }
 }
 foreach name {xmwp xmwn} x [list -$switchX $switchX] {
     lassign [placement::nets $name] drain gate source
@@ -181,7 +200,50 @@ foreach name {xmwp xmwn} x [list -$switchX $switchX] {
     }
 }
 set sinkBars [channel [expr {$sinkY - 19.955}] [expr {$sinkY + 19.645}] \
-    {fp sp sn fn fn sn sp fp} 24 $taps]
+    {fp sp sn fn vss fn sn sp fp vss} 30 $taps]
+
+# Tie the reference diode's source to the source bars above its middle
+# Its strip runs up the gap, so that it samples the bars as the sinks' sources do.
+lassign [strips 0 1 0.5] diodeSource diodeDrain
+rect metal1 [expr {$diodeSource - 0.145}] [expr {$sinkY + 4.8}] [expr {$diodeSource + 0.145}] [expr {$sinkY + 19.6}]
+foreach bar [dict get $sinkBars vss] {
+    lassign $bar y0 y1
+    if {$y0 > $sinkY - 4.8 && $y1 < $sinkY + 19.6} {
+        lassign [stripTile $diodeSource] x0 x1
+        rect metal1 $x0 [expr {$y0 - 0.05}] $x1 [expr {$y1 + 0.05}]
+        rect via1 $x0 $y0 $x1 $y1
+    }
+}
+
+# Take the diode's gate pad below it up a rail at the left of the gap to the gate strap
+set rail [expr {-$diodeGap / 2.0 - 0.2}]
+rect metal1 [expr {$rail - 0.145}] [expr {$sinkY - 5.45}] 0.145 [expr {$sinkY - 5.15}]
+rect metal1 [expr {$rail - 0.145}] [expr {$sinkY - 5.45}] [expr {$rail + 0.145}] [expr {$sinkY + 25.1}]
+
+# Run the diode's drain above the channel and onto metal3
+set landing [expr {$sinkY + 22.0}]
+rect metal1 [expr {$diodeDrain - 0.145}] [expr {$sinkY + 4.8}] [expr {$diodeDrain + 0.145}] [expr {$landing + 0.4}]
+viaStack $diodeDrain $landing
+rect metal3 [expr {$diodeDrain - 0.3}] [expr {$landing - 0.3}] [expr {$diodeDrain + 0.3}] [expr {$replicaY + 0.3}]
+
+# Drain-voltage replicas above the row, gated by the RF gate spines
+# The gate pads are at the bottom, so each drain leaves by an L of metal1 to the strap below.
+set sources {}
+foreach name {xmcp xmcn} x [list [expr {-[dict get $spineX rfg_n]}] [dict get $spineX rfg_n]] {
+    device $name sky130_fd_pr__nfet_01v8 $x $replicaY w 5 l 0.15 nf 1 topc 0 guard 0
+    lassign [strips $x 1 0.15] source drain
+    lappend sources $source
+    set gateY [expr {$replicaY - 2.62}]
+    rect metal1 [expr {$x - 0.2}] [expr {$gateY - 0.6}] [expr {$x + 0.2}] [expr {$gateY + 0.1}]
+    viaStack $x [expr {$gateY - 0.35}]
+    set bottom [expr {$replicaY - 2.345}]
+    rect metal1 [expr {$drain - 0.145}] $bottom [expr {$drain + 1.0}] [expr {$bottom + 0.3}]
+    rect metal1 [expr {$drain + 0.7}] [expr {$sinkY + 26.2}] [expr {$drain + 1.0}] [expr {$bottom + 0.3}]
+    rect metal1 [expr {$source - 0.13}] [expr {$replicaY - 0.18}] [expr {$source + 0.13}] [expr {$replicaY + 0.18}]
+    rect via1 [expr {$source - 0.13}] [expr {$replicaY - 0.13}] [expr {$source + 0.13}] [expr {$replicaY + 0.13}]
+}
+rect metal2 [expr {[lindex $sources 0] - 0.33}] [expr {$replicaY - 0.3}] [expr {[lindex $sources 1] + 0.33}] [expr {$replicaY + 0.3}]
+rect via2 [expr {$diodeDrain - 0.15}] [expr {$replicaY - 0.15}] [expr {$diodeDrain + 0.15}] [expr {$replicaY + 0.15}]
 
 # Tie sink sources to the vss bus below the row
 foreach x $rowStrips k [lsearch -all $rowStrips *] {
@@ -189,9 +251,19 @@ foreach x $rowStrips k [lsearch -all $rowStrips *] {
         rect metal1 [expr {$x - 0.115}] [expr {$sinkY - 25.6}] [expr {$x + 0.115}] [expr {$sinkY - 25.1}]
     }
 }
-rect metal1 -10.0 [expr {$sinkY - 29.5}] 10.0 [expr {$sinkY - 25.6}]
-rect metal2 -10.0 [expr {$sinkY - 29.5}] 10.0 [expr {$sinkY - 25.6}]
-rect via1 -9.9 [expr {$sinkY - 29.4}] 9.9 [expr {$sinkY - 25.9}]
+set busEdge [expr {$halfX + $halfNf / 2.0 * $pitch(0.5) + 0.5}]
+foreach layer {metal1 metal2 metal3} {
+    rect $layer -$busEdge [expr {$sinkY - 29.5}] $busEdge [expr {$sinkY - 25.6}]
+}
+rect via1 [expr {0.1 - $busEdge}] [expr {$sinkY - 29.4}] [expr {$busEdge - 0.1}] [expr {$sinkY - 25.9}]
+
+# Ground spines from every source bar down to the bus
+# The bars tie all source strips together along their length, so the sinks' sources
+# and the reference diode's sit on one node and a drop below the row moves them alike.
+foreach x $groundX {
+    rect metal3 [expr {$x - 1.0}] [expr {$sinkY - 29.5}] [expr {$x + 1.0}] [expr {$sinkY + 19.7}]
+    rect via2 [expr {$x - 0.8}] [expr {$sinkY - 29.3}] [expr {$x + 0.8}] [expr {$sinkY - 25.8}]
+}
 
 # Feed vss from the centre of the bus down to the tap ring
 set ringBottom [lindex $ring 1]
@@ -199,8 +271,9 @@ rect metal1 -2.5 [expr {$ringBottom - 0.145}] 2.5 [expr {$sinkY - 29.0}]
 rect metal2 -2.5 [expr {$ringBottom - 0.145}] 2.5 [expr {$sinkY - 29.0}]
 rect via1 -2.4 [expr {$ringBottom + 0.3}] 2.4 [expr {$sinkY - 29.1}]
 
-# Strap the sink gates along the top pads
-rect metal1 -9.315 [expr {$sinkY + 25.005}] 9.315 [expr {$sinkY + 26.3}]
+# Strap the sink gates and the diode along the top pads
+set strapEdge [expr {$halfX + ($halfNf / 2.0 - 0.5) * $pitch(0.5) + 0.23}]
+rect metal1 -$strapEdge [expr {$sinkY + 25.005}] $strapEdge [expr {$sinkY + 26.3}]
 
 # Strap switch gates on their outer sides and join them above the row
 set hlBar [list [expr {$sinkY + 27.0}] [expr {$sinkY + 27.6}]]
@@ -233,9 +306,9 @@ foreach name $row index [lsearch -all $row *] {
     set offset [expr {$index - $centre}]
     if {$offset == 0} {
         lassign [placement::nets $name] drain gate source
-        device $name sky130_fd_pr__nfet_01v8 0 $resistorY w 40 l 0.15 nf 2
-        foreach x [strips 0 2 0.15] k {0 1 2} {
-            addTap [expr {$k == 1 ? $drain : $source}] $x
+        device $name sky130_fd_pr__nfet_01v8 0 $resistorY w 27 l 0.15 nf 3
+        foreach x [strips 0 3 0.15] k {0 1 2 3} {
+            addTap [expr {$k % 2 ? $drain : $source}] $x
         }
         continue
     }
@@ -253,11 +326,14 @@ dict for {net entry} $taps {
     bar {*}[dict get $resistorBars $net] $vias1 [lmap x $spines {spineTile $x}]
 }
 
-# Strap the shunt gate on its left side
+# Ring the shunt gate with metal1
+# The middle finger is contacted at the top and the outer two at the bottom, so a strap
+# on each side joins them and keeps the shunt its own image with da and db exchanged.
 set y $resistorY
-rect metal1 -1.25 [expr {$y - 20.39}] -0.095 [expr {$y - 20.16}]
-rect metal1 -1.25 [expr {$y + 20.16}] 0.385 [expr {$y + 20.39}]
-rect metal1 -1.25 [expr {$y - 20.39}] -0.85 [expr {$y + 20.39}]
+rect metal1 -1.4 [expr {$y + 13.66}] 1.4 [expr {$y + 13.89}]
+rect metal1 -1.4 [expr {$y - 13.89}] 1.4 [expr {$y - 13.66}]
+rect metal1 -1.4 [expr {$y - 13.89}] -1.1 [expr {$y + 13.89}]
+rect metal1 1.1 [expr {$y - 13.89}] 1.4 [expr {$y + 13.89}]
 
 # RF pair as a two-by-two common centroid
 set gateBars [dict create \
@@ -345,11 +421,19 @@ set sinkLow [expr {$sinkY - 20.055}]
 foreach net {sp sn} {
     spine [dict get $spineX $net] $sinkLow [expr {$rfTop + 6.25}]
 }
+
+# Widen the sink-drain spines below the RF pair
+# Each carries 6 mA over about 90 um, and at 1 um the drop lowered the sink drains by 25 mV,
+# which the reference replica cannot follow, so the tail ran 1.5% low on the resistance extraction.
+foreach x [list -1 1] {
+    set centre [expr {$x * abs([dict get $spineX sp])}]
+    rect metal3 [expr {$centre - 1.0}] $sinkLow [expr {$centre + 1.0}] [expr {$rfBottom - 10.0}]
+}
 foreach net {dp dn} {
     spine [dict get $spineX $net] [expr {$rfBottom - 6.25}] [expr {$quadY + 6.25}]
 }
 foreach net {rfg_p rfg_n} {
-    spine [dict get $spineX $net] [expr {$rfBottom - 9.15}] [expr {$rfTop + 9.15}]
+    spine [dict get $spineX $net] [expr {$replicaY - 4.75}] [expr {$rfTop + 9.15}]
 }
 
 # Substrate tap ring to vss
@@ -376,11 +460,11 @@ pin log_p metal3 [dict get $spineX log_p] $quadY
 pin log_n metal3 [dict get $spineX log_n] $quadY
 pin out_p metal2 0 [barMiddle $quadBars out_p]
 pin out_n metal2 0 [barMiddle $quadBars out_n]
-pin ntail metal1 0 [expr {$sinkY + 25.9}]
+pin itail metal1 0 [expr {$sinkY + 25.9}]
 pin hl metal2 0 [expr {$sinkY + 27.3}]
-pin lp metal1 -1.05 $resistorY
+pin lp metal1 -1.25 $resistorY
 pin vdd metal1 0 [expr {$quadY + 9.83}]
-pin vss metal1 10.0 [lindex $ring 1]
+pin vss metal3 2.0 [expr {$sinkY - 27.5}]
 pin sp metal3 [dict get $spineX sp] [expr {$resistorY + 10.0}] 0
 pin sn metal3 [dict get $spineX sn] [expr {$resistorY + 10.0}] 0
 pin dp metal3 [dict get $spineX dp] [expr {$rfTop + 10.4}] 0

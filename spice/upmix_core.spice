@@ -11,10 +11,18 @@ xm1b dp rfg_p sp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 p
 xm2a dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 xm2b dn rfg_n sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=14.5 as=18.1 pd=102.3 ps=127.9
 
-* Local reference diode at the centre of the sink row, on the sinks' source bus
+* Local reference at the centre of the sink row, on the sinks' source bus
 * One 10 um finger at the row's length and density takes the delivered 0.1 mA, so each mirror
 * is closed where its current returns and a ground drop under the row moves both sides alike.
-xmref itail itail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmref xd itail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Drain-voltage replica above the reference finger
+* A diode alone runs its drain 0.3 to 0.45 V above the sink drains, which left the tail 3.4% low
+* at tt and 5.2% at the slow corners. Two halves gated by the RF gates hold xd one RF-pair source
+* voltage down, less the lower density's Vgs, so the tail lands within 1.7% in both modes.
+* Their currents sum, so the RF signal cancels at xd to first order.
+xmcp itail rfg_p xd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcn itail rfg_n xd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Split tail sinks, base fingers
 * 2 mA at the 10 uA/um reference density, which keeps Vdsat near 0.17 V; L 0.5 for matching
@@ -42,7 +50,8 @@ xrc2 db sn vss sky130_fd_pr__res_high_po w=5.73 l=0.96
 
 * Low-power shunt across the middle segment
 * About 8 ohm on at 1.3 V of gate drive, small against the 56 ohm it shorts
-xmlp da lp db vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161.2
+* Three fingers, so that the shunt is its own image with da and db exchanged
+xmlp da lp db vss sky130_fd_pr__nfet_01v8 w=81 l=0.15 nf=3 ad=15.66 as=15.66 pd=109.16 ps=109.16
 
 * LO quad in two isolated p-wells, bodies on the common sources
 * vdd reaches only the deep n-wells, so the well junctions come from the extraction

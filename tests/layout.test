@@ -103,25 +103,37 @@ test sink-2 {row is its own mirror image} -body {
     expr {$row eq [lreverse $row]}
 } -result 1
 
-test sink-3 {fingers of 50 um a sink, one at each end of the row} -body {
+test sink-3 {fingers of 50 um a sink, one at each end of a half} -body {
     set fingers {}
-    set row [placement::sink_row]
-    foreach owner $row index [lsearch -all $row *] {
-        dict incr fingers $owner [expr {$index in [list 0 [expr {[llength $row] - 1}]] ? 1 : 2}]
+    foreach owner [placement::sink_row] weight [placement::sink_fingers] {
+        dict incr fingers $owner $weight
     }
     lsort -stride 2 $fingers
-} -result {xmhn 8 xmhp 8 xmsn 4 xmsp 4}
+} -result {xmhn 8 xmhp 8 xmref 1 xmsn 4 xmsp 4}
 
 test sink-4 {fingers of both sides sit at the same total distance from the middle} -body {
     set row [placement::sink_row]
     set middle [expr {([llength $row] - 1) / 2}]
     set distance {p 0 n 0}
-    foreach owner $row index [lsearch -all $row *] {
-        set weight [expr {$index in [list 0 [expr {[llength $row] - 1}]] ? 1 : 2}]
-        dict incr distance [placement::side $owner] [expr {$weight * abs($index - $middle)}]
+    foreach owner $row index [lsearch -all $row *] weight [placement::sink_fingers] {
+        set side [placement::side $owner]
+        if {$side ne ""} {
+            dict incr distance $side [expr {$weight * abs($index - $middle)}]
+        }
     }
     set distance
-} -result {p 36 n 36}
+} -result {p 48 n 48}
+
+test sink-5 {reference diode at the centre, on the sinks' gate and source} -body {
+    set row [placement::sink_row]
+    list [lindex $row [expr {[llength $row] / 2}]] [llength [lsearch -all $row xmref]] \
+        [lrange [placement::nets xmref] 1 2] [lrange [placement::nets xmsp] 1 2]
+} -result {xmref 1 {itail vss} {itail vss}}
+
+test sink-6 {each half ends on drain strips of one finger} -body {
+    set weights [placement::sink_fingers]
+    list [llength $weights] [lindex $weights 0] [lindex $weights 6] [lindex $weights 8] [lindex $weights end]
+} -result {15 1 1 1 1}
 
 puts "degeneration row"
 
