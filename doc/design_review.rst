@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers read only the
 specification and the plan, worked each case by hand from the PDK model cards, and ran
 no simulation. A second review of the plan later added one case on the model. The
 first schematic was then read as at a design review, with waveforms of its convert and
-noise decks, and the plan for the drawn core was reviewed by hand once more. Every case
+noise decks, and the plan for the drawn core was reviewed by hand once more. The last
+six rows come from a reading of the drawn core and a hand review of the plan for the
+blocks beyond the specification. Every case
 below was taken into the plan, and the last column names the bench or run that now
 covers it. Where a later repair changed the architecture, its row says so.
 
@@ -134,3 +136,49 @@ covers it. Where a later repair changed the architecture, its row says so.
      - Circuit faults patch blocks that stay schematics. The follower's high-linearity
        switches gated by lp instead of hl add about 8.6 mW in low-power mode.
      - follower_finger_on_lp fault (power_lp)
+   * - A resistance extraction of the drawn core ran the tail at 8.65 mA against
+       12.16 mA, because the sinks' sources sat about 32 mV above the core's ground
+       label while the tail's reference diode sat on its own ground in the bias block.
+     - serious
+     - Each mirror is closed in its own sink row: a 10 um reference finger at the row's
+       centre on the sinks' source bars, fed with a current from an nfet-fed pfet mirror
+       in the bias block, and metal2 source bars with metal3 ground spines across the
+       row. A drain-voltage replica (xmcp, xmcn) holds the reference finger's drain near
+       the sink drains, because a plain diode left the tail 3.4 to 5.2% low. This changes
+       the architecture's ports (itail and ifol in place of ntail and nfol).
+     - tail_rc row of signoff/upmix_core_rc.toml at every corner, design notes
+   * - Closing the mirrors locally moves their reference currents onto vdd, and a local
+       diode of one shared drain strip would carry 1.0 mA in the core, which took
+       low-power mode over 16 mW.
+     - serious
+     - Each local reference is one 10 um finger at 0.1 mA, the pfet diode branch takes
+       50 uA, and the datasheet tabulates the power of every pin state at tt.
+     - power_hl and power_lp; the power-down row belongs to the power-down state, not
+       built yet
+   * - CI took 116 core-minutes and 20 minutes on 8 cores, and drawn followers and a flat
+       macro would add 47 to 88 core-minutes.
+     - serious
+     - Each LO bench's settling was measured and the shortest that moves no figure by
+       more than 0.05 dB was kept. The followers' DC devices take 40 um fingers.
+     - CI wall time and core-minutes in the README, each bench's CPU and settling in the
+       design notes
+   * - One pfet mirror for two channels would let channel B's power-down edge kick
+       channel A's tail by about 30%.
+     - serious
+     - The bias block holds one channel's branch (nfet output, pfet diode, outputs), so a
+       second channel gets a branch of its own. The MIM bypass of the shared iref gate
+       and the second channel's pins come with the second channel.
+     - disturbance row of the dual macro, not built yet
+   * - The local diode's current returns through vss_core, so the mode bench's 1% band
+       on the vss_core current loosened the specification's row, and the edge into
+       power-down ends at a leakage no simulation settles to.
+     - moderate
+     - The mode bench reads the tail as the vss_core current less the reference current
+       delivered to the core. The power-down edge row comes with the power-down state.
+     - mode_settle row; the power-down edge row is not built yet
+   * - Magic extracts the follower's p-well as a linear 0.12 fF/um^2, so about two
+       thirds of the junction would leave each IF node once the followers are drawn.
+     - moderate
+     - The top carries the difference on if_p and if_n as the project's pw2dn diode,
+       sized from the drawn wells.
+     - iip3_hl at every corner, design notes (iip3 at ss_hot with and without it)

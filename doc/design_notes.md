@@ -260,3 +260,37 @@ The two mode pins act independently. hl switches in the high-linearity fingers o
 | Both low | 0 | 0 | 0.55 dB | +7.43 dBm | 13.93 mW |
 
 The tones were -20 dBm each for both high and -25 dBm each for both low, the levels that the iip3 bench uses for the mode with the same current, and the IM3 products stood 31.3 and 32.6 dB above the one-tone floor. On the previous drawing (201 ohm) the same runs repeated 5 dB lower moved the intercepts by +0.40 and -0.31 dB, so the levels lie in the third-order region. Both low is not a lower-power setting, because its power equals that of low-power mode. Both high trades IIP3 for gain at the high-linearity current, and both low trades gain for IIP3 at the low-power current. Neither was run at another corner, through the settling, stability or noise benches, or through the model, so the datasheet recommends only the two named states.
+
+## Mirrors closed in their own sink rows
+
+The resistance extraction of the first drawn core ran the tail at 8.65 mA against 12.16 mA, because the tail's reference diode sat on its own ground in upmix_bias while the sinks' sources sat about 32 mV above the core's ground label. Each mirror is now closed where its current returns. upmix_bias sends each block a reference current, and the block's own reference finger, at the row's length and density, sits on the sinks' source bus.
+
+### Bias branch
+
+The iref diode (20 um, l 1 um) drives one nfet output of 10 um at 50 uA, which feeds a pfet_01v8 diode of 60 um at l 2 um. Two pfet outputs of 120 um source itail to the core and ifol to the followers. An operating-point sweep of the branch alone, each output into a 10 um local diode, chose the sizes (a scratch deck, not committed).
+
+| Sizes tried | Delivered at tt | ss_cold | ss_hot | ff_hot | nfet output drain at ss_cold |
+|---|---|---|---|---|---|
+| nfet l 0.5, pfet 20 um at l 1 | 91.3 uA | 85.0 uA | 89.7 uA | 97.7 uA | 0.32 V |
+| nfet l 1, pfet 40 um at l 2 | 97.2 uA | 93.4 uA | 95.3 uA | 100.0 uA | 0.29 V |
+| nfet l 1, pfet 60 um at l 2 (kept) | 97.6 uA | 94.3 uA | 96.1 uA | 100.4 uA | 0.33 V |
+
+With l 0.5 and l 1 the outputs ran 9% low at tt, because both the nfet output's drain and the pfet outputs' drains sit 0.2 to 0.5 V away from their diodes. The longer devices hold that to about 2%. In the whole mixer the core receives 102.6 uA at tt, 98.1 uA at ss_cold, 100.0 uA at ss_hot and 106.5 uA at ff_hot (tail bench below), because its local reference sits lower than the 10 um diode of the sweep. The branch draws 0.25 mA from vdd, which now counts in the power rows.
+
+### Reference at the sink row's centre
+
+The sink row is split into two mirror-image halves of twelve 50 um fingers (drain strips fp fn fp sn sp fn fp and the reverse), with the reference finger (10 um, l 0.5 um) in the gap between them. Metal2 source bars cross every finger between the drain bars, so the bar pattern from the bottom is fp sp sn fn vss fn sn sp fp vss, three times. Five metal3 ground spines take the source bars down to a bus of metal1, metal2 and metal3 below the row, and the vss label sits on that bus. The reference finger's source strip runs up the gap and is tied to the four source bars above its middle, so that it samples the bars as the sinks' sources do.
+
+The tail bench (benches/tail.sp) holds the LO static and prints, for each mode, the tail current (vss_core less the delivered reference) over the delivered reference current times the drawn ratio (1,200 um or 400 um against 10 um). signoff/upmix_core_rc.toml runs it on the core extracted with parasitics "rc", and its row tail_rc holds the worse mode within 3% of 1 at every corner. Three designs of the reference were run.
+
+| Attempt | Netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1. Plain diode | schematic | 3.4% (hl 0.966) | 5.2% (hl 0.948) | 5.1% (hl 0.949) | 1.9% (hl 0.981) |
+| 1. Plain diode | resistance extraction | 3.8% (hl 0.962) | | | |
+| 2. Replica of 2 x 8 um | schematic | 1.1% | 1.3% | 1.7% | 1.2% |
+| 2. Replica of 2 x 8 um | resistance extraction | 2.5% | 3.0% | 3.7% (hl 0.963) | 2.4% |
+| 2. The same with 2 um sink-drain spines | resistance extraction | 2.4% | 2.8% | 3.4% (hl 0.966) | 2.2% |
+| 3. Replica of 2 x 5 um, reference source on four bars (kept) | capacitance only | 1.1% (lp 1.011) | 1.8% (lp 1.018) | 1.8% (lp 1.018) | 0.9% (lp 1.009) |
+| 3. Replica of 2 x 5 um, reference source on four bars (kept) | resistance extraction | 1.9% (hl 0.981) | 2.2% (hl 0.978) | 2.7% (hl 0.973) | 1.8% (hl 0.982) |
+
+The plain diode's drain sits at its gate voltage, 0.3 to 0.45 V above the sink drains, so channel-length modulation left the high-linearity tail 3.4% low at tt and 5.2% low at the slow corners before any wiring was extracted. Two small devices (xmcp and xmcn, l 0.15) now stand between itail and the reference finger's drain (xd), gated by rfg_p and rfg_n. They hold xd near the RF pair's source voltage, which is the sink drains' voltage, raised by the lower Vgs of their lower current density. Their currents sum, so the RF signal cancels at xd to first order. Their width sets that offset, and it is a compromise, because the sink drains sit about 0.1 V higher in low-power mode, where the RF pair runs at a third of its current. The resistance extraction then lowers the high-linearity tail by 1.2 to 1.6% more, because the 6 mA of each side drops about 40 mV between the RF pair and the sink drains and the sinks' sources sit about 0.6 mV above the reference finger's (operating point of the extraction at tt). Widening the sink-drain spines from 1 to 2 um below the RF pair recovered only 0.3%. The kept design meets tail_rc at every corner with 0.3% to spare at ss_hot. Schematic and capacitance-only figures come from `signoff sim` of a scratch copy of signoff/upmix_core_rc.toml with parasitics "c" (or --schematic), and the resistance-extraction figures from `signoff run signoff/upmix_core_rc.toml`.
