@@ -19,6 +19,11 @@ build:
 	  layout/upmix_core.tcl < /dev/null > build/upmix_core.magic.log 2>&1
 	@grep -E '^(placed|core|wrote)' build/upmix_core.magic.log
 	@test -s build/gds/upmix_core.gds || { tail -20 build/upmix_core.magic.log; exit 1; }
+	@rm -f build/gds/upmix_load.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/upmix_load.tcl < /dev/null > build/upmix_load.magic.log 2>&1
+	@grep -E '^(placed|load|wrote)' build/upmix_load.magic.log
+	@test -s build/gds/upmix_load.gds || { tail -20 build/upmix_load.magic.log; exit 1; }
 
 test:
 	tclsh tests/all.tcl

@@ -3,7 +3,7 @@
 .subckt upmix_channel rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd vss vss_core
 
 xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core
-xload out_p out_n vdd upmix_load
+xload out_p out_n vdd vss upmix_load
 xfol out_p out_n if_p if_n ifol hl vdd vss upmix_follower
 
 * Estimated wire loads

@@ -1,11 +1,13 @@
 * Gerbera-Upmix tuned load
 
-.subckt upmix_load out_p out_n vdd
+.subckt upmix_load out_p out_n vdd vss
 
 * De-Q shunt
 * 600 ohm a side brings R_p near 310 ohm, a loaded Q near 3.6
-xrqp vdd out_p vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
-xrqn vdd out_n vdd sky130_fd_pr__res_high_po w=2.85 l=4.0
+* The bodies are on vss because the poly lies over the p substrate, which each shunt's
+* guard ring taps to vss. An n-well under them would add its junction to vdd for no gain.
+xrqp vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=4.0
+xrqn vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * Tank capacitors, one a side to vdd
 * 0.76 pF with the extracted quad drains and wiring and the follower gate resonates the 7 nH coil

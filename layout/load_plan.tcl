@@ -1,0 +1,92 @@
+# Tuned load floor plan
+
+namespace eval loadplan {
+    # The p half lies left of the centre line at x = 0
+    variable capX -12.655
+    variable resistorX -6.0
+    variable resistorY -12.5
+}
+
+# Return the devices of the p half, each {name gencell x y orientation}
+# The capacitor's own bottom-plate strip lies on its right, so it faces the vdd spine.
+proc loadplan::devices {} {
+    variable capX
+    variable resistorX
+    variable resistorY
+    return [list \
+        [list xctp sky130_fd_pr__cap_mim_m3_1 $capX 0.0 0] \
+        [list xrqp sky130_fd_pr__res_high_po_2p85 $resistorX $resistorY 90h]]
+}
+
+# Return the straps of the p half, each {layer x0 y0 x1 y1}
+proc loadplan::straps {} {
+    variable capX
+    variable resistorX
+    variable resistorY
+    set y0 [expr {$resistorY - 1.305}]
+    set y1 [expr {$resistorY + 1.305}]
+
+    # Stack the outer terminal up to metal 4
+    set shapes {}
+    set x0 [expr {$resistorX - 3.92}]
+    set x1 [expr {$resistorX - 2.075}]
+    foreach layer {via1 via2 via3} {
+        lappend shapes [list $layer $x0 $y0 $x1 $y1]
+    }
+
+    # Join the top plate to the stack on wide metal 4
+    # The kit cell's top plate spans 10.26 um left and 9.53 um below its centre.
+    lappend shapes [list metal4 [expr {$capX - 10.26}] [expr {$resistorY - 1.405}] \
+        [expr {$resistorX - 1.975}] -9.33]
+
+    # Stack the inner terminal up to the vdd metal 3
+    set x0 [expr {$resistorX + 2.075}]
+    set x1 [expr {$resistorX + 3.92}]
+    foreach layer {via1 via2} {
+        lappend shapes [list $layer $x0 $y0 $x1 $y1]
+    }
+    return $shapes
+}
+
+# Return the shared straps, which straddle the centre line
+proc loadplan::spine {} {
+    variable resistorX
+    variable resistorY
+    set bottom [expr {$resistorY - 1.305}]
+    set reach [expr {-$resistorX - 2.075}]
+    set guard [expr {-$resistorX + 4.62}]
+    return [list \
+        [list metal3 -2.2 $bottom 2.2 9.925] \
+        [list metal3 -$reach $bottom $reach [expr {$resistorY + 1.305}]] \
+        [list metal4 -2.5 -9.865 2.5 9.865] \
+        [list metal1 -$guard [expr {$resistorY - 2.9}] $guard [expr {$resistorY - 1.875}]]]
+}
+
+# Mirror shapes and devices about the centre line
+proc loadplan::mirrorShapes {shapes} {
+    lmap shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
+    }
+}
+
+proc loadplan::mirrorDevices {devices} {
+    set flips {0 h h 0 90 90h 90h 90}
+    lmap device $devices {
+        lassign $device name gencell x y orientation
+        list [string map {p n} $name] $gencell [expr {-$x}] $y [dict get $flips $orientation]
+    }
+}
+
+# Return the port labels in the schematic's order, each {name layer x y}
+proc loadplan::ports {} {
+    variable capX
+    variable resistorX
+    variable resistorY
+    set outX [expr {($capX - 10.26 + $resistorX - 1.975) / 2.0}]
+    return [list \
+        [list out_p metal4 $outX $resistorY] \
+        [list out_n metal4 [expr {-$outX}] $resistorY] \
+        [list vdd metal4 0.0 0.0] \
+        [list vss metal1 0.0 [expr {$resistorY - 2.4}]]]
+}
