@@ -43,14 +43,16 @@ proc model::spit {path text} {
 
 # Return a deck's lines with its includes written out
 # Block files under spice/ are left out, because the run's netlist holds them.
+# The levels that join the blocks are not blocks of the run, so they stay.
 proc model::expand {path {replace {}}} {
     variable root
     set blocks [file join $root spice]
+    set levels {upmix.spice upmix_channel.spice}
     set lines {}
     foreach line [split [slurp $path] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
             set target [file normalize [file join [file dirname $path] $name]]
-            if {[file dirname $target] eq $blocks && [file tail $target] ne "upmix.spice"} {
+            if {[file dirname $target] eq $blocks && [file tail $target] ni $levels} {
                 continue
             }
             lappend lines {*}[expand $target $replace]
