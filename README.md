@@ -11,16 +11,17 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit in `spice/`, and `spice/upmix.spice` connects them with estimated wire loads. The core is also drawn in Magic, and every bench simulates its extraction.
+Every block is one hand-written SPICE subcircuit in `spice/`. `spice/upmix_channel.spice` joins the core, load and followers with the estimated wire loads of the nets between them, and `spice/upmix.spice` joins the bias block, the channel and the coils. The core, the load and the followers are drawn in Magic, and every bench simulates their extractions.
 
 | Block | Contents |
 |---|---|
-| upmix_bias | Reference diode for iref, mirror lines to the tail and follower sinks, RF gate divider with an RF-half replica, LO gate divider with a switch replica, res_high_po feed resistors and MIM coupling capacitors |
-| upmix_core | RF pair (four halves for a common centroid), split tail sinks with high-linearity fingers switched in their drains, three res_high_po degeneration segments with the lp shunt across the middle one, LO quad in isolated p-wells with bodies on the common sources. Drawn by `layout/upmix_core.tcl` |
-| upmix_load | Lumped 7 nH coil of Q 8 per side to vdd, res_high_po de-Q shunt, MIM tank capacitor per side, no trim |
-| upmix_follower | NMOS source followers in isolated p-wells with bodies on their sources, mirrored sinks with high-linearity fingers |
+| upmix_bias | Reference diode for iref with one nfet output, a pfet diode whose two outputs send 0.1 mA each to the core (itail) and the followers (ifol), RF gate divider with an RF-half replica, LO gate divider with a switch replica, res_high_po feed resistors and MIM coupling capacitors |
+| upmix_core | RF pair (four halves for a common centroid), split tail sinks with high-linearity fingers switched in their drains, the tail's reference finger and its drain-voltage replica at the centre of the sink row, three res_high_po degeneration segments with the lp shunt across the middle one, LO quad in isolated p-wells with bodies on the common sources. Drawn by `layout/upmix_core.tcl` |
+| upmix_load | res_high_po de-Q shunt and MIM tank capacitor a side. Drawn by `layout/upmix_load.tcl` |
+| upmix_follower | NMOS source followers in isolated p-wells with bodies on their sources, mirrored sinks with high-linearity fingers and the followers' reference finger. Drawn by `layout/upmix_follower.tcl` |
+| upmix_coil | Lumped 7 nH coil of Q 8 a side to vdd, outside the drawn blocks |
 
-The p-well junctions of the followers are in their schematic as a diode model of the project's own (`pw2dn`), which keeps the kit's junction card but drops its series resistance, because the kit's card stalls ngspice's transient. The design notes give the details.
+Each mirror is closed in its own sink row: the bias block sends a reference current, and a 10 um reference finger at the row's length and density, on the sinks' own source bars, turns it back into a gate voltage. The top carries the part of the followers' p-well junctions that Magic's linear well capacitance leaves out, as a diode model of the project's own (`pw2dn`), which keeps the kit's junction card but drops its series resistance, because the kit's card stalls ngspice's transient. The design notes give the details.
 
 ## Pins
 

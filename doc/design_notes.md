@@ -294,3 +294,16 @@ The tail bench (benches/tail.sp) holds the LO static and prints, for each mode, 
 | 3. Replica of 2 x 5 um, reference source on four bars (kept) | resistance extraction | 1.9% (hl 0.981) | 2.2% (hl 0.978) | 2.7% (hl 0.973) | 1.8% (hl 0.982) |
 
 The plain diode's drain sits at its gate voltage, 0.3 to 0.45 V above the sink drains, so channel-length modulation left the high-linearity tail 3.4% low at tt and 5.2% low at the slow corners before any wiring was extracted. Two small devices (xmcp and xmcn, l 0.15) now stand between itail and the reference finger's drain (xd), gated by rfg_p and rfg_n. They hold xd near the RF pair's source voltage, which is the sink drains' voltage, raised by the lower Vgs of their lower current density. Their currents sum, so the RF signal cancels at xd to first order. Their width sets that offset, and it is a compromise, because the sink drains sit about 0.1 V higher in low-power mode, where the RF pair runs at a third of its current. The resistance extraction then lowers the high-linearity tail by 1.2 to 1.6% more, because the 6 mA of each side drops about 40 mV between the RF pair and the sink drains and the sinks' sources sit about 0.6 mV above the reference finger's (operating point of the extraction at tt). Widening the sink-drain spines from 1 to 2 um below the RF pair recovered only 0.3%. The kept design meets tail_rc at every corner with 0.3% to spare at ss_hot. Schematic and capacitance-only figures come from `signoff sim` of a scratch copy of signoff/upmix_core_rc.toml with parasitics "c" (or --schematic), and the resistance-extraction figures from `signoff run signoff/upmix_core_rc.toml`.
+
+### LO feedthrough of the resistance extraction on the redrawn core
+
+The scratch testbench of the core alone was rebuilt for the core with its local reference, source bars and three-finger shunt (not committed): the channel with its estimated wire loads, the coils and the follower wells, ideal sources at the bias levels of an operating point of the whole mixer (rfg at 1.449 V, the LO divider at 1.721 V, itail and ifol at 102.6 uA), the bias block's LO feed resistors and coupling capacitors driven from the 100 ohm LO source at 0 dBm, high-linearity mode, no RF, and 10 LO periods of settling before 25 recorded ones. The LO at the IF was read by the project's DFT.
+
+| Netlist of the core, tt, no mismatch | LO at the IF | Tail at the operating point | CPU |
+|---|---|---|---|
+| Capacitance only | -61.4 dBV | 12.232 mA | 7 s |
+| Resistance extraction as signoff writes it (7,591 resistors) | -28.5 dBV | 12.071 mA | 296 s |
+| The same, coupling moved to nodes within 100 ohm of the port (165 of 417 capacitors) | -55.3 dBV | 12.071 mA | 271 s |
+| Magic's own flat netlist, unedited (53,860 resistors) | -55.1 dBV | 12.070 mA | 1,097 s |
+
+Magic's own netlist and the edited one agree within 0.2 dB, so the misplaced coupling still accounts for the -28.5 dBV of the netlist that signoff writes, and the item stays open as a fault of the tool. With wire resistance the redrawn core leaks about 6 dB more LO than the capacitance-only extraction shows. Against the wanted IF near -10 dBV at -10 dBm (leak bench), that is still about 45 dB before mismatch, against the specification's 15 dB on the worst sample. The resistance netlists also put out_p 0.4 mV below out_n at the operating point, which was not traced. The whole leak bench was not run on any of these netlists, and no other corner was run.
