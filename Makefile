@@ -19,6 +19,11 @@ build:
 	  layout/upmix_core.tcl < /dev/null > build/upmix_core.magic.log 2>&1
 	@grep -E '^(placed|core|wrote)' build/upmix_core.magic.log
 	@test -s build/gds/upmix_core.gds || { tail -20 build/upmix_core.magic.log; exit 1; }
+	@rm -f build/gds/upmix_follower.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/upmix_follower.tcl < /dev/null > build/upmix_follower.magic.log 2>&1
+	@grep -E '^(placed|follower|wrote)' build/upmix_follower.magic.log
+	@test -s build/gds/upmix_follower.gds || { tail -20 build/upmix_follower.magic.log; exit 1; }
 
 test:
 	tclsh tests/all.tcl
