@@ -80,9 +80,10 @@ proc follower_placement::half_strips {half} {
 # Return the metal2 bar nets across the sink row and switches from the bottom
 # The pattern is its own mirror image with p and n swapped, and vss takes the centre bar,
 # because only that bar crosses the 10 um reference finger. Each IF net has one bar near
-# the centre, which keeps wiring capacitance off the follower outputs.
+# the centre, which keeps wiring capacitance off the follower outputs, and both bars of
+# each finger net cross the 30 um switch fingers.
 proc follower_placement::row_bars {} {
-    return {vss fp vss fn vss if_n vss if_p vss fp vss fn vss}
+    return {vss vss fp vss fn vss if_n vss if_p vss fp vss fn vss vss}
 }
 
 # Return the metal2 bar nets across a follower from the bottom

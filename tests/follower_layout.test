@@ -92,7 +92,7 @@ test bars-1 {row bars mirror about the centre with p and n swapped} -body {
     set bars [follower_placement::row_bars]
     set swapped [string map {if_p if_n if_n if_p fp fn fn fp} [lreverse $bars]]
     list [expr {$bars eq $swapped}] [lindex $bars [expr {[llength $bars] / 2}]] [counts $bars]
-} -result {1 vss {fn 2 fp 2 if_n 1 if_p 1 vss 7}}
+} -result {1 vss {fn 2 fp 2 if_n 1 if_p 1 vss 9}}
 
 test bars-2 {follower bars alternate source and drain, sources outermost} -body {
     lmap side {p n} {follower_placement::well_bars $side}
