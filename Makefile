@@ -9,21 +9,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-# Compile the model and draw the mixer core into build/gds
-# Magic is fed /dev/null so that an error in the script ends it instead of waiting at its prompt.
+# Compile the model and draw every drawn block into build/gds
+# Magic is fed /dev/null so that an error in a script ends it instead of waiting at its prompt.
+DRAWN := upmix_core upmix_load upmix_follower
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 build:
 	@mkdir -p build/gds build/model
 	openvaf model/upmix.va -o build/model/upmix.osdi > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
-	@rm -f build/gds/upmix_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/upmix_core.tcl < /dev/null > build/upmix_core.magic.log 2>&1
-	@grep -E '^(placed|core|wrote)' build/upmix_core.magic.log
-	@test -s build/gds/upmix_core.gds || { tail -20 build/upmix_core.magic.log; exit 1; }
-	@rm -f build/gds/upmix_load.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/upmix_load.tcl < /dev/null > build/upmix_load.magic.log 2>&1
-	@grep -E '^(placed|load|wrote)' build/upmix_load.magic.log
-	@test -s build/gds/upmix_load.gds || { tail -20 build/upmix_load.magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -f build/gds/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.magic.log 2>&1 \
+	    || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	  grep -E '^(core|load|follower) |^wrote' build/$$cell.magic.log; \
+	  test -s build/gds/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	done
 
 test:
 	tclsh tests/all.tcl
