@@ -2,7 +2,9 @@
 
 namespace eval loadplan {
     # The p half lies left of the centre line at x = 0
-    variable capX -12.655
+    # The tank capacitor's side is set by the tank centre, and its right edge stays 2.93 um from the line.
+    variable capSize 18.45
+    variable capX [expr {-2.93 - $capSize / 2.0}]
     variable resistorX -6.0
     variable resistorY -12.5
 }
@@ -20,6 +22,7 @@ proc loadplan::devices {} {
 
 # Return the straps of the p half, each {layer x0 y0 x1 y1}
 proc loadplan::straps {} {
+    variable capSize
     variable capX
     variable resistorX
     variable resistorY
@@ -35,9 +38,10 @@ proc loadplan::straps {} {
     }
 
     # Join the top plate to the stack on wide metal 4
-    # The kit cell's top plate spans 10.26 um left and 9.53 um below its centre.
-    lappend shapes [list metal4 [expr {$capX - 10.26}] [expr {$resistorY - 1.405}] \
-        [expr {$resistorX - 1.975}] -9.33]
+    # The kit cell's top plate spans 0.535 um past its left edge and stops 0.195 um above its bottom.
+    set half [expr {$capSize / 2.0}]
+    lappend shapes [list metal4 [expr {$capX - $half - 0.535}] [expr {$resistorY - 1.405}] \
+        [expr {$resistorX - 1.975}] [expr {0.395 - $half}]]
 
     # Stack the inner terminal up to the vdd metal 3
     set x0 [expr {$resistorX + 2.075}]
@@ -50,15 +54,16 @@ proc loadplan::straps {} {
 
 # Return the shared straps, which straddle the centre line
 proc loadplan::spine {} {
+    variable capSize
     variable resistorX
     variable resistorY
     set bottom [expr {$resistorY - 1.305}]
     set reach [expr {-$resistorX - 2.075}]
     set guard [expr {-$resistorX + 4.62}]
     return [list \
-        [list metal3 -2.2 $bottom 2.2 9.925] \
+        [list metal3 -2.2 $bottom 2.2 [expr {$capSize / 2.0 + 0.2}]] \
         [list metal3 -$reach $bottom $reach [expr {$resistorY + 1.305}]] \
-        [list metal4 -2.5 -9.865 2.5 9.865] \
+        [list metal4 -2.5 [expr {-$capSize / 2.0 - 0.14}] 2.5 [expr {$capSize / 2.0 + 0.14}]] \
         [list metal1 -$guard [expr {$resistorY - 2.9}] $guard [expr {$resistorY - 1.875}]]]
 }
 
@@ -80,10 +85,11 @@ proc loadplan::mirrorDevices {devices} {
 
 # Return the port labels in the schematic's order, each {name layer x y}
 proc loadplan::ports {} {
+    variable capSize
     variable capX
     variable resistorX
     variable resistorY
-    set outX [expr {($capX - 10.26 + $resistorX - 1.975) / 2.0}]
+    set outX [expr {($capX - $capSize / 2.0 - 0.535 + $resistorX - 1.975) / 2.0}]
     return [list \
         [list out_p metal4 $outX $resistorY] \
         [list out_n metal4 [expr {-$outX}] $resistorY] \

@@ -30,7 +30,7 @@ set devices [loadplan::devices]
 foreach entry [concat $devices [loadplan::mirrorDevices $devices]] {
     lassign $entry name gencell x y orientation
     if {[string match *cap_mim* $gencell]} {
-        device $name $gencell $x $y $orientation w 19.45 l 19.45
+        device $name $gencell $x $y $orientation w $loadplan::capSize l $loadplan::capSize
     } else {
         device $name $gencell $x $y $orientation l 4.0 viagr 100
     }

@@ -25,9 +25,11 @@ xwell if_p if_n vdd upmix_well
 
 .subckt upmix_well if_p if_n vdd
 
-* Follower p-wells, planned 9 by 14 um for ten 10 um fingers
-* The whole junction stands here until the followers are drawn.
-dwp if_p vdd pw2dn area=126 pj=46
-dwn if_n vdd pw2dn area=126 pj=46
+* Junction excess of the drawn follower p-wells
+* Each well is 7.11 by 12.74 um (90.6 um^2, 39.7 um), which the card puts at 36.8 fF at tt with
+* the IF near 0.86 V. Magic extracts only 0.12 fF/um^2 of it as a linear 10.9 fF, so the rest
+* stands here as the card at 0.57 of the area with the whole perimeter, 26.0 fF at that bias.
+dwp if_p vdd pw2dn area=51.8 pj=39.7
+dwn if_n vdd pw2dn area=51.8 pj=39.7
 
 .ends upmix_well
