@@ -23,9 +23,9 @@ option interp
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd)
 
 * High-linearity mode
-tran 2.5p 220n 200n
-meas tran idd avg i(vdd) from=200n to=220n
-meas tran vsup avg v(vdd) from=200n to=220n
+tran 2.5p 60n 40n
+meas tran idd avg i(vdd) from=40n to=60n
+meas tran vsup avg v(vdd) from=40n to=60n
 let power_hl_mw = -idd*vsup*1000
 print power_hl_mw
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
@@ -34,9 +34,9 @@ wrdata convert_hl.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 * Low-power mode
 alterparam hl_level=0
 reset
-tran 2.5p 220n 200n
-meas tran idd avg i(vdd) from=200n to=220n
-meas tran vsup avg v(vdd) from=200n to=220n
+tran 2.5p 60n 40n
+meas tran idd avg i(vdd) from=40n to=60n
+meas tran vsup avg v(vdd) from=40n to=60n
 let power_lp_mw = -idd*vsup*1000
 print power_lp_mw
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)

@@ -339,7 +339,7 @@ proc model::blockDeck {header netlist mode sides} {
         "reset" \
         "op" \
         [printCurrents $sides] \
-        "tran 2.5p 60n 40n" \
+        "tran 2.5p 30n 10n" \
         "linearize v(out_p) v(out_n)" \
         "wrdata offset_$mode.dat v(out_p) v(out_n)" \
         ".endc"]]

@@ -260,3 +260,64 @@ The two mode pins act independently. hl switches in the high-linearity fingers o
 | Both low | 0 | 0 | 0.55 dB | +7.43 dBm | 13.93 mW |
 
 The tones were -20 dBm each for both high and -25 dBm each for both low, the levels that the iip3 bench uses for the mode with the same current, and the IM3 products stood 31.3 and 32.6 dB above the one-tone floor. On the previous drawing (201 ohm) the same runs repeated 5 dB lower moved the intercepts by +0.40 and -0.31 dB, so the levels lie in the third-order region. Both low is not a lower-power setting, because its power equals that of low-power mode. Both high trades IIP3 for gain at the high-linearity current, and both low trades gain for IIP3 at the low-power current. Neither was run at another corner, through the settling, stability or noise benches, or through the model, so the datasheet recommends only the two named states.
+
+## Bench run time and settling
+
+Every transient with the LO running starts from the operating point and settles before the record that the post script reads (20 ns for convert, leak, flatness, noise and the model's known-imbalance run, 40 ns for iip3 and the model's two-tone run). The runs below used the extracted core of commit 3440e6f (capacitance only) with the bias, load and followers as schematics. CPU is the user plus system time of the whole command, ngspice included, from `/usr/bin/time -f '%U %S' signoff sim signoff/upmix.toml BENCH --corner tt -j 1 --out build/timing_BENCH`. Other simulations shared the machine, and two runs of the same deck differed by up to about 20%. signoff prints no run time. For a sampled row it prints the figure's range over the samples and the worst sample, and `--samples 0` runs the circuit without mismatch and leaves the row out.
+
+| Bench | Settling before | Settling after | CPU before | CPU after |
+|---|---|---|---|---|
+| convert | 200 ns | 40 ns | 116.0 s | 47.0 s |
+| convert of signoff/upmix_core.toml | 200 ns | 40 ns | 130.9 s | 44.2 s |
+| iip3 | 200 ns | 200 ns | 253.5 s | unchanged |
+| leak, 20 samples with -j 3 | 200 ns | 200 ns | 1,540.5 s | unchanged |
+| mode | LO static | unchanged | 8.0 s | unchanged |
+| stability | LO static | unchanged | 22.9 s | unchanged |
+| flatness | 200 ns | 40 ns | 173.4 s | 68.5 s |
+| noise, transient | 200 ns | 40 ns | 72.8 s | 25.8 s |
+| headroom | operating point | unchanged | 4.8 s | unchanged |
+| model: two-tone, known imbalance, whole mixer | 200, 40, 200 ns | 200, 10, 40 ns | 329.4 s | 251.1 s |
+| Sum | | | 2,652 s | 2,266 s |
+
+The model bench's whole-mixer and model runs read benches/convert.sp, so they follow its settling. The CPU after the change comes from one run of each changed bench at tt with the final decks (`signoff sim signoff/upmix_core.toml convert --corner tt` for the core's configuration). `tclsh tests/all.tcl` passed all 108 tests with them.
+
+Each trial changed the settling alone, in a scratch copy of the tree under build/settle, and ran the benches at tt and ss_hot, the leak bench with `--samples 0`. The tables give each figure's change against 200 ns as tt / ss_hot, in dB or dBm. The model's a3 and leak parameters are given as 20 log10 of their ratio to the 200 ns value. A setting passes when no figure of the bench moves by more than 0.05 dB at either corner.
+
+| Figure | 100 ns | 60 ns | 40 ns | 30 ns |
+|---|---|---|---|---|
+| convert gain_hl_db | -0.003 / -0.005 | -0.016 / -0.019 | -0.039 / -0.038 | +0.059 / +0.047 |
+| convert gain_lp_db | -0.003 / -0.004 | -0.015 / -0.018 | -0.038 / -0.036 | +0.057 / +0.047 |
+| flatness flatness_db | -0.002 / 0.000 | -0.015 / 0.000 | -0.038 / 0.000 | +0.060 / 0.000 |
+| noise nf_dsb_db | +0.002 / +0.005 | +0.016 / +0.020 | +0.039 / +0.039 | -0.059 / -0.047 |
+| model gain_transistors_hl_db | -0.003 / -0.005 | -0.016 / -0.019 | -0.039 / -0.038 | not run |
+| model gain_error_db | +0.000 / -0.001 | +0.005 / +0.002 | +0.000 / -0.002 | not run |
+
+In these trials the model's two-tone run moved with the other benches. Power moved by less than 0.02% in every trial. In flatness only the 50 MHz point moved (as convert's gain_hl_db), and the 450 and 850 MHz points by 0.004 dB at most. convert at 40 ns was also run at ss_cold (-0.038 and -0.036 dB) and ff_hot (-0.036 and -0.037 dB). The changes shrink by a factor of 4 to 6 from 60 to 100 ns, a decay of 22 to 29 ns, near the 20 ns of the RF coupling network (4.08 pF and 5.0 kohm). At 30 ns they change sign and exceed 0.05 dB at tt, so 40 ns is kept with little margin.
+
+| Figure | 300 ns | 175 ns | 150 ns | 100 ns | 60 ns | 40 ns |
+|---|---|---|---|---|---|---|
+| iip3 iip3_hl_dbm | +0.016 / not run | +0.037 / +0.284 | +0.067 / not run | +0.246 / -1.458 | -2.10 / -8.12 | -8.58 / -12.03 |
+| iip3 iip3_lp_dbm | +0.028 / not run | +0.070 / +0.163 | +0.093 / not run | +0.027 / -0.301 | -4.89 / -6.13 | -10.41 / -10.25 |
+| leak lo_leak_db, no mismatch | -0.063 / -0.250 | not run | +0.562 / not run | +2.25 / -3.51 | -15.5 / -17.1 | -24.1 / -23.6 |
+| model a3_hl | not run | not run | +0.019 / +0.062 | +0.141 / -0.065 | +0.870 / +1.722 | -1.449 / -1.501 |
+| model a3_lp | not run | not run | +0.019 / +0.079 | +0.245 / +0.410 | +1.492 / +1.634 | -2.639 / -2.019 |
+
+iip3, leak and the model's two-tone run keep 200 ns. Their figures read small products, the IM3 products 56 to 64 dB below the wanted tones and the LO residue 53 to 55 dB below the wanted IF, while gain reads the wanted tone itself. A residue of the start-up transient that moves gain by 0.003 dB at 100 ns moves these by tenths of a dB or more. The iip3 bench's one-tone floor (floor_hl_db) fell from 29.7 to 12.1 dB at 100 ns at tt. Note that the leak figure without mismatch is not settled to 0.05 dB even at 200 ns, because 300 ns moved it by 0.25 dB at ss_hot. The row reads the worst of 20 samples, and `signoff sim signoff/upmix.toml leak --corner tt -j 3` gave 31.24 dB (sample 12) with 200 ns, in 537 s of wall time.
+
+The known-imbalance run has no RF tone and starts from an operating point that already holds the offset, so it was tried at 20 and 10 ns with the whole-mixer run at 40 ns and the two-tone run at 200 ns.
+
+| Figure | 20 ns | 10 ns |
+|---|---|---|
+| model leak_hl | -0.004 / -0.003 | -0.008 / -0.005 |
+| model leak_lp | -0.005 / -0.005 | -0.011 / -0.009 |
+| model gain_error_db | +0.001 / +0.003 | +0.001 / +0.003 |
+
+With the final settling the model bench gave a gain error of 0.025 dB at tt, 0.137 dB at ss_hot, 0.129 dB at ss_cold and 0.125 dB at ff_hot. The mode, stability and headroom benches run with the LO static and were left as they are, because their stimulus times are what they measure. The datasheet decks (states.sp, response.sp) and the transistor points of model/sweeps.tcl still settle for 200 ns.
+
+Each planted fault runs one bench. The first two faults were not rerun, so their costs are those of the same benches, unpatched, with the final settling.
+
+| Fault | Configuration | What it runs | CPU now |
+|---|---|---|---|
+| follower_finger_on_lp | signoff/upmix.toml | convert at tt, caught by power_lp | about 47 s (116 s before) |
+| small_rf_coupling | signoff/upmix.toml | model at every corner, caught by model_gain | about 1,040 s (251, 253, 263 and 273 s at tt, ss_hot, ss_cold and ff_hot) |
+| miswired_quarter | signoff/upmix_core.toml | `make build` and LVS, no simulation | 12.0 s, from `signoff run signoff/upmix_core.toml --only faults` |
