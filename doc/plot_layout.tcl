@@ -1,5 +1,5 @@
-# doc/plot_layout.tcl, drawn core
-# Draws doc/layout.png from build/gds/upmix_core.gds, which make build writes.
+# doc/plot_layout.tcl, drawn blocks
+# Draws doc/layout.png from the GDS files that make build writes, side by side.
 
 source [file join [file dirname [file normalize [info script]]] plot.tcl]
 cd $plot::root
@@ -15,9 +15,14 @@ set layers {
     68 20 met1   "#3070e0"
     69 20 met2   "#e0a020"
     70 20 met3   "#20b0b0"
+    89 44 capm   "#b06030"
+    71 20 met4   "#808080"
 }
 
 namespace eval gds {}
+
+# Half width of an outline edge, in database units of 1 nm
+set edge 60
 
 # Return the 8-byte GDS real at offset
 proc gds::real {data offset} {
@@ -183,14 +188,20 @@ proc gds::flatten {cells cell transform wanted shapesName} {
             lappend ys [expr {$c * $x + $d * $y + $f}]
         }
 
-        # keep rectangles only, a closed boundary of four corners
-        if {[llength $xs] != 5 || [llength [lsort -unique -real $xs]] != 2
-                || [llength [lsort -unique -real $ys]] != 2} {
-            error "structure $cell holds a boundary on $key that is not a rectangle"
+        # draw a rectangle whole, and any other boundary as its outline
+        # A slanted edge is drawn as its bounding box, which is small at this scale.
+        if {[llength $xs] == 5 && [llength [lsort -unique -real $xs]] == 2
+                && [llength [lsort -unique -real $ys]] == 2} {
+            lappend shapes($key) [list \
+                [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+            continue
         }
-        lappend shapes($key) [list \
-            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        foreach x0 [lrange $xs 0 end-1] y0 [lrange $ys 0 end-1] x1 [lrange $xs 1 end] y1 [lrange $ys 1 end] {
+            lappend shapes($key) [list \
+                [expr {min($x0, $x1) - $::edge}] [expr {min($y0, $y1) - $::edge}] \
+                [expr {max($x0, $x1) + $::edge}] [expr {max($y0, $y1) + $::edge}]]
+        }
     }
     foreach reference [dict get $cells $cell references] {
         lassign $reference child placement
@@ -219,29 +230,50 @@ proc gds::top {cells} {
 }
 
 if {[catch {
-    set options [plot::options $argv {gds build/gds/upmix_core.gds out doc/layout.png}]
-    set path [dict get $options gds]
-    lassign [gds::read $path] unit cells
-    set cell [gds::top $cells]
+    set options [plot::options $argv {gds {build/gds/upmix_core.gds build/gds/upmix_follower.gds build/gds/upmix_load.gds} out doc/layout.png}]
     set wanted {}
     foreach {layer datatype name colour} $layers {
         lappend wanted $layer/$datatype
     }
-    array set shapes {}
-    gds::flatten $cells $cell {1 0 0 1 0 0} $wanted shapes
-    set count [tcl::mathop::+ {*}[lmap {key list} [array get shapes] {llength $list}]]
-    puts "read $path: structure $cell and [dict size $cells] structures in all,\
-        $count rectangles on the drawn layers"
 
-    # place the lower left corner of the drawn extent at the origin
-    set boxes [concat {*}[lmap {key list} [array get shapes] {set list}]]
-    set left [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 0}]]
-    set bottom [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
-    set right [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 2}]]
-    set top [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
-    set width [expr {($right - $left) * $unit}]
-    set height [expr {($top - $bottom) * $unit}]
-    puts [format "drawn extent %.2f by %.2f um" $width $height]
+    # place each block's lower left corner 10 um right of the block before
+    array set shapes {}
+    set offset 0.0
+    set height 0.0
+    set labels {}
+    foreach path [dict get $options gds] {
+        lassign [gds::read $path] unit cells
+        set cell [gds::top $cells]
+        array unset own
+        array set own {}
+        gds::flatten $cells $cell {1 0 0 1 0 0} $wanted own
+        set count [tcl::mathop::+ {*}[lmap {key list} [array get own] {llength $list}]]
+        puts "read $path: structure $cell and [dict size $cells] structures in all,\
+            $count rectangles on the drawn layers"
+        set boxes [concat {*}[lmap {key list} [array get own] {set list}]]
+        set left [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 0}]]
+        set bottom [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
+        set right [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 2}]]
+        set top [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+        set blockWidth [expr {($right - $left) * $unit}]
+        set blockHeight [expr {($top - $bottom) * $unit}]
+        puts [format "%s drawn extent %.2f by %.2f um" $cell $blockWidth $blockHeight]
+        foreach {key list} [array get own] {
+            foreach box $list {
+                lassign [lmap value $box origin [list $left $bottom $left $bottom] {
+                    expr {($value - $origin) * $unit}
+                }] x0 y0 x1 y1
+                lappend shapes($key) [list [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] $y1]
+            }
+        }
+        lappend labels [list $cell [expr {$offset + $blockWidth / 2}] [expr {$blockHeight + 3}]]
+        set height [expr {max($height, $blockHeight)}]
+        set offset [expr {$offset + $blockWidth + 10.0}]
+    }
+    set width [expr {$offset - 10.0}]
+    set unit 1.0
+    set left 0.0
+    set bottom 0.0
 
     # give every drawn layer a block of x, y, left, right, bottom, top in um
     set body ""
@@ -259,13 +291,17 @@ if {[catch {
                 [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] $x0 $x1 $y0 $y1]
         }
         append body [plot::block $name $rows]
-        set fill [expr {$name in {li1 met1 met2 met3} ? "transparent solid 0.3" : "solid 1.0"}]
+        set fill [expr {$name in {li1 met1 met2 met3 met4} ? "transparent solid 0.3" : "solid 1.0"}]
         lappend curves [format {$%s with boxxyerror fs %s border lw 0.5 lc rgb "%s" title "%s"} \
             $name $fill $colour $name]
     }
 
     append body [format "set xrange \[-2:%.2f\]\nset yrange \[-2:%.2f\]\n" \
-        [expr {$width + 2}] [expr {$height + 2}]]
+        [expr {$width + 2}] [expr {$height + 8}]]
+    foreach label $labels {
+        lassign $label name x y
+        append body [format "set label \"%s\" at %.2f,%.2f center\n" $name $x $y]
+    }
     append body {
 set size ratio -1
 set xlabel "x (um)"
@@ -275,7 +311,7 @@ set ytics 20
 set key outside right top Left reverse samplen 1.5
 }
     append body "plot [join $curves ", \\\n     "]\n"
-    plot::gnuplot [dict get $options out] $body 400 640
+    plot::gnuplot [dict get $options out] $body 760 600
 } message]} {
     plot::fail $message
 }
