@@ -368,3 +368,61 @@ Each planted fault runs one bench. The first two faults were not rerun, so their
 | follower_finger_on_lp | signoff/upmix.toml | convert at tt, caught by power_lp | about 47 s (116 s before) |
 | small_rf_coupling | signoff/upmix.toml | model at every corner, caught by model_gain | about 1,040 s (251, 253, 263 and 273 s at tt, ss_hot, ss_cold and ff_hot) |
 | miswired_quarter | signoff/upmix_core.toml | `make build` and LVS, no simulation | 12.0 s, from `signoff run signoff/upmix_core.toml --only faults` |
+
+## Drawn followers
+
+layout/upmix_follower.tcl draws the followers in 30.5 by 67.3 um (2,052 um^2) with 45 fingers. Each follower (ten 10 um fingers, l 0.15) sits in its own isolated p-well of 7.11 by 12.74 um (90.6 um^2, 39.7 um of perimeter) with its body on its source, and the deep n-wells' rings are strapped to vdd. The sinks form one row of two mirror-image halves of ten 40 um fingers (drain strips xmhp xmhn xmsp xmsn xmhp xmhn and the reverse), with the 10 um reference finger alone between them. Nine of the row's fifteen metal2 bars are source bars, the centre one also taps the reference finger, and five metal3 spines take them to a bus that holds the vss label. Each IF net has a single bar near the row's centre, to keep wiring off the outputs. Each finger switch is two 30 um fingers around one drain strip, which is the smallest drain junction that 60 um can have with the kit's generator (9.9 um^2 drawn, as the old six-finger drawing would have drawn).
+
+`signoff run signoff/upmix_follower.toml` passes DRC in both decks, LVS and pex, and its convert row at every corner, with the core and load as schematics. One extracted convert at tt took 84.5 s of CPU against 37.9 s for the schematic. The drawn followers cost IIP3, because their source and drain strips couple about 92 fF of wiring onto each IF net, most of it inside the devices.
+
+| IIP3 at tt, core and load as schematics | Schematic followers | Drawn followers |
+|---|---|---|
+| High-linearity | +7.79 dBm | +6.58 dBm |
+| Low-power | +2.66 dBm | +0.73 dBm |
+
+These were run through a scratch copy of signoff/upmix_follower.toml with the iip3 bench added. Removing the IF nets' capacitors from the extracted netlist recovered all of the low-power loss and most of the high-linearity loss. Going from two IF bars a side to one, and shortening the spine, saved about 15 fF.
+
+### Junction excess of the follower wells
+
+Magic extracts each follower well as a linear 10.9 fF to vdd (0.12 fF/um^2), where the kit's pw2dn card gives 36.8 fF at tt with the IF near 0.86 V (AC run of the card in a scratch deck). The top carries the difference on if_p and if_n as the project's pw2dn diode at 0.57 of the well's area with its whole perimeter (51.8 um^2, 39.7 um), which gives 26.0 fF at that bias and keeps the junction's nonlinearity. The iip3 bench was run with and without it, on the drawn core, load and followers with the tank re-centred (`signoff sim signoff/upmix.toml iip3 --corner ss_hot,tt`, the diodes commented out in a working copy for the second run).
+
+| IIP3 | ss_hot, with the excess | ss_hot, without | tt, with | tt, without |
+|---|---|---|---|---|
+| High-linearity | +8.91 dBm | +9.15 dBm | +6.54 dBm | +6.77 dBm |
+| Low-power | +2.01 dBm | +2.84 dBm | +2.74 dBm | +3.52 dBm |
+
+The excess costs 0.2 dB of high-linearity and 0.8 dB of low-power IIP3. Every corner still holds both limits with it (iip3 at every corner below).
+
+## Drawn load
+
+layout/upmix_load.tcl draws the two tank capacitors and the two de-Q shunts as a mirror-image pair about a vdd spine of metal 3 and metal 4, in 44.6 by 24.8 um (1,108 um^2). The shunts lie below the capacitors. Their inner terminals go up to vdd on metal 3, and their outer terminals up to a wide metal 4 extension of each top plate. The shunts' guard rings are substrate taps, so the load has a vss port, and the shunts' bodies are on vss in the schematic.
+
+Magic's extraction of the kit's cap_mim_m3_1 adds a capacitance from top plate to bottom plate that silicon does not have: 33.95 fF for a bare 19.45 um capacitor extracted alone, which is the tech file's metal 4 over metal 3 overlap applied under the capacitor layer, where the top plate shields metal 3 from metal 4. With the core as a schematic, the drawn load moved the tank centre from 1.9515 to 1.9129 GHz, and removing the two out-to-vdd capacitors from the extraction put it back at 1.9470 GHz, so about 34 of the 38.6 MHz are this artefact (`signoff sim signoff/upmix_load.toml noise --corner tt`, with and without --schematic, and a scratch copy of the extraction).
+
+## Tank re-centred on the drawn blocks
+
+With the core, load and followers extracted and the follower wells' excess in the top, the noise bench read the tank at 1.831 GHz at tt and the conversion gain at 1.57 dB with 19.45 um capacitors. The capacitors went to 18.45 um a side, which read 1.901 GHz and 2.25 dB (`signoff sim signoff/upmix.toml noise --corner tt`). The centre includes the MIM artefact above, about 31 fF a side at this size, so on silicon the tank would sit near 1.93 GHz, which costs less than 0.1 dB at the loaded Q near 3.6.
+
+## Headroom on the drawn blocks
+
+The headroom bench was rerun at every corner after the tank was re-centred, with the core, load and followers extracted (`signoff sim signoff/upmix.toml headroom mode stability --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/headroom_all`). It now also prints the bias branch's two output voltages. The margins subtract the saturation voltages of the section on the extracted core.
+
+| Margin (Vds minus Vdsat) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Tail sink, base | 0.33 V | 0.22 V | 0.18 V | 0.45 V |
+| Tail sink, high-linearity finger | 0.30 V | 0.18 V | 0.14 V | 0.41 V |
+| RF pair | 0.25 V | 0.18 V | 0.16 V | 0.31 V |
+| LO switch | 0.74 V | 0.77 V | 0.71 V | 0.69 V |
+| Follower sink | 0.69 V | 0.50 V | 0.47 V | 0.89 V |
+
+| Node | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Sink drain | 0.50 V | 0.37 V | 0.38 V | 0.65 V |
+| RF gate | 1.45 V | 1.34 V | 1.33 V | 1.55 V |
+| RF drain (quad common source) | 0.88 V | 0.67 V | 0.70 V | 1.10 V |
+| LO gate | 1.72 V | 1.56 V | 1.55 V | 1.88 V |
+| Tank | 1.74 V | 1.56 V | 1.56 V | 1.92 V |
+| Core reference output, source-drain | 0.99 V | 0.78 V | 0.80 V | 1.20 V |
+| nfet output drain (pfet diode gate) | 0.55 V | 0.33 V | 0.44 V | 0.81 V |
+
+Every margin is within 0.01 V of the table on the extracted core, because the local mirrors deliver the same tail. The pfet outputs keep at least 0.78 V of source-drain voltage against an overdrive near 0.3 V, and the nfet output keeps 0.33 V at ss_cold against a saturation voltage near 0.15 V. The same run gave the tail settling after a mode edge as 20.5 to 23.1 ns and the ringing after a load kick as -43.2 dB at worst (ff_hot, common mode).
