@@ -18,8 +18,10 @@ set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 # Return the figures that one run printed, from its deck log and its post log
 proc figures {bench corner} {
     set folder build/datasheet_$bench
-    if {![file isdirectory $folder/cells/upmix_core]} {
-        error "$folder: no extraction of upmix_core, so the run did not use the drawn core"
+    foreach cell {upmix_core upmix_load upmix_follower} {
+        if {![file isdirectory $folder/cells/$cell]} {
+            error "$folder: no extraction of $cell, so the run did not use the drawn block"
+        }
     }
     set figures {}
     foreach log {run.log post.log} {
@@ -54,7 +56,7 @@ proc table {path title runs heading rows} {
         puts $channel "#   [dict get $::commands $run]"
     }
     puts $channel "# $title"
-    puts $channel "# Core from its Magic extraction (capacitance only), bias, load and followers as schematics"
+    puts $channel "# Core, load and followers from their Magic extractions (capacitance only), bias and coils as schematics"
     puts $channel "# $heading"
     foreach row $rows {
         puts $channel $row

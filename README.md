@@ -5,7 +5,7 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
 ```
  rf_p/rf_n --C--+-- RF pair --+-- LO quad --+-- LC load (coil Q 8, MIM, de-Q) -- IF followers -- if_p/if_n
                 |   |  R_deg  |      |      |                                        |
- iref ---- bias: NMOS mirror, RF divider, LO divider (replicas)   lo_p/lo_n --C--+   next filter's input
+ iref ---- bias: reference currents, RF divider, LO divider (replicas)  lo_p/lo_n --C--+ next filter's input
                     |split sinks|  (hl adds fingers, lp shunts the middle R_deg segment)
 ```
 
@@ -30,11 +30,11 @@ Each mirror is closed in its own sink row: the bias block sends a reference curr
 | rf_p, rf_n | RF input, AC-coupled, from a 100 ohm differential source |
 | lo_p, lo_n | LO input, AC-coupled, 0 dBm from a 100 ohm differential source |
 | if_p, if_n | IF output, DC-coupled follower outputs into the next filter's input (2 kohm floating, 0.25 pF a side) |
-| iref | 100 uA reference sunk by the IP |
+| iref | 100 uA reference sunk by the IP, turned into 0.1 mA references for the core and the followers |
 | hl, lp | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
 | vdd | Supply of bias, load and followers, and of the deep n-wells under the quad and the followers |
-| vss | Ground of bias and followers |
-| vss_core | Return of the tail sinks and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
+| vss | Ground of bias, load and followers |
+| vss_core | Return of the tail sinks and their reference finger, and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
 
 vss and vss_core are joined through the substrate, so both must go to ground together.
 
@@ -42,31 +42,44 @@ The IP has no control logic, so it has no logic bench, reset test or OpenROAD fl
 
 ## Layout
 
-The drawn core is 56.3 by 165.8 um (9,361 um^2) and holds 98 active fingers and four dummies. From the top down it holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the lp shunt at its centre, and the tail sinks as one common-centroid row of 24 fingers between their finger switches, with vss fed from the centre of the row through mirror-image straps. A substrate tap ring goes to vss. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 40 to 50 um fingers, because every finger is a device in the extracted netlist. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.tcl`, which `make plots` runs.
+Three blocks are drawn in Magic from the kit's device generators, each by its own short script, and `make build` writes their GDS into `build/gds`. The bias block and the coils are not drawn.
 
-![Drawn core](doc/layout.png)
+| Block | Script | Size | Area | Fingers |
+|---|---|---|---|---|
+| upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active, 4 dummies |
+| upmix_follower | `layout/upmix_follower.tcl` | 30.5 by 67.3 um | 2,052 um^2 | 45 |
+| upmix_load | `layout/upmix_load.tcl` | 44.6 by 24.8 um | 1,108 um^2 | two MIM capacitors, two resistors |
+
+From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two mirror-image halves with the reference finger between them and the finger switches at the sides. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.
+
+The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their reference finger between the halves and the finger switches at the sides. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. `doc/layout.png` is drawn from the three GDS files by `doc/plot_layout.tcl`, which `make plots` runs.
+
+![Drawn blocks](doc/layout.png)
 
 ## Results
 
-The full results, with the mode-pin states, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from `signoff run signoff/upmix.toml` and `signoff run signoff/upmix_core.toml` of 2026-12-25, on the core with 183 ohm of degeneration and the mended sink row, extracted by Magic (capacitance only), with the bias, load and followers as schematics. The signoff table labels these rows "on the schematic", because three of the four blocks are schematics, but the core netlist in every run is the extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from one `make check` of 2026-12-25 (`signoff run` on every configuration in `signoff/`, as CI runs it), with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.14 dB | 0.70 dB (ss_hot) | extracted core |
-| Conversion gain, low-power | at least -2 dB | 2.04 dB | 0.48 dB (ss_hot) | extracted core |
-| IIP3, high-linearity | at least +5 dBm | +8.0 dBm | +8.0 dBm (tt) | extracted core |
-| IIP3, low-power | at least -3 dBm | +5.1 dBm | +5.0 dBm (ss_hot) | extracted core |
-| LO leakage below the wanted IF | at least 15 dB | | 31.2 dB (worst sample) | extracted core |
-| Power, high-linearity | at most 40 mW | 37.3 mW | | extracted core |
-| Power, low-power | at most 16 mW | 13.9 mW | | extracted core |
-| Tail settling after a mode edge | at most 500 ns | 45 ns | 48 ns (ss_hot) | extracted core |
-| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -29.5 dB | -28.3 dB (ff_hot) | extracted core |
-| Main function of the drawn core | at least -6 dB | 2.04 dB | 0.48 dB (ss_hot) | extracted core |
-| Model against transistors, gain | at most 0.5 dB | 0.02 dB | 0.13 dB (ss_hot) | model and extracted core |
-| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.69 dB | | extracted core |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 16.8 dB | 17.7 dB (ss_hot) | extracted core, .noise with the quad frozen |
+| Conversion gain, high-linearity | at least -2 dB | 2.29 dB | 1.26 dB (ss_hot) | extracted blocks |
+| Conversion gain, low-power | at least -2 dB | 2.09 dB | 0.98 dB (ss_hot) | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.5 dBm | +6.5 dBm (tt) | extracted blocks |
+| IIP3, low-power | at least -3 dBm | +2.7 dBm | +1.7 dBm (ss_cold) | extracted blocks |
+| LO leakage below the wanted IF | at least 15 dB | | 26.9 dB (sample 10) | extracted blocks |
+| Power, high-linearity | at most 40 mW | 37.7 mW | | extracted blocks |
+| Power, low-power | at most 16 mW | 14.3 mW | | extracted blocks |
+| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ff_hot) | extracted blocks |
+| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.3 dB | -43.2 dB (ff_hot) | extracted blocks |
+| Model against transistors, gain | at most 0.5 dB | 0.04 dB | 0.15 dB (ss_hot) | model and extracted blocks |
+| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.70 dB | | extracted blocks |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen |
+| Main function of the drawn core | at least -6 dB | 2.21 dB | 0.84 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
+| Main function of the drawn followers | at least -6 dB | 1.74 dB | 0.13 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
+| Main function of the drawn load | at least -6 dB | 2.05 dB | 0.55 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
+| Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 1.9% | 2.7% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
 
-Both planted circuit faults are caught in `signoff/upmix.toml` (the follower's finger switches on lp by power_lp, the RF coupling capacitors ten times too small by model_gain), and the miswired quarter of the RF pair by LVS in `signoff/upmix_core.toml`. A resistance-and-capacitance extraction of the core cannot yet be run faithfully through signoff, so that item stays on `signoff/pending`; the design notes trace its LO feedthrough to the way the netlist is written and to the sink row's ends, which were mended.
+Every planted fault is caught: the follower's finger switches on lp, made in both its schematic and its layout script, by power_lp (23.2 mW), the RF coupling capacitors ten times too small by model_gain (4.9 to 7.7 dB), and the miswired quarter of the RF pair by LVS in `signoff/upmix_core.toml`. `signoff/pending` holds the open items: the LO leakage cannot be judged on a faithful resistance extraction through signoff, because of the way it writes that netlist (see the design notes), and the bias block, the input network and the whole macro are not drawn yet.
 
 ## Getting started
 
@@ -85,8 +98,11 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core extracted, at every corner, the Verilog-A model's agreement, and the follower and RF coupling faults |
+| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core, load and followers extracted, at every corner, the Verilog-A model's agreement, and the follower and RF coupling faults |
 | signoff/upmix_core.toml | analog | DRC in both of the kit's decks, LVS, extraction and the main function of the drawn core at every corner, and the miswired-quarter fault |
+| signoff/upmix_follower.toml | analog | The same for the drawn followers |
+| signoff/upmix_load.toml | analog | The same for the drawn load |
+| signoff/upmix_core_rc.toml | models | The project's row tail_rc: each mode's tail against its delivered reference current times the drawn ratio, on the core extracted with wire resistance, at every corner |
 | signoff/design/upmix_crossings.toml | (not run by CI) | The crossings of the specified ranges |
 | signoff/design/upmix_pwell.toml | (not run by CI) | The extracted core with the full p-well junction added on the RF drains |
 | signoff/design/upmix_rc.toml | (not run by CI) | LO leakage with a resistance and capacitance extraction of the core |
@@ -96,19 +112,20 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| convert | RF 50 MHz at -20 dBm, LO 1.95 GHz, each mode | gain_hl_db, gain_lp_db, gain_db, power_hl_mw, power_lp_mw |
+| convert | RF 50 MHz at -20 dBm, LO 1.95 GHz, each mode, one 20 ns period after 40 ns | gain_hl_db, gain_lp_db, gain_db, power_hl_mw, power_lp_mw |
 | iip3 | Tones at 50 and 75 MHz, -20 dBm (high-linearity) and -25 dBm (low-power), one 40 ns period after 200 ns, and a one-tone run for the numerical floor | iip3_hl_dbm, iip3_lp_dbm (worse side), floor_hl_db, floor_lp_db |
 | leak | RF 50 MHz at -10 dBm, high-linearity mode, 20 mismatch samples | lo_leak_db |
-| mode | LO static, mode pins stepped both ways with 1 ns edges | settle_ns |
+| mode | LO static, mode pins stepped both ways with 1 ns edges, the tail read as the vss_core current less the core's delivered reference | settle_ns |
 | stability | LO static, far ends of the load capacitors stepped in opposite directions, then together, both modes | decay_db |
-| flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz | flatness_db |
-| noise | Leaf blocks with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
-| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages and node voltages |
+| flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz, 40 ns of settling | flatness_db |
+| tail | LO static, each mode, the tail against the core's delivered reference current times the drawn ratio | tail_ratio_hl, tail_ratio_lp, tail_error_pct |
+| noise | Blocks wired as in the top with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
+| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages, node voltages and the bias branch's output voltages |
 | model | Command bench `model/bench.tcl`: block runs per mode, 20 mismatch operating points, then the model and the whole mixer at the convert point | gain_error_db, and the model's parameters |
 | states | Convert and two-tone runs with both mode pins high and both low (outside CI) | gain, IIP3 and power of the two states |
 | response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
 
-Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and the noise deck wires the leaf blocks itself. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
+Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it. `benches/probed.sp` wires the bias block, the channel, the coils and the well junctions as the top does, with a zero-volt source in the core's reference line, so the mode and tail benches can read the delivered reference current, and the noise deck wires them itself with the LO offsets. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak, the model's two-tone runs). The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 
 ## CI
 

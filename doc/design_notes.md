@@ -426,3 +426,9 @@ The headroom bench was rerun at every corner after the tank was re-centred, with
 | nfet output drain (pfet diode gate) | 0.55 V | 0.33 V | 0.44 V | 0.81 V |
 
 Every margin is within 0.01 V of the table on the extracted core, because the local mirrors deliver the same tail. The pfet outputs keep at least 0.78 V of source-drain voltage against an overdrive near 0.3 V, and the nfet output keeps 0.33 V at ss_cold against a saturation voltage near 0.15 V. The same run gave the tail settling after a mode edge as 20.5 to 23.1 ns and the ringing after a load kick as -43.2 dB at worst (ff_hot, common mode).
+
+The datasheet's response deck (benches/response.sp) reads the same figure as the flatness bench, one conversion gain a frequency, so it takes the flatness bench's 40 ns of settling. The states deck keeps 200 ns, because it holds two-tone runs.
+
+## CI time with the drawn blocks
+
+`make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. Of that, the spec rows of signoff/upmix.toml took 944 s of wall time and its two faults 381 s. The clean-clone figures of the same command are in the README.
