@@ -1,27 +1,10 @@
 # Gerbera-Upmix IF follower layout
 
+source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] follower_placement.tcl]
 
 drc off
 load upmix_follower
-
-# Finger pitch of the kit's nfet at each gate length
-array set pitch {0.15 0.48 0.5 0.79}
-set barGap 0.4
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc setBox {x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setBox $x0 $y0 $x1 $y1
-    paint $layer
-}
 
 # Place a generated device with its centre at x y, mirrored left to right if asked
 proc device {name flip x y args} {
@@ -34,45 +17,6 @@ proc device {name flip x y args} {
     identify $name
     select clear
     puts [format "placed %s at %.3f %.3f" $name $x $y]
-}
-
-# Return the centres of the strips of a device from the left
-proc strips {x nf length} {
-    set step $::pitch($length)
-    set result {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend result [expr {$x + ($k - $nf / 2.0) * $step}]
-    }
-    return $result
-}
-
-# Draw a met2 bar with via1 and via2 tiles, each tile given as {x0 x1}
-proc bar {y0 y1 vias1 vias2} {
-    set tiles [concat $vias1 $vias2]
-    if {![llength $tiles]} {
-        return
-    }
-    set left [tcl::mathfunc::min {*}[lmap tile $tiles {lindex $tile 0}]]
-    set right [tcl::mathfunc::max {*}[lmap tile $tiles {lindex $tile 1}]]
-    rect metal2 [expr {$left - 0.2}] $y0 [expr {$right + 0.2}] $y1
-    # Pad met1 past each via1 tile, because a strip narrower than the tile
-    # leaves the tile's corners without the 0.03 um overlap of via.5a.
-    foreach tile $vias1 {
-        rect metal1 [lindex $tile 0] [expr {$y0 - 0.05}] [lindex $tile 1] [expr {$y1 + 0.05}]
-        rect via1 [lindex $tile 0] $y0 [lindex $tile 1] $y1
-    }
-    foreach tile $vias2 {
-        rect via2 [lindex $tile 0] $y0 [lindex $tile 1] $y1
-    }
-}
-
-# Vertical met3 spine, 1 um wide
-proc spine {x y0 y1} {
-    rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
-}
-
-proc spineTile {x} {
-    return [list [expr {$x - 0.45}] [expr {$x + 0.45}]]
 }
 
 # Record a strip that bars of its net may tap between y0 and y1
@@ -112,14 +56,6 @@ proc channel {y0 y1 x0 x1 nets} {
         dict lappend bars $net [list $bottom $top]
     }
     return $bars
-}
-
-proc pin {name layer x y {port 1}} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    if {$port} {
-        port make
-    }
 }
 
 # Floor plan, p side on the left
@@ -305,10 +241,6 @@ foreach {x0 y0 x1 y1} [list $left $bottom $left $top $right $bottom $right $top]
 }
 
 # Ports in the schematic's order, then probe labels
-proc barMiddle {bars net} {
-    lassign [lindex [dict get $bars $net] 0] y0 y1
-    return [expr {($y0 + $y1) / 2.0}]
-}
 set linkY [expr {($sinkTop + 2.0 + $wellY - $wellHalfHeight) / 2}]
 pin out_p metal3 -$wellX [expr {$outTop - 0.3}]
 pin out_n metal3 $wellX [expr {$outTop - 0.3}]
@@ -322,12 +254,5 @@ pin fp metal2 -$halfX [barMiddle $rowBars fp] 0
 pin fn metal2 $halfX [barMiddle $rowBars fn] 0
 
 # Write the GDS
-select top cell
-units microns
-lassign [box values] left bottom right top
-puts [format "follower bounding box %.3f x %.3f um, %.0f um^2" \
-    [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
-file mkdir build/gds
-gds write build/gds/upmix_follower.gds
-puts "wrote build/gds/upmix_follower.gds"
+writeGds upmix_follower follower
 quit -noprompt

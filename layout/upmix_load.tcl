@@ -1,18 +1,10 @@
 # Gerbera-Upmix tuned load layout
 
+source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] load_plan.tcl]
 
 drc off
 load upmix_load
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
 
 # Place a generated device with its origin at x y
 proc device {name gencell x y orientation args} {
@@ -51,12 +43,5 @@ foreach port [loadplan::ports] {
 }
 
 # Write the GDS
-select top cell
-units microns
-lassign [box values] left bottom right top
-puts [format "load bounding box %.3f x %.3f um, %.0f um^2" \
-    [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
-file mkdir build/gds
-gds write build/gds/upmix_load.gds
-puts "wrote build/gds/upmix_load.gds"
+writeGds upmix_load load
 quit -noprompt
