@@ -75,6 +75,20 @@ proc barMiddle {bars net} {
     return [expr {($y0 + $y1) / 2.0}]
 }
 
+# Draw a substrate tap ring with contacts and metal1 on all four sides
+proc tapRing {left bottom right top} {
+    setBox $left $bottom $right $top
+    sky130::subconn_guard_draw
+    foreach {x0 y0 x1 y1} [list $left $bottom $right $bottom $left $top $right $top] {
+        rect mcon [expr {$x0 + 0.5}] [expr {$y0 - 0.085}] [expr {$x1 - 0.5}] [expr {$y1 + 0.085}]
+        rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
+    }
+    foreach {x0 y0 x1 y1} [list $left $bottom $left $top $right $bottom $right $top] {
+        rect mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.5}] [expr {$x1 + 0.085}] [expr {$y1 - 0.5}]
+        rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
+    }
+}
+
 # Write the top cell to build/gds and report its size
 proc writeGds {cell label} {
     select top cell

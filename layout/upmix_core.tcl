@@ -369,17 +369,7 @@ foreach net {rfg_p rfg_n} {
 }
 
 # Substrate tap ring to vss
-lassign $ring left bottom right top
-setBox $left $bottom $right $top
-sky130::subconn_guard_draw
-foreach {x0 y0 x1 y1} [list $left $bottom $right $bottom $left $top $right $top] {
-    rect mcon [expr {$x0 + 0.5}] [expr {$y0 - 0.085}] [expr {$x1 - 0.5}] [expr {$y1 + 0.085}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
-}
-foreach {x0 y0 x1 y1} [list $left $bottom $left $top $right $bottom $right $top] {
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.5}] [expr {$x1 + 0.085}] [expr {$y1 - 0.5}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
-}
+tapRing {*}$ring
 
 # Ports in the schematic's order, then probe labels
 pin rfg_p metal3 [dict get $spineX rfg_p] [expr {$rfBottom + 8.8}]

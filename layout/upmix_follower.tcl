@@ -228,17 +228,7 @@ foreach side {p n} sign {-1 1} {
 }
 
 # Substrate tap ring to vss
-lassign $ring left bottom right top
-setBox $left $bottom $right $top
-sky130::subconn_guard_draw
-foreach {x0 y0 x1 y1} [list $left $bottom $right $bottom $left $top $right $top] {
-    rect mcon [expr {$x0 + 0.5}] [expr {$y0 - 0.085}] [expr {$x1 - 0.5}] [expr {$y1 + 0.085}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
-}
-foreach {x0 y0 x1 y1} [list $left $bottom $left $top $right $bottom $right $top] {
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.5}] [expr {$x1 + 0.085}] [expr {$y1 - 0.5}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
-}
+tapRing {*}$ring
 
 # Ports in the schematic's order, then probe labels
 set linkY [expr {($sinkTop + 2.0 + $wellY - $wellHalfHeight) / 2}]
