@@ -124,15 +124,15 @@ The parameters are those of the tt run of the `make check` above. The model benc
 
 ![Conversion gain against RF frequency](gain_vs_frequency.png)
 
-Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, on the extracted core. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.69 dB (high-linearity) and 0.51 dB (low-power) at tt, 0.60 and 0.74 dB at ss_hot, and 1.20 and 0.08 dB at ff_hot. The lowest point is 0.33 dB, high-linearity at ff_hot and 550 MHz.
+Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.70 dB (high-linearity) and 0.59 dB (low-power) at tt, 0.62 and 0.84 dB at ss_hot, and 1.19 and 0.11 dB at ff_hot. The lowest point is 0.23 dB, high-linearity at ff_hot and 550 MHz.
 
 ![Two-tone output spectrum](two_tone_spectrum.png)
 
-IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, on the extracted core. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.9 dBV, the third-order products at -76.2 and -75.0 dBV, and the LO at -63.9 dBV (nominal core, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.6 to 0.8 dB below the wanted IF.
+IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.1 and -71.8 dBV, and the LO at -63.0 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
 
 ![Conversion gain against input level](compression.png)
 
-Conversion gain against RF input level from the model at tt, ss_hot and ff_hot, with one transistor point a curve on the extracted core, drawn by `doc/plot_compression.tcl` from the tables of `make sweeps`. Each model curve stops where the cubic model's output stops rising. The transistors compress sooner than the cubic term: at the grid level next to the model's 1 dB point they sit 0.4 to 0.9 dB below the model, and 2.2 dB below it at ss_hot in high-linearity mode. `doc/sweeps.md` lists every point, including the intercept and frequency sweeps.
+Conversion gain against RF input level from the model at tt, ss_hot and ff_hot, with one transistor point a curve, drawn by `doc/plot_compression.tcl` from the tables of `make sweeps`. These sweeps were made on the previous drawing, with only the core drawn and the bias, load and followers as schematics, and have not been repeated since the followers and load were drawn. Each model curve stops where the cubic model's output stops rising. The transistors compress sooner than the cubic term: at the grid level next to the model's 1 dB point they sit 0.4 to 0.9 dB below the model, and 2.2 dB below it at ss_hot in high-linearity mode. `doc/sweeps.md` lists every point, including the intercept and frequency sweeps.
 
 ## Layout
 
