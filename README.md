@@ -83,16 +83,16 @@ Every planted fault is caught: the follower's finger switches on lp, made in bot
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh with tcllib, gnuplot, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, draw the core, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh with tcllib, gnuplot, and the `signoff` command, which is the project's sign-off tool. Two commands set up a fresh machine, draw the drawn blocks, run the tests and every sign-off configuration, then simulate the whole mixer at the typical corner:
 
 ```
 bash .ci/run
 make main
 ```
 
-`make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi` and draws the core into `build/gds/upmix_core.gds`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
+`make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi` and draws the core, the load and the followers into `build/gds/`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
 
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own: the leak row cannot yet be judged on a faithful resistance extraction, because of the way signoff writes that netlist (see the design notes).
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Every configuration in `signoff/` ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds the project's open items: the leak row cannot yet be judged on a faithful resistance extraction, because of the way signoff writes that netlist (see the design notes), and the bias block, the input network and the whole macro, whose locked limits are already in `signoff/`, are not drawn yet.
 
 ## Configurations
 
@@ -129,4 +129,4 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a read-only copy of the shared folder and with an empty HOME, took 16 min 26 s on 8 cores with nothing else running. `make check` took 983 s of wall time and 88 core-minutes (5,242 s user plus 36 s system CPU), which is about 45 minutes on a 2-core machine. Most of it is the whole mixer's configuration, because every finger of the drawn core is a device in the extracted netlist, and the model bench with its planted fault runs at every corner (about 4.2 core-minutes a corner each time).
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. `make check` in the working tree on 8 cores took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU), with other simulations sharing the machine, which is about 70 minutes on a 2-core machine. Most of it is the whole mixer's configuration, because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner.
