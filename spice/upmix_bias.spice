@@ -12,7 +12,8 @@ xmout pgate iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=
 * 50 uA in 60 um at L 2 um puts VSG near 1.25 V at tt, so the nfet output keeps 0.33 V at ss_cold.
 * Each output is twice the diode. Its drain sits on a local nfet diode near 0.8 V, which leaves
 * 0.8 V of source-drain voltage at ss_cold, and L 2 um holds the drain-voltage offset to about 2%.
-* Delivered 97.6 uA at tt, 94.3 uA at ss_cold and 100.4 uA at ff_hot into a 10 um local diode.
+* A lone 10 um diode receives 97.6 uA at tt, 94.3 uA at ss_cold and 100.4 uA at ff_hot. The core's
+* reference, whose drain sits lower, receives 102.6, 98.1 and 106.5 uA.
 xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.2
 xmpt itail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 xmpf ifol pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
