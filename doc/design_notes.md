@@ -431,4 +431,4 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 
 ## CI time with the drawn blocks
 
-`make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 97, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations.
+`make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 72, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations.
