@@ -6,11 +6,19 @@ source [file join [file dirname [info script]] placement.tcl]
 drc off
 load upmix_core
 
-# Place a generated device with its centre at x y
+# Place a generated device with its centre at x y, mirrored left to right if flip 1 is given
 proc device {name gencell x y args} {
+    set flip 0
+    if {[dict exists $args flip]} {
+        set flip [dict get $args flip]
+        dict unset args flip
+    }
     set cell [magic::gencell_makecell sky130::$gencell {*}$args]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$flip} {
+        sideways
+    }
     identify $name
     select clear
     puts "placed $name at $x $y"
@@ -159,18 +167,21 @@ viaStack $diodeDrain $landing
 rect metal3 [expr {$diodeDrain - 0.3}] [expr {$landing - 0.3}] [expr {$diodeDrain + 0.3}] [expr {$replicaY + 0.3}]
 
 # Drain-voltage replicas above the row, gated by the RF gate spines
+# The n side is the mirror image of the p side, with both drains toward the centre.
 # The gate pads are at the bottom, so each drain leaves by an L of metal1 to the strap below.
 set sources {}
-foreach name {xmcp xmcn} x [list [expr {-[dict get $spineX rfg_n]}] [dict get $spineX rfg_n]] {
-    device $name sky130_fd_pr__nfet_01v8 $x $replicaY w 5 l 0.15 nf 1 topc 0 guard 0
-    lassign [strips $x 1 0.15] source drain
+foreach name {xmcp xmcn} x [list [expr {-[dict get $spineX rfg_n]}] [dict get $spineX rfg_n]] side {1 -1} {
+    device $name sky130_fd_pr__nfet_01v8 $x $replicaY w 5 l 0.15 nf 1 topc 0 guard 0 flip [expr {$side < 0}]
+    lassign [strips $x 1 0.15] left right
+    set source [expr {$side > 0 ? $left : $right}]
+    set drain [expr {$side > 0 ? $right : $left}]
     lappend sources $source
     set gateY [expr {$replicaY - 2.62}]
     rect metal1 [expr {$x - 0.2}] [expr {$gateY - 0.6}] [expr {$x + 0.2}] [expr {$gateY + 0.1}]
     viaStack $x [expr {$gateY - 0.35}]
     set bottom [expr {$replicaY - 2.345}]
-    rect metal1 [expr {$drain - 0.145}] $bottom [expr {$drain + 1.0}] [expr {$bottom + 0.3}]
-    rect metal1 [expr {$drain + 0.7}] [expr {$sinkY + 26.2}] [expr {$drain + 1.0}] [expr {$bottom + 0.3}]
+    rect metal1 [expr {$drain - $side * 0.145}] $bottom [expr {$drain + $side * 1.0}] [expr {$bottom + 0.3}]
+    rect metal1 [expr {$drain + $side * 0.7}] [expr {$sinkY + 26.2}] [expr {$drain + $side * 1.0}] [expr {$bottom + 0.3}]
     rect metal1 [expr {$source - 0.13}] [expr {$replicaY - 0.18}] [expr {$source + 0.13}] [expr {$replicaY + 0.18}]
     rect via1 [expr {$source - 0.13}] [expr {$replicaY - 0.13}] [expr {$source + 0.13}] [expr {$replicaY + 0.13}]
 }

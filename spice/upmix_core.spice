@@ -19,14 +19,16 @@ xmref xd itail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=
 * Drain-voltage replica above the reference finger
 * A diode alone runs its drain 0.3 to 0.45 V above the sink drains, which left the tail 3.4% low
 * at tt and 5.2% at the slow corners. Two halves gated by the RF gates hold xd one RF-pair source
-* voltage down, less the lower density's Vgs, so the tail lands within 1.7% in both modes.
-* Their currents sum, so the RF signal cancels at xd to first order.
+* voltage down, less the lower density's Vgs. The sink drains sit about 0.1 V higher in low-power
+* mode, and 5 um a half splits the error between the modes: within 1.8% on the capacitance-only
+* extraction and 2.7% with wire resistance. Their currents sum, so the RF signal cancels at xd
+* to first order.
 xmcp itail rfg_p xd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmcn itail rfg_n xd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Split tail sinks, base fingers
 * 2 mA at the 10 uA/um reference density, which keeps Vdsat near 0.17 V; L 0.5 for matching
-* 50 um fingers give each side an even count, so one mirror-symmetric row holds both sides
+* 50 um fingers give each side an even count, so two mirror-image halves of one row hold both sides
 xmsp sp itail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
 xmsn sn itail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=201.2 ps=201.2
 
