@@ -89,6 +89,28 @@ proc tapRing {left bottom right top} {
     }
 }
 
+# Place a generated device with its origin, the centre of the kit's transistors, at x y
+# Two options are not the kit's: orient, the Magic orientation that getcell gives it about its
+# origin, and flip 1, which mirrors it left to right about its centre once placed.
+proc device {name gencell x y args} {
+    set place {orient 0 flip 0}
+    foreach key {orient flip} {
+        if {[dict exists $args $key]} {
+            dict set place $key [dict get $args $key]
+            dict unset args $key
+        }
+    }
+    set cell [magic::gencell_makecell sky130::$gencell {*}$args]
+    box values 0 0 0 0
+    getcell $cell [dict get $place orient] child 0 0 parent [um $x] [um $y]
+    if {[dict get $place flip]} {
+        sideways
+    }
+    identify $name
+    select clear
+    puts "placed $name at $x $y, orientation [dict get $place orient]"
+}
+
 # Write the top cell to build/gds and report its size
 proc writeGds {cell label} {
     select top cell

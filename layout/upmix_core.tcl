@@ -6,24 +6,6 @@ source [file join [file dirname [info script]] placement.tcl]
 drc off
 load upmix_core
 
-# Place a generated device with its centre at x y, mirrored left to right if flip 1 is given
-proc device {name gencell x y args} {
-    set flip 0
-    if {[dict exists $args flip]} {
-        set flip [dict get $args flip]
-        dict unset args flip
-    }
-    set cell [magic::gencell_makecell sky130::$gencell {*}$args]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    if {$flip} {
-        sideways
-    }
-    identify $name
-    select clear
-    puts "placed $name at $x $y"
-}
-
 proc fingers {x nf length} {
     set step $::pitch($length)
     set result {}

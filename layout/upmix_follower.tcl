@@ -6,19 +6,6 @@ source [file join [file dirname [info script]] follower_placement.tcl]
 drc off
 load upmix_follower
 
-# Place a generated device with its centre at x y, mirrored left to right if asked
-proc device {name flip x y args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$args]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    if {$flip} {
-        sideways
-    }
-    identify $name
-    select clear
-    puts [format "placed %s at %.3f %.3f" $name $x $y]
-}
-
 # Record a strip that bars of its net may tap between y0 and y1
 proc addStrip {net x y0 y1} {
     lappend ::strips($net) [list $x $y0 $y1]
@@ -86,7 +73,7 @@ set sinkTop [expr {$rowY + $sinkWidth / 2}]
 set sinkBottom [expr {$rowY - $sinkWidth / 2}]
 foreach side {-1 1} name {sinks_left sinks_right} {
     set x [expr {$side * $halfX}]
-    device $name 0 $x $rowY w $sinkWidth l 0.5 nf $halfNf guard 0
+    device $name sky130_fd_pr__nfet_01v8 $x $rowY w $sinkWidth l 0.5 nf $halfNf guard 0
     set centres [strips $x $halfNf 0.5]
     if {$side < 0} {
         set nets [follower_placement::half_strips [follower_placement::sink_half]]
@@ -97,7 +84,7 @@ foreach side {-1 1} name {sinks_left sinks_right} {
         addStrip $net $strip $sinkBottom $sinkTop
     }
 }
-device xmref 0 0 $rowY w $refWidth l 0.5 nf 1 guard 0
+device xmref sky130_fd_pr__nfet_01v8 0 $rowY w $refWidth l 0.5 nf 1 guard 0
 lassign [follower_placement::nets xmref] drain gate source
 addStrip $source -0.395 [expr {$rowY - $refWidth / 2}] [expr {$rowY + $refWidth / 2}]
 
@@ -108,7 +95,7 @@ set switchTop [expr {$rowY + $switchWidth / 2}]
 set switchBottom [expr {$rowY - $switchWidth / 2}]
 foreach name {xmwp xmwn} side {-1 1} {
     set x [expr {$side * $switchX}]
-    device $name [expr {$side > 0}] $x $rowY w $switchWidth l 0.15 nf 2 guard 0
+    device $name sky130_fd_pr__nfet_01v8 $x $rowY w $switchWidth l 0.15 nf 2 guard 0 flip [expr {$side > 0}]
     lassign [follower_placement::nets $name] drain gate source
     foreach strip [strips $x 2 0.15] net [list $source $drain $source] {
         addStrip $net $strip $switchBottom $switchTop
@@ -166,7 +153,7 @@ set outerStrip [expr {5 * $pitch(0.15)}]
 set wellBars {}
 foreach {side name} [follower_placement::wells] sign {-1 1} {
     set x [expr {$sign * $wellX}]
-    device $name [expr {$sign > 0}] $x $wellY w $followerWidth l 0.15 nf 10 viagl 100 viagr 100
+    device $name sky130_fd_pr__nfet_01v8 $x $wellY w $followerWidth l 0.15 nf 10 viagl 100 viagr 100 flip [expr {$sign > 0}]
     lassign [follower_placement::nets $name] drain gate source
     set centres [strips $x 10 0.15]
     foreach strip $centres k [lsearch -all $centres *] {

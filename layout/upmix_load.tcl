@@ -6,25 +6,15 @@ source [file join [file dirname [info script]] load_plan.tcl]
 drc off
 load upmix_load
 
-# Place a generated device with its origin at x y
-proc device {name gencell x y orientation args} {
-    set cell [magic::gencell_makecell sky130::$gencell {*}$args]
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-    puts "placed $name at $x $y, orientation $orientation"
-}
-
 # Tank capacitors and de-Q shunts, the n half mirrored
 # The shunt's guard ring is its substrate tap, contacted on the side away from the capacitor.
 set devices [loadplan::devices]
 foreach entry [concat $devices [loadplan::mirrorDevices $devices]] {
     lassign $entry name gencell x y orientation
     if {[string match *cap_mim* $gencell]} {
-        device $name $gencell $x $y $orientation w $loadplan::capSize l $loadplan::capSize
+        device $name $gencell $x $y w $loadplan::capSize l $loadplan::capSize orient $orientation
     } else {
-        device $name $gencell $x $y $orientation l 4.0 viagr 100
+        device $name $gencell $x $y l 4.0 viagr 100 orient $orientation
     }
 }
 
