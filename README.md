@@ -129,4 +129,4 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a read-only copy of the shared folder and with an empty HOME, took 24 min 39 s on 8 cores with nothing else running. `make check` took 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system CPU), which is about 70 minutes on a 2-core machine. Most of it is the whole mixer's configuration (943 s of wall time for its rows and 378 s for its two faults), because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take under 2 minutes of wall time together.
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a read-only copy of the shared folder and with an empty HOME, took 24 min 39 s on 8 cores with nothing else running. `make check` took 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system CPU), which is about 70 minutes on a 2-core machine. Most of it is the whole mixer's configuration (943 s of wall time for its rows and 378 s for its two faults), because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take under 2 minutes of wall time together. A later run of the same kind, on commit 1006c0d and another machine of 8 cores, took 16 min 3 s, with `make check` at 960 s of wall time and 90.0 core-minutes (5,353 s user plus 48 s system), the whole mixer's rows at 609 s and its faults at 237 s. Every verdict was the same. The 2-core figure above is the slower run's.

@@ -431,4 +431,4 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 
 ## CI time with the drawn blocks
 
-`make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 72, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations.
+`make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 72, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations. A later clean-clone run on commit 1006c0d, on another machine, took 16 min 3 s, with `make check` at 960 s of wall time and 90.0 core-minutes (5,353 s user plus 48 s system), the whole mixer's rows at 609 s and its faults at 237 s. The tree differed from the first run's only in the n-side replica's mirroring and in the layout scripts' shared placing proc, so most of the difference is the machine.
