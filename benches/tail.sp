@@ -20,7 +20,8 @@ vloadn load_n 0 0
 save i(vcore) i(vitail)
 
 * High-linearity mode
-* A short transient, because a failed operating point would pass silently as a transient one
+* Currents from a short transient, not an operating point: a failed operating point goes on
+* silently as a transient one
 tran 0.1n 30n
 meas tran core_hl avg i(vcore) from=20n to=30n
 meas tran ref_hl avg i(vitail) from=20n to=30n

@@ -44,19 +44,42 @@ proc placement::quad_well {well} {
     error "unknown quad well $well"
 }
 
-# Return the sink owning each drain strip of the left half of the sink row
-# The right half is its mirror image, and the reference diode sits between them.
+# Return the sink owning each drain strip of one half of the sink row, from its outer end
+# The reference diode sits between the halves.
 # Both ends of a half are one-finger drain strips, so that every source strip is shared by two
 # fingers. An unshared outer source strip drops half as much along its 50 um of metal1, which let
 # an end finger run about 3% above the others and gave its sink 20 uA more than the other side.
-proc placement::sink_half {} {
-    return {xmhp xmhn xmhp xmsn xmsp xmhn xmhp}
+# The left half ends on xmhp and the right half on xmhn, so the end dummies' drains load fp and
+# fn alike. With all four on fp, the extracted iip3 bench at tt read 11 dB more LO and 24 dB more
+# second harmonic at the IF in high-linearity mode than with this order. The low-power sinks take
+# the same place in both halves, and the two sides sit at the same total distance from the middle.
+proc placement::sink_half {{half left}} {
+    switch -- $half {
+        left {return {xmhp xmhn xmhp xmhn xmsp xmsn xmhp}}
+        right {return {xmhn xmhn xmhp xmhp xmsp xmsn xmhn}}
+    }
+    error "unknown sink half $half"
 }
 
-# Return the whole sink row by drain strip, with the reference diode at its centre
+# Return the whole sink row by drain strip from the left, with the reference diode at its centre
 proc placement::sink_row {} {
-    set half [sink_half]
-    return [concat $half xmref [lreverse $half]]
+    return [concat [sink_half left] xmref [lreverse [sink_half right]]]
+}
+
+# Expand one half into strip nets and finger gates from its outer end
+# A dummy finger at each end, gate and outer strip on vss, puts every active finger's
+# diffusion edge one finger away, so the end fingers see the same diffusion as their neighbours.
+proc placement::half_strips {{half left}} {
+    set strips {vss}
+    foreach owner [sink_half $half] {
+        if {[llength $strips] > 1} {
+            lappend strips vss
+        }
+        lappend strips [lindex [nets $owner] 0]
+    }
+    lappend strips vss
+    set gates [concat vss [lrepeat [expr {[llength $strips] - 3}] itail] vss]
+    return [list $strips $gates]
 }
 
 # Return the fingers on each drain strip of the sink row

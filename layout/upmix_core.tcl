@@ -79,7 +79,7 @@ proc stubs {pads bars} {
 # Floor plan, p side on the left
 # Pad and strip offsets further down are those of the kit's generator at these sizes.
 set sinkY 0.0
-set switchX 14.75
+set switchGap 3.295
 set diodeGap 1.975
 set replicaY 31.5
 set groundX {-10.2 -4.0 0.0 4.0 10.2}
@@ -93,10 +93,14 @@ set spineX {sp -7.8 dp -6.4 rfg_p -5.0 log_p -1.0 log_n 1.0 rfg_n 5.0 dn 6.4 sn 
 set ring {-28.0 -32.0 28.0 133.5}
 
 # Sink row and finger switches
-# The row is two halves with the local reference diode between them. The row has no bottom
-# gate contacts, so its strips sit 0.155 um below its centre, and the switches are lowered as much.
-set halfNf [expr {2 * ([llength [placement::sink_half]] - 1)}]
+# The row is two halves with the local reference diode between them, each with a dummy finger
+# at both ends. The row has no bottom gate contacts, so its strips sit 0.155 um below its
+# centre, and the switches are lowered as much.
+lassign [placement::half_strips left] leftStrips halfGates
+lassign [placement::half_strips right] rightStrips
+set halfNf [llength $halfGates]
 set halfX [expr {$diodeGap + $halfNf / 2.0 * $pitch(0.5)}]
+set switchX [expr {$halfX + $halfNf / 2.0 * $pitch(0.5) + $switchGap}]
 device sink_left sky130_fd_pr__nfet_01v8 -$halfX $sinkY w 50 l 0.5 nf $halfNf botc 0 viagb 100
 device xmref sky130_fd_pr__nfet_01v8 0 $sinkY w 10 l 0.5 nf 1 topc 0 guard 0
 device sink_right sky130_fd_pr__nfet_01v8 $halfX $sinkY w 50 l 0.5 nf $halfNf botc 0 viagb 100
@@ -105,15 +109,11 @@ device xmwn sky130_fd_pr__nfet_01v8 $switchX [expr {$sinkY - 0.155}] w 40 l 0.15
 
 # Collect sink band taps by net
 set rowStrips [concat [strips -$halfX $halfNf 0.5] [strips $halfX $halfNf 0.5]]
-set rowOwners [concat [placement::sink_half] [lreverse [placement::sink_half]]]
+set rowNets [concat $leftStrips [lreverse $rightStrips]]
 set taps [newTaps fp fn sp sn]
 dict set taps vss [list {} $groundX]
-foreach x $rowStrips k [lsearch -all $rowStrips *] {
-    if {$k % 2} {
-        addTap vss $x
-    } else {
-        addTap [lindex [placement::nets [lindex $rowOwners [expr {$k / 2}]]] 0] $x
-    }
+foreach x $rowStrips net $rowNets {
+    addTap $net $x
 }
 foreach name {xmwp xmwn} x [list -$switchX $switchX] {
     lassign [placement::nets $name] drain gate source
@@ -140,7 +140,7 @@ foreach bar [dict get $sinkBars vss] {
 # Take the diode's gate pad below it up a rail at the left of the gap to the gate strap
 set rail [expr {-$diodeGap / 2.0 - 0.2}]
 rect metal1 [expr {$rail - 0.145}] [expr {$sinkY - 5.45}] 0.145 [expr {$sinkY - 5.15}]
-rect metal1 [expr {$rail - 0.145}] [expr {$sinkY - 5.45}] [expr {$rail + 0.145}] [expr {$sinkY + 25.1}]
+rect metal1 [expr {$rail - 0.145}] [expr {$sinkY - 5.45}] [expr {$rail + 0.145}] [expr {$sinkY + 25.5}]
 
 # Run the diode's drain above the channel and onto metal3
 set landing [expr {$sinkY + 22.0}]
@@ -171,8 +171,8 @@ rect metal2 [expr {[lindex $sources 0] - 0.33}] [expr {$replicaY - 0.3}] [expr {
 rect via2 [expr {$diodeDrain - 0.15}] [expr {$replicaY - 0.15}] [expr {$diodeDrain + 0.15}] [expr {$replicaY + 0.15}]
 
 # Tie sink sources to the vss bus below the row
-foreach x $rowStrips k [lsearch -all $rowStrips *] {
-    if {$k % 2} {
+foreach x $rowStrips net $rowNets {
+    if {$net eq "vss"} {
         rect metal1 [expr {$x - 0.115}] [expr {$sinkY - 25.6}] [expr {$x + 0.115}] [expr {$sinkY - 25.1}]
     }
 }
@@ -197,8 +197,25 @@ rect metal2 -2.5 [expr {$ringBottom - 0.145}] 2.5 [expr {$sinkY - 29.0}]
 rect via1 -2.4 [expr {$ringBottom + 0.3}] 2.4 [expr {$sinkY - 29.1}]
 
 # Strap the sink gates and the diode along the top pads
-set strapEdge [expr {$halfX + ($halfNf / 2.0 - 0.5) * $pitch(0.5) + 0.23}]
-rect metal1 -$strapEdge [expr {$sinkY + 25.005}] $strapEdge [expr {$sinkY + 26.3}]
+# The strap passes 0.15 um above the dummies' pads, and each half's active pads reach up to it.
+set activeSpan [expr {($halfNf / 2.0 - 1.5) * $pitch(0.5) + 0.23}]
+rect metal1 [expr {-$halfX - $activeSpan}] [expr {$sinkY + 25.385}] [expr {$halfX + $activeSpan}] [expr {$sinkY + 26.3}]
+foreach x [list -$halfX $halfX] {
+    rect metal1 [expr {$x - $activeSpan}] [expr {$sinkY + 25.005}] [expr {$x + $activeSpan}] [expr {$sinkY + 25.385}]
+}
+
+# Tie each dummy's gate pad to its outer vss strip on local interconnect
+foreach x [list -$halfX $halfX] nets [list $leftStrips [lreverse $rightStrips]] \
+    gates [list $halfGates [lreverse $halfGates]] {
+    foreach finger [fingers $x $halfNf 0.5] gate $gates k [lsearch -all $gates *] {
+        if {$gate ne "vss"} {
+            continue
+        }
+        set side [expr {[lindex $nets $k] eq "vss" ? -1 : 1}]
+        set strip [expr {$finger + $side * $pitch(0.5) / 2.0}]
+        rect li1 [expr {$strip + $side * 0.085}] [expr {$sinkY + 24.7}] [expr {$finger + $side * 0.1}] [expr {$sinkY + 25.205}]
+    }
+}
 
 # Strap switch gates on their outer sides and join them above the row
 set hlBar [list [expr {$sinkY + 27.0}] [expr {$sinkY + 27.6}]]

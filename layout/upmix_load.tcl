@@ -26,10 +26,7 @@ foreach shape [concat $straps [loadplan::mirrorShapes $straps] [loadplan::spine]
 
 # Ports in the schematic's order
 foreach port [loadplan::ports] {
-    lassign $port name layer x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
+    pin {*}$port
 }
 
 # Write the GDS

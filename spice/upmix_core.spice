@@ -36,6 +36,16 @@ xmsn sn itail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=4 ad=29 as=29 pd=20
 * 4 mA more per side; the switch drops about 30 mV at 1.3 V of gate drive
 xmhp fp itail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
 xmhn fn itail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=402.3 ps=402.3
+
+* Dummy fingers at both ends of each half of the sink row, off with gate and source on vss
+* Each shares the drain strip of an end finger, so no active finger sits on a diffusion edge.
+* The left half ends on xmhp and the right half on xmhn, so fp and fn carry two each and see
+* the same overlap and junction capacitance, which an unbalanced pair turns into LO at the IF.
+xdum1 fp vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
+xdum2 fp vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
+xdum3 fn vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
+xdum4 fn vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
+
 xmwp sp hl fp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=4 ad=23.2 as=34.8 pd=161.2 ps=241.7
 xmwn sn hl fn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=4 ad=23.2 as=34.8 pd=161.2 ps=241.7
 

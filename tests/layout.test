@@ -93,15 +93,30 @@ test quad-6 {drain strips alternate with shared sources} -body {
 puts "sink row"
 
 test sink-1 {every sink centres on the middle of the row} -body {
+    # Weighted by fingers: the end strips of a half hold one finger, the others two
     set row [placement::sink_row]
     set middle [expr {([llength $row] - 1) / 2.0}]
-    lsort -unique [lmap value [dict values [centroids $row]] {expr {$value == $middle}}]
+    set sums {}
+    foreach owner $row index [lsearch -all $row *] weight [placement::sink_fingers] {
+        dict lappend sums $owner [expr {$weight * $index}] $weight
+    }
+    lsort -unique [lmap {owner terms} $sums {
+        set moment 0.0
+        set fingers 0
+        foreach {term weight} $terms {
+            set moment [expr {$moment + $term}]
+            incr fingers $weight
+        }
+        expr {$moment / $fingers == $middle}
+    }]
 } -result 1
 
-test sink-2 {row is its own mirror image} -body {
+test sink-2 {low-power sinks mirror about the middle, and the halves end on opposite sides} -body {
     set row [placement::sink_row]
-    expr {$row eq [lreverse $row]}
-} -result 1
+    set lowPower [lmap owner $row {expr {$owner in {xmsp xmsn} ? $owner : "-"}}]
+    list [expr {$lowPower eq [lreverse $lowPower]}] [lindex $row 0] [lindex $row 6] \
+        [lindex $row 8] [lindex $row end]
+} -result {1 xmhp xmhp xmhn xmhn}
 
 test sink-3 {fingers of 50 um a sink, one at each end of a half} -body {
     set fingers {}
@@ -134,6 +149,35 @@ test sink-6 {each half ends on drain strips of one finger} -body {
     set weights [placement::sink_fingers]
     list [llength $weights] [lindex $weights 0] [lindex $weights 6] [lindex $weights 8] [lindex $weights end]
 } -result {15 1 1 1 1}
+
+test sink-7 {each half has a dummy finger at both ends, gate and outer strip on vss} -body {
+    lmap half {left right} {
+        lassign [placement::half_strips $half] strips gates
+        list [llength $strips] [llength $gates] [lindex $strips 0] [lindex $strips end] \
+            [lindex $gates 0] [lindex $gates end] [llength [lsearch -all $gates itail]]
+    }
+} -result {{15 14 vss vss vss vss 12} {15 14 vss vss vss vss 12}}
+
+test sink-8 {every finger lies between one vss strip and one drain strip} -body {
+    set pairs {}
+    foreach half {left right} {
+        lassign [placement::half_strips $half] strips gates
+        foreach gate $gates k [lsearch -all $gates *] {
+            set nets [lsort [lrange $strips $k [expr {$k + 1}]]]
+            dict incr pairs "$gate $nets"
+        }
+    }
+    lsort -stride 2 $pairs
+} -result {{itail fn vss} 8 {itail fp vss} 8 {itail sn vss} 4 {itail sp vss} 4 {vss fn vss} 2 {vss fp vss} 2}
+
+test sink-9 {the drain strips of a half are those of its drain order} -body {
+    lmap half {left right} {
+        lassign [placement::half_strips $half] strips
+        expr {[lmap k [lsearch -all $strips *] {
+            if {$k % 2} {lindex $strips $k} else continue
+        }] eq [lmap owner [placement::sink_half $half] {lindex [placement::nets $owner] 0}]}
+    }
+} -result {1 1}
 
 puts "degeneration row"
 

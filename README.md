@@ -46,11 +46,11 @@ Three blocks are drawn in Magic from the kit's device generators, each by its ow
 
 | Block | Script | Size | Area | Fingers |
 |---|---|---|---|---|
-| upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active, 4 dummies |
+| upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active, 8 dummies |
 | upmix_follower | `layout/upmix_follower.tcl` | 30.5 by 67.3 um | 2,052 um^2 | 45 |
 | upmix_load | `layout/upmix_load.tcl` | 44.6 by 24.8 um | 1,108 um^2 | two MIM capacitors, two resistors |
 
-From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two mirror-image halves with the reference finger between them and the finger switches at the sides. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.
+From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two halves, each with a dummy finger at both ends, with the reference finger between them and the finger switches at the sides. The left half ends on p-side fingers and the right half on n-side fingers, so the dummies load both sides alike. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.
 
 The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their reference finger between the halves and the finger switches at the sides. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. `doc/layout.png` is drawn from the three GDS files by `doc/plot_layout.tcl`, which `make plots` runs.
 
@@ -62,22 +62,22 @@ The full results, with the mode-pin states, the supply power of every pin state,
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.29 dB | 1.26 dB (ss_hot) | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.28 dB | 1.26 dB (ss_hot) | extracted blocks |
 | Conversion gain, low-power | at least -2 dB | 2.09 dB | 0.98 dB (ss_hot) | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.5 dBm | +6.5 dBm (tt) | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.7 dBm | +6.7 dBm (tt) | extracted blocks |
 | IIP3, low-power | at least -3 dBm | +2.7 dBm | +1.7 dBm (ss_cold) | extracted blocks |
-| LO leakage below the wanted IF | at least 15 dB | | 26.9 dB (sample 10) | extracted blocks |
+| LO leakage below the wanted IF | at least 15 dB | | 26.9 dB (sample 9) | extracted blocks |
 | Power, high-linearity | at most 40 mW | 37.7 mW | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | extracted blocks |
-| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ff_hot) | extracted blocks |
+| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ss_hot) | extracted blocks |
 | Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.3 dB | -43.2 dB (ff_hot) | extracted blocks |
 | Model against transistors, gain | at most 0.5 dB | 0.04 dB | 0.15 dB (ss_hot) | model and extracted blocks |
-| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.70 dB | | extracted blocks |
+| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | extracted blocks |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen |
 | Main function of the drawn core | at least -6 dB | 2.21 dB | 0.84 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
 | Main function of the drawn followers | at least -6 dB | 1.74 dB | 0.13 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
 | Main function of the drawn load | at least -6 dB | 2.05 dB | 0.55 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
-| Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 1.9% | 2.7% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
+| Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.1% | 2.8% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
 
 Every planted fault is caught: the follower's finger switches on lp, made in both its schematic and its layout script, by power_lp (23.2 mW), the RF coupling capacitors ten times too small by model_gain (4.9 to 7.7 dB), and the miswired quarter of the RF pair by LVS in `signoff/upmix_core.toml`. `signoff/pending` holds the open items: the LO leakage cannot be judged on a faithful resistance extraction through signoff, because of the way it writes that netlist (see the design notes), and the bias block, the input network and the whole macro are not drawn yet.
 

@@ -33,14 +33,14 @@ The two pins act independently. hl switches the extra fingers of the tail sinks 
 
 | State | hl | lp | Use | Gain | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.29 dB | +6.5 dBm | 37.7 mW |
+| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.28 dB | +6.7 dBm | 37.7 mW |
 | Low-power | 0 | 1 | recommended | 2.09 dB | +2.7 dBm | 14.3 mW |
-| Both high | 1 | 1 | not recommended | 4.03 dB | +4.2 dBm | 37.7 mW |
+| Both high | 1 | 1 | not recommended | 4.03 dB | +4.3 dBm | 37.7 mW |
 | Both low | 0 | 0 | not recommended | 0.64 dB | +4.8 dBm | 14.3 mW |
 
 The four states were simulated at tt with the core, load and followers extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
 
-Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.8 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
+Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.7 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
 
 ## Supply power
 
@@ -74,22 +74,22 @@ Every figure below comes from one `make check` of 2026-12-25 (the same `signoff 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.29 dB | 1.75 dB | 1.26 dB | 1.42 dB | 1.26 dB | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.28 dB | 1.75 dB | 1.26 dB | 1.41 dB | 1.26 dB | extracted blocks |
 | Conversion gain, low-power | at least -2 dB | 2.09 dB | 1.59 dB | 0.98 dB | 1.07 dB | 0.98 dB | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.5 dBm | +7.7 dBm | +8.9 dBm | +7.7 dBm | +6.5 dBm | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.7 dBm | +7.8 dBm | +8.9 dBm | +7.9 dBm | +6.7 dBm | extracted blocks |
 | IIP3, low-power | at least -3 dBm | +2.7 dBm | +1.7 dBm | +2.0 dBm | +4.4 dBm | +1.7 dBm | extracted blocks |
-| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 26.9 dB | | | | 26.9 dB (sample 10) | extracted blocks, mismatch |
+| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 26.9 dB | | | | 26.9 dB (sample 9) | extracted blocks, mismatch |
 | Power, high-linearity | at most 40 mW | 37.7 mW | | | | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted blocks |
 | Tail settling after a mode edge | at most 500 ns | 21 ns | 20 ns | 23 ns | 23 ns | 23 ns | extracted blocks |
 | Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.3 dB | -46.0 dB | -43.2 dB | -43.2 dB | extracted blocks |
 | Model against transistors, gain | at most 0.5 dB | 0.04 dB | 0.15 dB | 0.15 dB | 0.12 dB | 0.15 dB | model and extracted blocks |
-| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.70 dB | | | | | extracted blocks |
+| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | | | | extracted blocks |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.8 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise |
 | Main function of the drawn core | at least -6 dB | 2.21 dB | 2.22 dB | 1.66 dB | 0.84 dB | 0.84 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
 | Main function of the drawn followers | at least -6 dB | 1.74 dB | 2.40 dB | 1.92 dB | 0.13 dB | 0.13 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
 | Main function of the drawn load | at least -6 dB | 2.05 dB | 2.43 dB | 1.94 dB | 0.55 dB | 0.55 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
-| Tail against its reference times the drawn ratio (project row) | within 3% | 1.9% | 2.2% | 2.7% | 1.8% | 2.7% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
+| Tail against its reference times the drawn ratio (project row) | within 3% | 2.1% | 2.3% | 2.8% | 1.9% | 2.8% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
 
 Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 26.7 dB at tt. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
 
@@ -124,11 +124,11 @@ The parameters are those of the tt run of the `make check` above. The model benc
 
 ![Conversion gain against RF frequency](gain_vs_frequency.png)
 
-Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.70 dB (high-linearity) and 0.59 dB (low-power) at tt, 0.62 and 0.84 dB at ss_hot, and 1.19 and 0.11 dB at ff_hot. The lowest point is 0.23 dB, high-linearity at ff_hot and 550 MHz.
+Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.67 dB (high-linearity) and 0.60 dB (low-power) at tt, 0.72 and 0.84 dB at ss_hot, and 1.15 and 0.11 dB at ff_hot. The lowest point is 0.26 dB, high-linearity at ff_hot and 550 MHz.
 
 ![Two-tone output spectrum](two_tone_spectrum.png)
 
-IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.1 and -71.8 dBV, and the LO at -63.0 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
+IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.0 and -72.1 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
 
 ![Conversion gain against input level](compression.png)
 
@@ -140,7 +140,7 @@ Three blocks are drawn in Magic from the kit's device generators, and each passe
 
 | Block | Size | Area | Drawn as |
 |---|---|---|---|
-| upmix_core | 56.3 by 165.8 um | 9,332 um^2 | LO quad in two isolated p-wells, RF pair as a two-by-two common centroid, mirror-symmetric degeneration row with a three-finger lp shunt, one common-centroid sink row of two mirror-image halves with the tail's reference finger between them, its drain-voltage replicas above the row |
+| upmix_core | 56.3 by 165.8 um | 9,332 um^2 | LO quad in two isolated p-wells, RF pair as a two-by-two common centroid, mirror-symmetric degeneration row with a three-finger lp shunt, one common-centroid sink row of two halves with a dummy finger at both ends of each, split two to a side, and the tail's reference finger between them, its drain-voltage replicas above the row |
 | upmix_follower | 30.5 by 67.3 um | 2,052 um^2 | one isolated p-well a follower, body on its source, one common-centroid sink row of two mirror-image halves with the reference finger between them, finger switches at the sides |
 | upmix_load | 44.6 by 24.8 um | 1,108 um^2 | tank capacitor and de-Q shunt a side, mirror-image pair about a vdd spine |
 
@@ -150,7 +150,7 @@ The quad and the RF pair use 12.5 um fingers because the kit contacts each short
 
 ## Not covered
 
-- Every row but tail_rc runs on capacitance-only extractions. A resistance-and-capacitance extraction of the core holds the tail within 2.7% of its reference at every corner, but the netlist that signoff writes from it misplaces coupling capacitance, so the LO leakage cannot be judged on it and stays listed as open. Magic's own resistance netlist of the core leaks the LO about 6 dB more than the capacitance-only one, without mismatch.
+- Every row but tail_rc runs on capacitance-only extractions. A resistance-and-capacitance extraction of the core holds the tail within 2.8% of its reference at every corner, but the netlist that signoff writes from it misplaces coupling capacitance, so the LO leakage cannot be judged on it and stays listed as open. Magic's own resistance netlist of the core leaks the LO about 6 dB more than the capacitance-only one, without mismatch.
 - Magic's extraction of the kit's MIM capacitor adds about 31 fF a side of metal 4 over metal 3 under the top plate, which the plate shields on silicon. The tank was centred on that extraction, so on silicon it will sit near 1.93 GHz.
 - The bias block and the coils are schematics. The coil is a lumped model of Q 8 with no substrate coupling, and the nets between the blocks carry estimated wire loads.
 - The follower wells' junction excess over Magic's linear well capacitance is carried as a diode scaled to match at the IF's operating point. The quad's excess was checked once, outside CI (see the design notes).

@@ -93,12 +93,12 @@ Every gain and IIP3 limit still holds. The weakest gain is -0.35 dB at ff_high_r
 
 ## Drawn core
 
-layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 98 active fingers and four dummies. Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
+layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 102 active fingers and eight dummies, four in the quad wells and four at the ends of the sink row's halves (End dummies of the sink row, below). Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
 
 | Group | Fingers | Placement |
 |---|---|---|
 | RF pair | 4 halves of 8 x 12.5 um, l 0.15 | two-by-two common centroid, xm1a xm2a over xm2b xm1b |
-| Tail sinks | one row of 24 x 50 um, l 0.5, 12 shared source strips | drain strips fp fn fp sn sp fn fp fn sp sn fp fn fp |
+| Tail sinks | two halves of 12 x 50 um, l 0.5, a dummy at both ends of each, reference finger between | drain strips fp fn fp fn sp sn fp, reference, fn sn sp fp fp fn fn |
 | Finger switches | 2 x 4 x 40 um, l 0.15 | either side of the sink row |
 | Degeneration | six res_high_po 5.73 um strips, l 0.96 um outer and 0.68 um middle | ra ra rb, lp shunt (2 x 40 um), rb rc rc |
 | LO quad | 2 wells of 18 x 12.5 um, l 0.15 | dummy, A B B A A B B A by drain strip, dummy |
@@ -279,7 +279,7 @@ With l 0.5 and l 1 the outputs ran 9% low at tt, because both the nfet output's 
 
 ### Reference at the sink row's centre
 
-The sink row is split into two mirror-image halves of twelve 50 um fingers (drain strips fp fn fp sn sp fn fp and the reverse), with the reference finger (10 um, l 0.5 um) in the gap between them. Metal2 source bars cross every finger between the drain bars, so the bar pattern from the bottom is fp sp sn fn vss fn sn sp fp vss, three times. Five metal3 ground spines take the source bars down to a bus of metal1, metal2 and metal3 below the row, and the vss label sits on that bus. The reference finger's source strip runs up the gap and is tied to the four source bars above its middle, so that it samples the bars as the sinks' sources do.
+The sink row is split into two halves of twelve 50 um fingers (mirror images when this section was written, with drain strips fp fn fp sn sp fn fp and the reverse; End dummies of the sink row, below, gives today's order), with the reference finger (10 um, l 0.5 um) in the gap between them. Metal2 source bars cross every finger between the drain bars, so the bar pattern from the bottom is fp sp sn fn vss fn sn sp fp vss, three times. Five metal3 ground spines take the source bars down to a bus of metal1, metal2 and metal3 below the row, and the vss label sits on that bus. The reference finger's source strip runs up the gap and is tied to the four source bars above its middle, so that it samples the bars as the sinks' sources do.
 
 The tail bench (benches/tail.sp) holds the LO static and prints, for each mode, the tail current (vss_core less the delivered reference) over the delivered reference current times the drawn ratio (1,200 um or 400 um against 10 um). signoff/upmix_core_rc.toml runs it on the core extracted with parasitics "rc", and its row tail_rc holds the worse mode within 3% of 1 at every corner. Three designs of the reference were run.
 
@@ -294,6 +294,37 @@ The tail bench (benches/tail.sp) holds the LO static and prints, for each mode, 
 | 3. Replica of 2 x 5 um, reference source on four bars (kept) | resistance extraction | 1.9% (hl 0.981) | 2.2% (hl 0.978) | 2.7% (hl 0.973) | 1.8% (hl 0.982) |
 
 The plain diode's drain sits at its gate voltage, 0.3 to 0.45 V above the sink drains, so channel-length modulation left the high-linearity tail 3.4% low at tt and 5.2% low at the slow corners before any wiring was extracted. Two small devices (xmcp and xmcn, l 0.15) now stand between itail and the reference finger's drain (xd), gated by rfg_p and rfg_n. They hold xd near the RF pair's source voltage, which is the sink drains' voltage, raised by the lower Vgs of their lower current density. Their currents sum, so the RF signal cancels at xd to first order. Their width sets that offset, and it is a compromise, because the sink drains sit about 0.1 V higher in low-power mode, where the RF pair runs at a third of its current. The resistance extraction then lowers the high-linearity tail by 1.2 to 1.6% more, because the 6 mA of each side drops about 40 mV between the RF pair and the sink drains and the sinks' sources sit about 0.6 mV above the reference finger's (operating point of the extraction at tt). Widening the sink-drain spines from 1 to 2 um below the RF pair recovered only 0.3%. The kept design meets tail_rc at every corner with 0.3% to spare at ss_hot. Schematic and capacitance-only figures come from `signoff sim` of a scratch copy of signoff/upmix_core_rc.toml with parasitics "c" (or --schematic), and the resistance-extraction figures from `signoff run signoff/upmix_core_rc.toml`.
+
+### End dummies of the sink row
+
+A read of the drawn core found that no active sink finger had a dummy beside it. Each half began and ended on a one-finger drain strip of fp, so four of xmhp's eight fingers sat on a diffusion edge and none of xmhn's. On silicon the distance to the diffusion edge shifts a finger's threshold and mobility. Here that would have moved the p side of the high-linearity tail against the n side, which is an LO leak that no run can show: the kit's cards carry the stress parameters, but the extraction writes no sa or sb, so every finger simulates alike. Each half's sinks take an even number of fingers a side, and the two ends of a half are one finger each, so both ends of a half must belong to one net.
+
+Each half now has a dummy finger of 50 um at both ends, with its gate and its outer strip on vss and its drain on the end finger's strip. The gate strap runs 0.15 um above the dummies' pads, and each half's active pads reach up to it. Each dummy's gate pad is tied on local interconnect to its own vss strip. The switches moved out by two finger pitches, and the block keeps its outline.
+
+The first cut kept the mirror-image halves, so all four dummies hung on fp. That cost linearity at every corner, which `make check` of that working tree showed: high-linearity IIP3 fell from +6.54, +7.73, +8.91 and +7.69 dBm (tt, ss_cold, ss_hot, ff_hot, the run on 258d2a8) to +6.04, +7.52, +8.75 and +6.97 dBm, and the one-tone floor of the iip3 bench fell from 28 to 33 dB to 19 to 20 dB. The IM3 bins of the specification's tones are second-order bins too (25 MHz is f2 - f1, and 100 MHz is 2 f1), so an unbalanced tail shows there. Three runs of the extracted iip3 bench at tt (`signoff sim signoff/upmix.toml iip3 --corner tt`, the second a scratch copy of the first's deck with the four dummies deleted from its netlist) read the high-linearity IF at these bins, in dBV, against -18.8 dBV for each wanted tone:
+
+| Sink row | LO at 1.95 GHz | 2 f1 at 1.85 GHz, one tone | 2 f1 - f2 at 1.925 GHz | IIP3 hl | Floor |
+|---|---|---|---|---|---|
+| Four dummies on fp | -48.6 | -91.0 | -70.8 | +6.04 dBm | 20.1 dB |
+| The same, dummies deleted from the netlist | -63.0 | -102.3 | -71.8 | not read | |
+| Two dummies on fp and two on fn (kept) | -59.5 | -114.6 | -72.1 | +6.66 dBm | 42.5 dB |
+
+The dummies themselves did it. Their drain junctions and gate overlaps load one side only, and the extraction gave fp 156 fF to vss against 134 fF for fn.
+
+The kept row ends the left half on xmhp and the right half on xmhn, so fp and fn carry two dummies each (xdum1 and xdum2 on fp, xdum3 and xdum4 on fn in the schematic). Mirror-image halves cannot do that, so the halves now differ: fp fn fp fn sp sn fp from the left end, and fn fn fp fp sp sn fn from the right end. Each sink still centres on the middle of the row, counted by fingers, and the low-power sinks sit side by side at the same place in both halves. Weighted by fingers and distance from the middle, the p and n sides balance as before (48 each), and xmsp and xmsn differ by 4, as before. The squared distances balance less well (24 against 12 before). Every order was counted: of those that centre each sink and split the dummies, the few that do better on squared distances (4) give up 4 on the plain distances. Extraction now gives fp 138 fF to vss and fn 147 fF, fp five drain strips and fn five, against six and four before. The 8 fF left was not traced.
+
+`signoff run signoff/upmix_core.toml` passes DRC in both decks, LVS with the four dummies, pex, function_core and the miswired-quarter fault. `make check` of the working tree passed every configuration: high-linearity IIP3 reads +6.66, +7.76, +8.94 and +7.88 dBm, the one-tone floor 35 to 42 dB in high-linearity mode and 30 to 40 dB in low-power mode, and the worst LO leak 26.9 dB (tt, sample 9). Gain at tt is 2.284 and 2.087 dB, against 2.289 and 2.086 dB on 258d2a8. The extracted convert bench at tt took 79.2 s of CPU on this machine, against 77.0 s for 258d2a8, so the dummies cost no simulation time.
+
+| tail_rc with the end dummies | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Capacitance only (scratch copy of signoff/upmix_core_rc.toml) | 1.1% (lp 1.011) | 1.8% (lp 1.018) | 1.8% (lp 1.018) | 0.9% (lp 1.009) |
+| Resistance extraction (`make check`, signoff/upmix_core_rc.toml) | 2.1% (hl 0.979) | 2.3% (hl 0.977) | 2.8% (hl 0.972) | 1.9% (hl 0.981) |
+
+The datasheet's states, response and two-tone tables and its two plots were made again from runs on the kept row, by the commands that doc/data/collect.tcl and doc/data/spectrum.tcl name. At tt the LO in the two-tone spectrum reads -59.5 dBV against -63.0 dBV in the earlier spectrum run, and the high-linearity gain at 850 MHz 2.01 dB against 1.92 dB in the earlier response run. Both earlier runs predate the mirrored replica as well.
+
+The capacitance-only figures did not move. The resistance extraction lost 0.1% at each corner, with the first cut and with the kept row alike, which leaves 0.2% of margin at ss_hot. The likely cause is the longer source bus of the longer row, which was not traced.
+
+Two reference fingers still have no dummies. The core's reference finger stands alone in the gap between the halves, with a diffusion edge on both sides, so on silicon its threshold can differ from that of the sinks' inner fingers. Dummies there would widen the gap by two pitches and move the gate rail and the source strip that runs up the gap. The same holds for the followers' reference. The follower row has no end dummies either. Its halves end on xmhp at the outer end and xmhn at the gap, so p and n keep one edge finger each. Dummies there would push the followers' wells apart and lengthen the IF wiring, which already costs IIP3, and they would have to be split between the sides as the core's are.
 
 ### LO feedthrough of the resistance extraction on the redrawn core
 
@@ -432,3 +463,5 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 ## CI time with the drawn blocks
 
 `make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 72, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations. A later clean-clone run on commit 1006c0d, on another machine, took 16 min 3 s, with `make check` at 960 s of wall time and 90.0 core-minutes (5,353 s user plus 48 s system), the whole mixer's rows at 609 s and its faults at 237 s. The tree differed from the first run's only in the n-side replica's mirroring and in the layout scripts' shared placing proc, so most of the difference is the machine.
+
+`make check` of the working tree with the split end dummies ran on a slower machine of 8 cores with nothing else running. It took 2,395 s of wall time and 243 core-minutes (14,510 s user plus 68 s system), with the whole mixer's rows at 1,757 s and its faults at 464 s, and every configuration ended SIGNOFF PASS. On that machine the extracted convert bench at tt took 77.0 s of CPU for the tree of 258d2a8 and 79.2 s for the working tree, so the dummies cost almost nothing and the rise against 258d2a8's clean-clone run (94.2 core-minutes) is the machine's: the same decks took about 2.6 times the CPU. At that speed CI is over the 180 core-minutes that fit a 2-core machine's two hours.
