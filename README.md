@@ -129,4 +129,13 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. One whole run in a fresh clone, beside a read-only copy of the shared folder and with an empty HOME, took 24 min 39 s on 8 cores with nothing else running. `make check` took 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system CPU), which is about 70 minutes on a 2-core machine. Most of it is the whole mixer's configuration (943 s of wall time for its rows and 378 s for its two faults), because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take under 2 minutes of wall time together. A later run of the same kind, on commit 1006c0d and another machine of 8 cores, took 16 min 3 s, with `make check` at 960 s of wall time and 90.0 core-minutes (5,353 s user plus 48 s system), the whole mixer's rows at 609 s and its faults at 237 s. Every verdict was the same. The 2-core figure above is the slower run's.
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. Most of its time is the whole mixer's configuration, because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take about 2 minutes of wall time together. Each run below is one whole run in a fresh clone, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on 8 cores; the machines differed in speed.
+
+| Commit | CI wall time | `make check` wall time | CPU | Whole mixer: rows, faults |
+|---|---|---|---|---|
+| 517d712 | 24 min 39 s | 1,475 s | 136.8 core-minutes (8,148 s user, 62 s system) | 943 s, 378 s |
+| 1006c0d | 16 min 3 s | 960 s | 90.0 core-minutes (5,353 s user, 48 s system) | 609 s, 237 s |
+| 258d2a8 | 17 min 12 s | 1,029 s | 94.2 core-minutes (5,598 s user, 51 s system) | not recorded |
+| cbbcfcf | 36 min 50 s | 2,206 s | 218.1 core-minutes (13,024 s user, 61 s system) | 1,529 s, 497 s |
+
+The last run's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), so its 2.3 times the CPU is the machine's. On a 2-core machine of that speed CI would take about 110 minutes, inside its two hours but over the 180 core-minutes that the project aims at, so the next drawn blocks need CPU room first. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores.

@@ -337,7 +337,7 @@ The scratch testbench of the core alone was rebuilt for the core with its local 
 | The same, coupling moved to nodes within 100 ohm of the port (165 of 417 capacitors) | -55.3 dBV | 12.071 mA | 271 s |
 | Magic's own flat netlist, unedited (53,860 resistors) | -55.1 dBV | 12.070 mA | 1,097 s |
 
-Magic's own netlist and the edited one agree within 0.2 dB, so the misplaced coupling still accounts for the -28.5 dBV of the netlist that signoff writes, and the item stays open as a fault of the tool. With wire resistance the redrawn core leaks about 6 dB more LO than the capacitance-only extraction shows. Against the wanted IF near -10 dBV at -10 dBm (leak bench), that is still about 45 dB before mismatch, against the specification's 15 dB on the worst sample. The resistance netlists also put out_p 0.4 mV below out_n at the operating point, which was not traced. The whole leak bench was not run on any of these netlists, and no other corner was run.
+Magic's own netlist and the edited one agree within 0.2 dB, so the misplaced coupling still accounts for the -28.5 dBV of the netlist that signoff writes, and the item stays open as a fault of the tool. With wire resistance the redrawn core leaks about 6 dB more LO than the capacitance-only extraction shows. Against the wanted IF near -10 dBV at -10 dBm (leak bench), that is still about 45 dB before mismatch, against the specification's 15 dB on the worst sample. The resistance netlists also put out_p 0.4 mV below out_n at the operating point, which was not traced. The whole leak bench was not run on any of these netlists, and no other corner was run. These runs predate the sink row's end dummies and were not repeated on the kept row.
 
 ## Bench run time and settling
 
@@ -465,3 +465,5 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 `make check` in the working tree, with the core, load and followers drawn and the settling above, took 1,483 s of wall time and 131.6 core-minutes (7,835 s user plus 63 s system CPU) on 8 cores, with the datasheet's states and response runs sharing the machine for most of it. `bash .ci/run` in a fresh clone with nothing else running then took 24 min 39 s, with `make check` at 1,475 s of wall time and 136.8 core-minutes (8,148 s user plus 62 s system). There the spec rows of signoff/upmix.toml took 943 s of wall time and its two faults 378 s, and the configurations of the core, followers, load and tail_rc took 72, 39, 19 and 36 s. Every figure of the two runs agreed. Before this work CI took 20 min 17 s and 116 core-minutes with only the core drawn, so the shorter settling paid for the drawn followers and load and the three new configurations. A later clean-clone run on commit 1006c0d, on another machine, took 16 min 3 s, with `make check` at 960 s of wall time and 90.0 core-minutes (5,353 s user plus 48 s system), the whole mixer's rows at 609 s and its faults at 237 s. The tree differed from the first run's only in the n-side replica's mirroring and in the layout scripts' shared placing proc, so most of the difference is the machine.
 
 `make check` of the working tree with the split end dummies ran on a slower machine of 8 cores with nothing else running. It took 2,395 s of wall time and 243 core-minutes (14,510 s user plus 68 s system), with the whole mixer's rows at 1,757 s and its faults at 464 s, and every configuration ended SIGNOFF PASS. On that machine the extracted convert bench at tt took 77.0 s of CPU for the tree of 258d2a8 and 79.2 s for the working tree, so the dummies cost almost nothing and the rise against 258d2a8's clean-clone run (94.2 core-minutes) is the machine's: the same decks took about 2.6 times the CPU. At that speed CI is over the 180 core-minutes that fit a 2-core machine's two hours.
+
+`bash .ci/run` in a fresh clone of cbbcfcf, on the same slower machine with nothing else running, passed in 36 min 50 s, with `make check` at 2,206 s of wall time and 218.1 core-minutes (13,024 s user plus 61 s system), the whole mixer's rows at 1,529 s and its faults at 497 s, and every configuration SIGNOFF PASS. That is about 110 minutes on a 2-core machine of that speed, inside the two hours but over the 180 core-minutes that the project aims at. The README's CI section holds every clean-clone run of this work.
