@@ -137,5 +137,6 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | 1006c0d | 16 min 3 s | 960 s | 90.0 core-minutes (5,353 s user, 48 s system) | 609 s, 237 s |
 | 258d2a8 | 17 min 12 s | 1,029 s | 94.2 core-minutes (5,598 s user, 51 s system) | not recorded |
 | cbbcfcf | 36 min 50 s | 2,206 s | 218.1 core-minutes (13,024 s user, 61 s system) | 1,529 s, 497 s |
+| 4e23dfe | 41 min 40 s | 2,497 s | 245.3 core-minutes (14,646 s user, 72 s system) | 1,683 s, 603 s |
 
-The last run's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), so its 2.3 times the CPU is the machine's. On a 2-core machine of that speed CI would take about 110 minutes, inside its two hours but over the 180 core-minutes that the project aims at, so the next drawn blocks need CPU room first. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores.
+The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.

@@ -466,4 +466,4 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 
 `make check` of the working tree with the split end dummies ran on a slower machine of 8 cores with nothing else running. It took 2,395 s of wall time and 243 core-minutes (14,510 s user plus 68 s system), with the whole mixer's rows at 1,757 s and its faults at 464 s, and every configuration ended SIGNOFF PASS. On that machine the extracted convert bench at tt took 77.0 s of CPU for the tree of 258d2a8 and 79.2 s for the working tree, so the dummies cost almost nothing and the rise against 258d2a8's clean-clone run (94.2 core-minutes) is the machine's: the same decks took about 2.6 times the CPU. At that speed CI is over the 180 core-minutes that fit a 2-core machine's two hours.
 
-`bash .ci/run` in a fresh clone of cbbcfcf, on the same slower machine with nothing else running, passed in 36 min 50 s, with `make check` at 2,206 s of wall time and 218.1 core-minutes (13,024 s user plus 61 s system), the whole mixer's rows at 1,529 s and its faults at 497 s, and every configuration SIGNOFF PASS. That is about 110 minutes on a 2-core machine of that speed, inside the two hours but over the 180 core-minutes that the project aims at. The README's CI section holds every clean-clone run of this work.
+`bash .ci/run` in a fresh clone of cbbcfcf, on the same slower machine with nothing else running, passed in 36 min 50 s, with `make check` at 2,206 s of wall time and 218.1 core-minutes (13,024 s user plus 61 s system), the whole mixer's rows at 1,529 s and its faults at 497 s, and every configuration SIGNOFF PASS. That is about 110 minutes on a 2-core machine of that speed, inside the two hours but over the 180 core-minutes that the project aims at. A second clean-clone run, on 4e23dfe, which changed only text, took 41 min 40 s on the same machine, with `make check` at 2,497 s of wall time and 245.3 core-minutes (14,646 s user plus 72 s system), rows 1,683 s and faults 603 s, every configuration SIGNOFF PASS. The two runs of one set of decks differ by 12% of CPU, and the second is about 123 minutes on 2 cores, past the two hours. The README's CI section holds every clean-clone run of this work.
