@@ -53,7 +53,7 @@ proc placement::quad_well {well} {
 # fn alike. With all four on fp, the extracted iip3 bench at tt read 11 dB more LO and 24 dB more
 # second harmonic at the IF in high-linearity mode than with this order. The low-power sinks take
 # the same place in both halves, and the two sides sit at the same total distance from the middle.
-proc placement::sink_half {{half left}} {
+proc placement::sink_half {half} {
     switch -- $half {
         left {return {xmhp xmhn xmhp xmhn xmsp xmsn xmhp}}
         right {return {xmhn xmhn xmhp xmhp xmsp xmsn xmhn}}
@@ -69,7 +69,7 @@ proc placement::sink_row {} {
 # Expand one half into strip nets and finger gates from its outer end
 # A dummy finger at each end, gate and outer strip on vss, puts every active finger's
 # diffusion edge one finger away, so the end fingers see the same diffusion as their neighbours.
-proc placement::half_strips {{half left}} {
+proc placement::half_strips {half} {
     set strips {vss}
     foreach owner [sink_half $half] {
         if {[llength $strips] > 1} {
@@ -83,8 +83,9 @@ proc placement::half_strips {{half left}} {
 }
 
 # Return the fingers on each drain strip of the sink row
+# Both halves have as many strips, so the left one sets the weights of each.
 proc placement::sink_fingers {} {
-    set half [lmap owner [sink_half] {expr {2}}]
+    set half [lmap owner [sink_half left] {expr {2}}]
     lset half 0 1
     lset half end 1
     return [concat $half 1 $half]

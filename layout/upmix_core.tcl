@@ -97,7 +97,7 @@ set ring {-28.0 -32.0 28.0 133.5}
 # at both ends. The row has no bottom gate contacts, so its strips sit 0.155 um below its
 # centre, and the switches are lowered as much.
 lassign [placement::half_strips left] leftStrips halfGates
-lassign [placement::half_strips right] rightStrips
+lassign [placement::half_strips right] rightStrips rightGates
 set halfNf [llength $halfGates]
 set halfX [expr {$diodeGap + $halfNf / 2.0 * $pitch(0.5)}]
 set switchX [expr {$halfX + $halfNf / 2.0 * $pitch(0.5) + $switchGap}]
@@ -206,7 +206,7 @@ foreach x [list -$halfX $halfX] {
 
 # Tie each dummy's gate pad to its outer vss strip on local interconnect
 foreach x [list -$halfX $halfX] nets [list $leftStrips [lreverse $rightStrips]] \
-    gates [list $halfGates [lreverse $halfGates]] {
+    gates [list $halfGates [lreverse $rightGates]] {
     foreach finger [fingers $x $halfNf 0.5] gate $gates k [lsearch -all $gates *] {
         if {$gate ne "vss"} {
             continue

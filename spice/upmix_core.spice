@@ -41,6 +41,7 @@ xmhn fn itail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=8 ad=58 as=58 pd=40
 * Each shares the drain strip of an end finger, so no active finger sits on a diffusion edge.
 * The left half ends on xmhp and the right half on xmhn, so fp and fn carry two each and see
 * the same overlap and junction capacitance, which an unbalanced pair turns into LO at the IF.
+* w 50 and l 0.5 are the row's own finger, so an end finger sees the diffusion of a neighbour.
 xdum1 fp vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
 xdum2 fp vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58
 xdum3 fn vss vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 ad=7.25 as=14.5 pd=50.29 ps=100.58

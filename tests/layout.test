@@ -12,13 +12,20 @@ proc sides {names} {
 }
 
 # Return the mean slot index of each owner in a row
-proc centroids {row} {
+# Centroid of each owner's slots, each slot weighted by its fingers (one each by default)
+proc centroids {row {weights {}}} {
     set sums {}
-    foreach owner $row index [lsearch -all $row *] {
-        dict lappend sums $owner $index
+    foreach owner $row index [lsearch -all $row *] weight $weights {
+        if {$weight eq ""} {
+            set weight 1
+        }
+        dict update sums $owner entry {
+            lassign [expr {[info exists entry] ? $entry : {0 0}}] moment count
+            set entry [list [expr {$moment + $weight * $index}] [expr {$count + $weight}]]
+        }
     }
-    dict map {owner indexes} $sums {
-        expr {[tcl::mathop::+ {*}$indexes] / double([llength $indexes])}
+    dict map {owner entry} $sums {
+        expr {[lindex $entry 0] / double([lindex $entry 1])}
     }
 }
 
@@ -96,19 +103,8 @@ test sink-1 {every sink centres on the middle of the row} -body {
     # Weighted by fingers: the end strips of a half hold one finger, the others two
     set row [placement::sink_row]
     set middle [expr {([llength $row] - 1) / 2.0}]
-    set sums {}
-    foreach owner $row index [lsearch -all $row *] weight [placement::sink_fingers] {
-        dict lappend sums $owner [expr {$weight * $index}] $weight
-    }
-    lsort -unique [lmap {owner terms} $sums {
-        set moment 0.0
-        set fingers 0
-        foreach {term weight} $terms {
-            set moment [expr {$moment + $term}]
-            incr fingers $weight
-        }
-        expr {$moment / $fingers == $middle}
-    }]
+    set centres [centroids $row [placement::sink_fingers]]
+    lsort -unique [lmap value [dict values $centres] {expr {$value == $middle}}]
 } -result 1
 
 test sink-2 {low-power sinks mirror about the middle, and the halves end on opposite sides} -body {
