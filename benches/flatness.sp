@@ -23,7 +23,7 @@ option interp
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 
 * RF 50 MHz, LO 1.95 GHz
-tran 2.5p 60n 40n
+tran 10p 60n 40n
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 wrdata flat_1.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 
@@ -31,7 +31,7 @@ wrdata flat_1.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 alterparam f_rf=450e6
 alterparam f_lo=2.35e9
 reset
-tran 2.5p 60n 40n
+tran 10p 60n 40n
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 wrdata flat_2.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 
@@ -39,7 +39,7 @@ wrdata flat_2.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 alterparam f_rf=850e6
 alterparam f_lo=2.75e9
 reset
-tran 2.5p 60n 40n
+tran 10p 60n 40n
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 wrdata flat_3.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc

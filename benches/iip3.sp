@@ -26,14 +26,15 @@ option interp
 save v(src_p) v(src_n) v(if_p) v(if_n)
 
 * High-linearity mode, -20 dBm a tone
-tran 2.5p 240n 200n
+* The IM3 products and the one-tone floor need 5 ps; 6.25 ps already moves iip3_hl by 0.35 dB.
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata iip3_hl.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
 * Numerical floor, one tone
 alterparam second=0
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata floor_hl.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
@@ -42,13 +43,13 @@ alterparam hl_level=0
 alterparam tone_dbm=-25
 alterparam second=1
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata iip3_lp.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
 alterparam second=0
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata floor_lp.dat v(src_p) v(src_n) v(if_p) v(if_n)
 .endc

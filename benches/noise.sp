@@ -53,7 +53,7 @@ alterparam freeze_p=0
 alterparam freeze_n=0
 reset
 save v(src_p) v(src_n) v(if_p) v(if_n)
-tran 2.5p 60n 40n
+tran 10p 60n 40n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata noise_gain.dat v(src_p) v(src_n) v(if_p) v(if_n)
 .endc

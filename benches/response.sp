@@ -27,7 +27,7 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n)
 foreach rf 050 150 250 350 450 550 650 750 850
   alterparam f_rf={$rf}e6
   reset
-  tran 2.5p 60n 40n
+  tran 10p 60n 40n
   linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
   wrdata response_hl_{$rf}.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 end
@@ -37,7 +37,7 @@ alterparam hl_level=0
 foreach rf 050 150 250 350 450 550 650 750 850
   alterparam f_rf={$rf}e6
   reset
-  tran 2.5p 60n 40n
+  tran 10p 60n 40n
   linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
   wrdata response_lp_{$rf}.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 end

@@ -26,7 +26,7 @@ option interp
 save v(rf_p) v(rf_n) v(src_p) v(src_n) v(if_p) v(if_n) v(vdd) i(vdd)
 
 * Both high, RF 50 MHz at -20 dBm
-tran 2.5p 220n 200n
+tran 10p 220n 200n
 meas tran idd avg i(vdd) from=200n to=220n
 meas tran vsup avg v(vdd) from=200n to=220n
 let power_both_high_mw = -idd*vsup*1000
@@ -37,14 +37,14 @@ wrdata convert_both_high.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 * Both high, -20 dBm a tone
 alterparam second=1
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata iip3_both_high.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
 * Numerical floor, one tone
 alterparam second=0
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata floor_both_high.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
@@ -52,7 +52,7 @@ wrdata floor_both_high.dat v(src_p) v(src_n) v(if_p) v(if_n)
 alterparam hl_level=0
 alterparam lp_level=0
 reset
-tran 2.5p 220n 200n
+tran 10p 220n 200n
 meas tran idd avg i(vdd) from=200n to=220n
 meas tran vsup avg v(vdd) from=200n to=220n
 let power_both_low_mw = -idd*vsup*1000
@@ -64,13 +64,13 @@ wrdata convert_both_low.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 alterparam tone_dbm=-25
 alterparam second=1
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata iip3_both_low.dat v(src_p) v(src_n) v(if_p) v(if_n)
 
 alterparam second=0
 reset
-tran 2.5p 240n 200n
+tran 5p 240n 200n
 linearize v(src_p) v(src_n) v(if_p) v(if_n)
 wrdata floor_both_low.dat v(src_p) v(src_n) v(if_p) v(if_n)
 .endc

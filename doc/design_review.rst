@@ -7,9 +7,10 @@ no simulation. A second review of the plan later added one case on the model. Th
 first schematic was then read as at a design review, with waveforms of its convert and
 noise decks, and the plan for the drawn core was reviewed by hand once more. The last
 six rows come from a reading of the drawn core and a hand review of the plan for the
-blocks beyond the specification. Every case
-below was taken into the plan, and the last column names the bench or run that now
-covers it. Where a later repair changed the architecture, its row says so.
+blocks beyond the specification, and the last two from a reading of the drawn followers
+and load with CI rerun on a clean clone. Every case below was taken into the plan, and
+the last column names the bench or run that now covers it. Where a later repair changed
+the architecture, its row says so.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +183,21 @@ covers it. Where a later repair changed the architecture, its row says so.
      - The top carries the difference on if_p and if_n as the project's pw2dn diode,
        sized from the drawn wells.
      - iip3_hl at every corner, design notes (iip3 at ss_hot with and without it)
+   * - One tree took 84 core-minutes of CI on one machine and 218 to 245 on a slower
+       one, so a 2-core machine of the slower kind would pass CI's two hours before the
+       macro's flat extraction is added. Every LO transient ran with a 2.5 ps step.
+     - serious
+     - Each LO bench takes the longest step that its own trial at tt and ss_hot allows,
+       with reltol kept at 1e-4, and every CI record carries the CPU of one reference
+       run (convert at tt, one core), so that machines of different speed compare.
+     - the reference run beside every clean-clone run in the README's CI table, the
+       step trials and each bench's CPU in the design notes
+   * - Between the core alone drawn and the followers and load drawn, high-linearity
+       IIP3 at its worst corner fell from +8.0 to +6.66 dBm and low-power IIP3 from +5.0
+       to +1.66 dBm, most of it traced to the followers' IF wiring, and the macro would
+       add an IF route.
+     - moderate
+     - The IF nets' wiring is traced and cut, and if_p and if_n sit on the follower
+       block's outer edge, so that the macro needs no IF route.
+     - iip3 at every corner, the IF nets' capacitance before and after each layout
+       attempt in the design notes

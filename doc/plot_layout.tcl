@@ -181,11 +181,13 @@ proc gds::flatten {cells cell transform wanted shapesName} {
         if {$key ni $wanted} {
             continue
         }
+        # Round to whole database units, because a mirrored placement leaves sin(180) in the
+        # transform and would split one edge of a rectangle into two coordinates.
         set xs {}
         set ys {}
         foreach {x y} $points {
-            lappend xs [expr {$a * $x + $b * $y + $e}]
-            lappend ys [expr {$c * $x + $d * $y + $f}]
+            lappend xs [expr {round($a * $x + $b * $y + $e)}]
+            lappend ys [expr {round($c * $x + $d * $y + $f)}]
         }
 
         # draw a rectangle whole, and any other boundary as its outline

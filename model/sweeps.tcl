@@ -28,7 +28,7 @@ proc sweepDeck {title header netlist bench instance runs stop start columns} {
         foreach {name value} $settings {
             lappend lines "alterparam $name=$value"
         }
-        lappend lines "reset" "tran 2.5p $stop $start" "linearize $columns" "wrdata $record $columns"
+        lappend lines "reset" "tran [model::step [file join $root benches $bench]] $stop $start" "linearize $columns" "wrdata $record $columns"
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]

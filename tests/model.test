@@ -113,6 +113,22 @@ test sample-deck {a sample runs both modes in one deck} -body {
         [regexp -all {(?n)^print @m} $text]
 } -result {2 1 8}
 
+test step-read {a deck's step comes from its first tran line, not from a comment} -body {
+    model::step [file join $cases step_deck.sp]
+} -result {8p}
+
+test step-missing {a deck without a tran line is an error} -body {
+    model::step [file join $cases step_none.sp]
+} -returnCodes error -match glob -result {*no tran line*}
+
+test step-follows-benches {the block runs take the steps of the iip3 and leak benches} -body {
+    set sides [model::halves [file join $cases core_pair.spice]]
+    set text [model::blockDeck header.spice cells.spice hl $sides]
+    set tones [model::step [file join $root benches iip3.sp]]
+    set known [model::step [file join $root benches leak.sp]]
+    list [regexp -all "(?n)^tran $tones 190n 150n\$" $text] [regexp -all "(?n)^tran $known 30n 10n\$" $text]
+} -result {1 1}
+
 test control-dropped {a bench body loses its control block} -body {
     set text [model::withoutControl [model::slurp [file join $root benches convert.sp]]]
     list [regexp -nocase {\.control|\.endc|tran } $text] [regexp {(?n)^vrfp } $text]

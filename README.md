@@ -125,18 +125,19 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | states | Convert and two-tone runs with both mode pins high and both low (outside CI) | gain, IIP3 and power of the two states |
 | response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
 
-Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it. `benches/probed.sp` wires the bias block, the channel, the coils and the well junctions as the top does, with a zero-volt source in the core's reference line, so the mode and tail benches can read the delivered reference current, and the noise deck wires them itself with the LO offsets. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak, the model's two-tone runs). The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
+Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it. `benches/probed.sp` wires the bias block, the channel, the coils and the well junctions as the top does, with a zero-volt source in the core's reference line, so the mode and tail benches can read the delivered reference current, and the noise deck wires them itself with the LO offsets. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak). The model's two-tone runs drive the core's gates directly and settle for 150 ns. Each LO bench takes the longest time step at which its figures stay within their tolerance of a 2.5 ps run at tt and ss_hot, with reltol 1e-4: 10 ps for convert, flatness, noise and the gain runs of the datasheet decks, 6.25 ps for leak, and 5 ps for iip3 and every two-tone run. The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 
 ## CI
 
 `.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. Most of its time is the whole mixer's configuration, because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take about 2 minutes of wall time together. Each run below is one whole run in a fresh clone, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on 8 cores; the machines differed in speed.
 
-| Commit | CI wall time | `make check` wall time | CPU | Whole mixer: rows, faults |
-|---|---|---|---|---|
-| 517d712 | 24 min 39 s | 1,475 s | 136.8 core-minutes (8,148 s user, 62 s system) | 943 s, 378 s |
-| 1006c0d | 16 min 3 s | 960 s | 90.0 core-minutes (5,353 s user, 48 s system) | 609 s, 237 s |
-| 258d2a8 | 17 min 12 s | 1,029 s | 94.2 core-minutes (5,598 s user, 51 s system) | not recorded |
-| cbbcfcf | 36 min 50 s | 2,206 s | 218.1 core-minutes (13,024 s user, 61 s system) | 1,529 s, 497 s |
-| 4e23dfe | 41 min 40 s | 2,497 s | 245.3 core-minutes (14,646 s user, 72 s system) | 1,683 s, 603 s |
+| Commit | CI wall time | `make check` wall time | CPU | Whole mixer: rows, faults | Reference run |
+|---|---|---|---|---|---|
+| 517d712 | 24 min 39 s | 1,475 s | 136.8 core-minutes (8,148 s user, 62 s system) | 943 s, 378 s | not recorded |
+| 1006c0d | 16 min 3 s | 960 s | 90.0 core-minutes (5,353 s user, 48 s system) | 609 s, 237 s | not recorded |
+| 258d2a8 | 17 min 12 s | 1,029 s | 94.2 core-minutes (5,598 s user, 51 s system) | not recorded | not recorded |
+| cbbcfcf | 36 min 50 s | 2,206 s | 218.1 core-minutes (13,024 s user, 61 s system) | 1,529 s, 497 s | not recorded |
+| 4e23dfe | 41 min 40 s | 2,497 s | 245.3 core-minutes (14,646 s user, 72 s system) | 1,683 s, 603 s | not recorded |
+| c342c01 | 16 min 0 s | not recorded | 84.4 core-minutes (5,013 s user, 49 s system) | not recorded | not recorded |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.

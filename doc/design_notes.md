@@ -467,3 +467,43 @@ The datasheet's response deck (benches/response.sp) reads the same figure as the
 `make check` of the working tree with the split end dummies ran on a slower machine of 8 cores with nothing else running. It took 2,395 s of wall time and 243 core-minutes (14,510 s user plus 68 s system), with the whole mixer's rows at 1,757 s and its faults at 464 s, and every configuration ended SIGNOFF PASS. On that machine the extracted convert bench at tt took 77.0 s of CPU for the tree of 258d2a8 and 79.2 s for the working tree, so the dummies cost almost nothing and the rise against 258d2a8's clean-clone run (94.2 core-minutes) is the machine's: the same decks took about 2.6 times the CPU. At that speed CI is over the 180 core-minutes that fit a 2-core machine's two hours.
 
 `bash .ci/run` in a fresh clone of cbbcfcf, on the same slower machine with nothing else running, passed in 36 min 50 s, with `make check` at 2,206 s of wall time and 218.1 core-minutes (13,024 s user plus 61 s system), the whole mixer's rows at 1,529 s and its faults at 497 s, and every configuration SIGNOFF PASS. That is about 110 minutes on a 2-core machine of that speed, inside the two hours but over the 180 core-minutes that the project aims at. A second clean-clone run, on 4e23dfe, which changed only text, took 41 min 40 s on the same machine, with `make check` at 2,497 s of wall time and 245.3 core-minutes (14,646 s user plus 72 s system), rows 1,683 s and faults 603 s, every configuration SIGNOFF PASS. The two runs of one set of decks differ by 12% of CPU, and the second is about 123 minutes on 2 cores, past the two hours. The README's CI section holds every clean-clone run of this work.
+
+## Time step of the LO benches
+
+Every transient with the LO running used a 2.5 ps step with reltol 1e-4, and ngspice takes the step as its largest time step, so the CPU of these benches follows the step almost in proportion. Each bench was tried at longer steps in scratch copies of the tree in which only the step of its tran lines changed, with `signoff sim signoff/upmix.toml BENCH --corner C -j 1` at tt and ss_hot (leak with `--samples 0`), the datasheet decks through signoff/design/upmix_datasheet.toml, and the transistor points of `make sweeps` through `tclsh model/sweeps.tcl` on each tree's model run. The model's runs read their step from the bench whose figure they mirror (the two-tone runs from iip3, the known imbalance from leak, the whole mixer from convert), so a bench and its model run change together. Only steps that fit a whole number of times into the 20 and 40 ns records were tried, because the DFT reads whole periods.
+
+A step is kept when no figure moves by more than 0.05 dB (gain, power, flatness, noise) or 0.1 dB (IIP3, LO leakage, the model's a3 and leak) against 2.5 ps at either corner, and each one-tone floor of the iip3 bench stays within 1 dB. reltol stays at 1e-4. The table gives each figure's change as tt / ss_hot in dB or dBm, the model's a3 and leak as 20 log10 of their ratio to the 2.5 ps value, and the floors as the change of floor_hl_db and floor_lp_db. The 2.5 ps figures are those of the clean-clone CI run of c342c01 in the README for iip3, and of runs of the same tree beside the trials for the other benches. The trials ran on one machine of 8 cores, up to seven single-core runs at a time.
+
+| Bench and figure | 5 ps | 6.25 ps | 8 ps | 10 ps | 12.5 ps | Kept |
+|---|---|---|---|---|---|---|
+| convert gain_hl_db | -0.004 / -0.008 | not run | not run | -0.016 / -0.038 | -0.024 / -0.054 | 10 ps |
+| convert gain_lp_db | 0.000 / -0.006 | not run | not run | +0.001 / -0.027 | +0.002 / -0.038 | |
+| flatness flatness_db | -0.001 / +0.001 | not run | not run | -0.005 / +0.003 | -0.005 / +0.010 | 10 ps |
+| flatness, worst of its three gains | -0.004 / -0.008 | not run | not run | -0.016 / -0.038 | -0.024 / -0.054 | |
+| noise nf_dsb_db | +0.003 / +0.008 | not run | not run | +0.016 / +0.038 | +0.024 / +0.054 | 10 ps |
+| leak lo_leak_db, no mismatch | 0.000 / -0.001 | -0.029 / +0.013 | -0.138 / +0.019 | -0.002 / -0.230 | not run | 6.25 ps |
+| iip3 iip3_hl_dbm | +0.002 / +0.016 | -0.347 / +0.010 | +0.225 / -0.81 | -0.371 / -0.062 | not run | 5 ps |
+| iip3 iip3_lp_dbm | -0.005 / +0.002 | -0.011 / 0.000 | not recorded | -0.169 / +0.017 | not run | |
+| iip3 floors, hl and lp | +0.03 and +0.08 / within 0.02 | -17.8 and +0.1 / -18.6 and +0.1 | -4.4 and -1.7 / -13.8 and -3.6 | -7.3 and -15.7 / -3.0 and -10.7 | not run | |
+| model a3_hl and a3_lp, every run at the one step | 0.009 at most / 0.041 at most | not run | +0.202 and -0.182 / not run | not run | not run | 5 ps for the two-tone runs |
+
+Power moved by 0.001 mW at most in every trial, and the tank peak of the noise bench not at all. In convert, flatness and noise the changes grow with the step and are largest at ss_hot, where 12.5 ps first passes 0.05 dB. The iip3 bench reads IM3 products about 60 dB below the wanted tones, and at 6.25 ps its one-tone floor already falls by 18 dB at both corners, which is why it needs the shortest step. The 10 ps figures of iip3 come from the issue's own trial on the same tree.
+
+The leak row reads the worst of 20 mismatch samples, so it was rerun whole at the kept step (`signoff sim signoff/upmix.toml leak --corner tt -j 2`, both trees, same seeds). The worst sample stayed sample 9 and moved from 26.920 to 26.885 dB. The next three samples (2, 19 and 16, all below 33 dB) moved by 0.09 dB at most, and the samples above 36 dB by up to 0.33 dB, because their LO residue is smaller still and they do not set the row.
+
+The model bench was then run with each of its runs at the kept steps (two-tone 5 ps, known imbalance 6.25 ps, whole mixer 10 ps), as were the datasheet decks and the transistor points of the sweeps.
+
+| Figure | Kept steps | Kept steps, two-tone settling 150 ns |
+|---|---|---|
+| model a3_hl | -0.009 / -0.041 | +0.012 / +0.046 |
+| model a3_lp | +0.009 / -0.011 | +0.032 / +0.048 |
+| model leak_hl, leak_lp | -0.010, -0.006 / -0.018, -0.014 | the same |
+| model gain_error_db | +0.018 / -0.015 | +0.017 / -0.015 |
+| states, gains of both pins high and both low | -0.016, +0.001 / -0.038, -0.027 | not run |
+| states, IIP3 of both states | +0.003, -0.002 / +0.014, +0.002 | not run |
+| states, one-tone floors | +0.02, +0.15 / -0.02, +0.02 | not run |
+| response, worst of its 18 gains | -0.016 / -0.038 | not run |
+| sweeps, transistor gain points (level and 850 MHz, both modes) | -0.013 at most / -0.026 at most | the same |
+| sweeps, transistor intercept points, hl and lp | +0.002, -0.005 / +0.016, +0.001 | the same |
+
+Every figure stays inside its tolerance at the kept steps. The states and response decks were run through signoff/design/upmix_datasheet.toml in both trees, the sweeps with the 150 ns two-tone settling in one tree and without it in another, which gave the same transistor points because those runs read benches/iip3.sp and benches/convert.sp. The model's two-tone runs now settle for 150 ns, where the settling trial of the section on bench run time moved a3 by 0.08 dB at most at 2.5 ps. The leak bench keeps its 200 ns, because that trial moved its figure without mismatch by 0.56 dB at 150 ns.
