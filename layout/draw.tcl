@@ -52,9 +52,9 @@ proc stripTile {x} {
     return [list [expr {$x - 0.13}] [expr {$x + 0.13}]]
 }
 
-# Vertical met3 spine, 1 um wide
-proc spine {x y0 y1} {
-    rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+# Vertical met3 spine, 1 um wide unless given
+proc spine {x y0 y1 {width 1.0}} {
+    rect metal3 [expr {$x - $width / 2}] $y0 [expr {$x + $width / 2}] $y1
 }
 
 proc spineTile {x} {

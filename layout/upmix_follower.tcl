@@ -13,14 +13,18 @@ proc addStrip {net x y0 y1} {
 
 # Fill a band with met2 bars in the given net order from the bottom
 # A bar taps only the strips and spines between x0 and x1, and a strip only where its via
-# pads stay on the strip.
-proc channel {y0 y1 x0 x1 nets} {
+# pads stay on the strip. A net in narrow gets a bar of that height, centred in its slot.
+proc channel {y0 y1 x0 x1 nets {narrow {}}} {
     set count [llength $nets]
     set height [expr {floor((($y1 - $y0) - ($count - 1) * $::barGap) / $count / 0.005) * 0.005}]
     set bars {}
     foreach net $nets index [lsearch -all $nets *] {
         set bottom [expr {$y0 + $index * ($height + $::barGap)}]
         set top [expr {$bottom + $height}]
+        if {[dict exists $narrow $net]} {
+            set bottom [expr {$bottom + floor(($height - [dict get $narrow $net]) / 0.01) * 0.005}]
+            set top [expr {$bottom + [dict get $narrow $net]}]
+        }
         set vias1 {}
         if {![info exists ::strips($net)]} {
             set ::strips($net) {}
@@ -55,8 +59,10 @@ set followerWidth 10.0
 set refGap 0.6
 set switchGap 1.0
 set wellY 31.0
-set wellMargin 0.5
-set ring {-15.1 -25.5 15.1 41.5}
+set wellMargin 0.2
+set ifBar 0.8
+set pinLeg 0.4
+set ring {-14.8 -25.5 14.8 41.2}
 
 set halfNf [expr {2 * ([llength [follower_placement::sink_half]] - 1)}]
 set halfSpan [expr {($halfNf * $pitch(0.5) + 0.29) / 2.0}]
@@ -104,7 +110,8 @@ foreach name {xmwp xmwn} side {-1 1} {
 
 # Bars across the row and switches
 set rowBars [channel [expr {$sinkBottom + 0.1}] [expr {$sinkTop - 0.1}] \
-    [expr {-$switchX - 1.0}] [expr {$switchX + 1.0}] [follower_placement::row_bars]]
+    [expr {-$switchX - 1.0}] [expr {$switchX + 1.0}] [follower_placement::row_bars] \
+    [dict create if_p $ifBar if_n $ifBar]]
 
 # Strap the sink gates along their top pads
 set gateStrap [list [expr {$sinkTop + 0.16}] [expr {$sinkTop + 0.9}]]
@@ -204,13 +211,17 @@ foreach x [dict get $spineX vdd] side {p n} {
     spine $x [expr {[lindex [dict get $wellBars $side vdd] 0 0] - 0.1}] [expr {$ringTop + 0.6}]
 }
 
-# Spines from the row to the wells and from the gates to the top
+# Run the IF spines from the bottom edge past the row to the wells, and the gates to the top
+# The IF pins sit on the bottom edge, opposite the out pins, so a macro that places the block
+# on its own lower edge takes the IF off without a route.
 set outTop [expr {$ringTop + 2.6}]
+set edge [expr {[lindex $ring 1] - 0.145}]
 foreach side {p n} sign {-1 1} {
     set x [lindex [dict get $spineX if_$side] 0]
     set low [lindex [dict get $rowBars if_$side] 0 0]
     set high [lindex [dict get $wellBars $side if_$side] 0 1]
     spine $x [expr {$low - 0.1}] [expr {$high + 0.1}]
+    spine $x $edge $low $pinLeg
     spine [expr {$sign * $wellX}] [expr {$wellY - 5.75}] $outTop
 }
 
@@ -218,11 +229,10 @@ foreach side {p n} sign {-1 1} {
 tapRing {*}$ring
 
 # Ports in the schematic's order, then probe labels
-set linkY [expr {($sinkTop + 2.0 + $wellY - $wellHalfHeight) / 2}]
 pin out_p metal3 -$wellX [expr {$outTop - 0.3}]
 pin out_n metal3 $wellX [expr {$outTop - 0.3}]
-pin if_p metal3 -$switchX $linkY
-pin if_n metal3 $switchX $linkY
+pin if_p metal3 -$switchX [expr {$edge + 0.1}]
+pin if_n metal3 $switchX [expr {$edge + 0.1}]
 pin ifol metal1 0 [expr {[lindex $gateStrap 0] + 0.4}]
 pin hl metal2 0 [expr {[lindex $hlBar 0] + 0.3}]
 pin vdd metal1 0 [expr {$ringTop + 0.4}]

@@ -26,10 +26,10 @@ xwell if_p if_n vdd upmix_well
 .subckt upmix_well if_p if_n vdd
 
 * Junction excess of the drawn follower p-wells
-* Each well is 7.11 by 12.74 um (90.6 um^2, 39.7 um), which the card puts at 36.8 fF at tt with
-* the IF near 0.86 V. Magic extracts only 0.12 fF/um^2 of it as a linear 10.9 fF, so the rest
-* stands here as the card at 0.57 of the area with the whole perimeter, 26.0 fF at that bias.
-dwp if_p vdd pw2dn area=51.8 pj=39.7
-dwn if_n vdd pw2dn area=51.8 pj=39.7
+* Each well is 6.51 by 12.14 um (79.0 um^2, 37.3 um), which the card puts at 32.9 fF at tt with
+* the IF near 0.86 V. Magic extracts only 0.12 fF/um^2 of it as a linear 9.5 fF, so the rest
+* stands here as the card at 0.57 of the area with the whole perimeter, 23.5 fF at that bias.
+dwp if_p vdd pw2dn area=45.05 pj=37.3
+dwn if_n vdd pw2dn area=45.05 pj=37.3
 
 .ends upmix_well
