@@ -86,6 +86,13 @@ proc follower_placement::row_bars {} {
     return {vss vss fp vss fn vss if_n vss if_p vss fp vss fn vss vss}
 }
 
+# Return the row bar nets drawn narrower than their slot
+# These bars carry at most the base sink's 1.6 mA or half a finger's 2.4 mA, and their
+# capacitance loads the followers, either directly or through the finger switch.
+proc follower_placement::narrow_bars {} {
+    return {if_p if_n fp fn}
+}
+
 # Return the metal2 bar nets across a follower from the bottom
 proc follower_placement::well_bars {side} {
     set source [lindex [nets [dict get [wells] $side]] 2]

@@ -60,7 +60,7 @@ set refGap 0.6
 set switchGap 1.0
 set wellY 31.0
 set wellMargin 0.2
-set ifBar 0.8
+set narrowBar 0.8
 set pinLeg 0.4
 set ring {-14.8 -25.5 14.8 41.2}
 
@@ -109,9 +109,12 @@ foreach name {xmwp xmwn} side {-1 1} {
 }
 
 # Bars across the row and switches
+set narrow {}
+foreach net [follower_placement::narrow_bars] {
+    dict set narrow $net $narrowBar
+}
 set rowBars [channel [expr {$sinkBottom + 0.1}] [expr {$sinkTop - 0.1}] \
-    [expr {-$switchX - 1.0}] [expr {$switchX + 1.0}] [follower_placement::row_bars] \
-    [dict create if_p $ifBar if_n $ifBar]]
+    [expr {-$switchX - 1.0}] [expr {$switchX + 1.0}] [follower_placement::row_bars] $narrow]
 
 # Strap the sink gates along their top pads
 set gateStrap [list [expr {$sinkTop + 0.16}] [expr {$sinkTop + 0.9}]]
