@@ -86,9 +86,10 @@ proc follower_placement::row_bars {} {
     return {vss vss fp vss fn vss if_n vss if_p vss fp vss fn vss vss}
 }
 
-# Return the row bar nets drawn narrower than their slot
-# These bars carry at most the base sink's 1.6 mA or half a finger's 2.4 mA, and their
-# capacitance loads the followers, either directly or through the finger switch.
+# Return the bar nets drawn narrower than their slot, across the row and the followers
+# These bars carry at most the base sink's 1.6 mA, half a finger's 2.4 mA or a third of a
+# follower's 4 mA, and their capacitance loads the followers, either directly or through
+# the finger switch. The vdd bars across the followers carry half of 4 mA and stay whole.
 proc follower_placement::narrow_bars {} {
     return {if_p if_n fp fn}
 }

@@ -170,7 +170,7 @@ foreach {side name} [follower_placement::wells] sign {-1 1} {
         addStrip [expr {$k % 2 ? $drain : $source}] $strip $followerBottom $followerTop
     }
     dict set wellBars $side [channel [expr {$followerBottom + 0.1}] [expr {$followerTop - 0.1}] \
-        [expr {$x - $wellHalfWidth}] [expr {$x + $wellHalfWidth}] [follower_placement::well_bars $side]]
+        [expr {$x - $wellHalfWidth}] [expr {$x + $wellHalfWidth}] [follower_placement::well_bars $side] $narrow]
 
     # Tie the outer source strips to the body ring
     foreach edge {-1 1} {
