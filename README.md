@@ -47,7 +47,7 @@ Three blocks are drawn in Magic from the kit's device generators, each by its ow
 | Block | Script | Size | Area | Fingers |
 |---|---|---|---|---|
 | upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active, 8 dummies |
-| upmix_follower | `layout/upmix_follower.tcl` | 30.5 by 67.3 um | 2,052 um^2 | 45 |
+| upmix_follower | `layout/upmix_follower.tcl` | 29.9 by 67.0 um | 2,002 um^2 | 45 |
 | upmix_load | `layout/upmix_load.tcl` | 44.6 by 24.8 um | 1,108 um^2 | two MIM capacitors, two resistors |
 
 From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two halves, each with a dummy finger at both ends, with the reference finger between them and the finger switches at the sides. The left half ends on p-side fingers and the right half on n-side fingers, so the dummies load both sides alike. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.

@@ -141,7 +141,7 @@ Three blocks are drawn in Magic from the kit's device generators, and each passe
 | Block | Size | Area | Drawn as |
 |---|---|---|---|
 | upmix_core | 56.3 by 165.8 um | 9,332 um^2 | LO quad in two isolated p-wells, RF pair as a two-by-two common centroid, mirror-symmetric degeneration row with a three-finger lp shunt, one common-centroid sink row of two halves with a dummy finger at both ends of each, split two to a side, and the tail's reference finger between them, its drain-voltage replicas above the row |
-| upmix_follower | 30.5 by 67.3 um | 2,052 um^2 | one isolated p-well a follower, body on its source, one common-centroid sink row of two mirror-image halves with the reference finger between them, finger switches at the sides |
+| upmix_follower | 29.9 by 67.0 um | 2,002 um^2 | one isolated p-well a follower, body on its source, one common-centroid sink row of two mirror-image halves with the reference finger between them, finger switches at the sides |
 | upmix_load | 44.6 by 24.8 um | 1,108 um^2 | tank capacitor and de-Q shunt a side, mirror-image pair about a vdd spine |
 
 The quad and the RF pair use 12.5 um fingers because the kit contacts each short-channel gate at one end only, and longer fingers put kilohms of poly before the LO switches. Each sink row ends its halves on drain strips, because an unshared outer source strip let one side's tail run 20 uA high in a resistance extraction, and metal2 source bars cross every sink finger, so the sinks and their reference finger share one source node.

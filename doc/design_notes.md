@@ -402,7 +402,7 @@ Each planted fault runs one bench. The first two faults were not rerun, so their
 
 ## Drawn followers
 
-layout/upmix_follower.tcl draws the followers in 30.5 by 67.3 um (2,052 um^2) with 45 fingers. Each follower (ten 10 um fingers, l 0.15) sits in its own isolated p-well of 7.11 by 12.74 um (90.6 um^2, 39.7 um of perimeter) with its body on its source, and the deep n-wells' rings are strapped to vdd. The sinks form one row of two mirror-image halves of ten 40 um fingers (drain strips xmhp xmhn xmsp xmsn xmhp xmhn and the reverse), with the 10 um reference finger alone between them. Nine of the row's fifteen metal2 bars are source bars, the centre one also taps the reference finger, and five metal3 spines take them to a bus that holds the vss label. Each IF net has a single bar near the row's centre, to keep wiring off the outputs. Each finger switch is two 30 um fingers around one drain strip, which is the smallest drain junction that 60 um can have with the kit's generator (9.9 um^2 drawn, as the old six-finger drawing would have drawn).
+layout/upmix_follower.tcl draws the followers in 29.9 by 67.0 um (2,002 um^2) with 45 fingers. Each follower (ten 10 um fingers, l 0.15) sits in its own isolated p-well of 6.51 by 12.14 um (79.0 um^2, 37.3 um of perimeter) with its body on its source, and the deep n-wells' rings are strapped to vdd. The sinks form one row of two mirror-image halves of ten 40 um fingers (drain strips xmhp xmhn xmsp xmsn xmhp xmhn and the reverse), with the 10 um reference finger alone between them. Nine of the row's fifteen metal2 bars are source bars, the centre one also taps the reference finger, and five metal3 spines take them to a bus that holds the vss label. Each IF net has a single bar near the row's centre, to keep wiring off the outputs, and leaves the block on its bottom edge. Each finger switch is two 30 um fingers around one drain strip, which is the smallest drain junction that 60 um can have with the kit's generator (9.9 um^2 drawn, as the old six-finger drawing would have drawn).
 
 `signoff run signoff/upmix_follower.toml` passes DRC in both decks, LVS and pex, and its convert row at every corner, with the core and load as schematics. One extracted convert at tt took 84.5 s of CPU against 37.9 s for the schematic. The drawn followers cost IIP3, because their source and drain strips couple about 92 fF of wiring onto each IF net, most of it inside the devices.
 
@@ -415,7 +415,7 @@ These were run through a scratch copy of signoff/upmix_follower.toml with the ii
 
 ### Junction excess of the follower wells
 
-Magic extracts each follower well as a linear 10.9 fF to vdd (0.12 fF/um^2), where the kit's pw2dn card gives 36.8 fF at tt with the IF near 0.86 V (AC run of the card in a scratch deck). The top carries the difference on if_p and if_n as the project's pw2dn diode at 0.57 of the well's area with its whole perimeter (51.8 um^2, 39.7 um), which gives 26.0 fF at that bias and keeps the junction's nonlinearity. The iip3 bench was run with and without it, on the drawn core, load and followers with the tank re-centred (`signoff sim signoff/upmix.toml iip3 --corner ss_hot,tt`, the diodes commented out in a working copy for the second run).
+Magic extracted each follower well as first drawn (7.11 by 12.74 um, 90.6 um^2, 39.7 um) as a linear 10.9 fF to vdd (0.12 fF/um^2), where the kit's pw2dn card gives 36.8 fF at tt with the IF near 0.86 V (AC run of the card in a scratch deck). The top carries the difference on if_p and if_n as the project's pw2dn diode at 0.57 of the well's area with its whole perimeter (51.8 um^2, 39.7 um), which gives 26.0 fF at that bias and keeps the junction's nonlinearity. The iip3 bench was run with and without it, on the drawn core, load and followers with the tank re-centred (`signoff sim signoff/upmix.toml iip3 --corner ss_hot,tt`, the diodes commented out in a working copy for the second run).
 
 | IIP3 | ss_hot, with the excess | ss_hot, without | tt, with | tt, without |
 |---|---|---|---|---|
@@ -423,6 +423,74 @@ Magic extracts each follower well as a linear 10.9 fF to vdd (0.12 fF/um^2), whe
 | Low-power | +2.01 dBm | +2.84 dBm | +2.74 dBm | +3.52 dBm |
 
 The excess costs 0.2 dB of high-linearity and 0.8 dB of low-power IIP3. Every corner still holds both limits with it (iip3 at every corner below).
+
+### IF nets of the drawn followers
+
+In signoff's extraction of the followers at c342c01, each IF net carried 35.1 fF to vdd, 27.6 fF to vss, 12.7 fF to its finger net (fp or fn) and 6.8 fF to ifol, and high-linearity IIP3 at its worst corner (tt) was +6.66 dBm, against the +8.0 dBm that the mixer held with only the core drawn. The shapes behind these figures were found by erasing one group of them from the flattened GDS that signoff extracts and extracting it again with Magic. The table gives the fall of if_p's coupling for each group (if_n is its mirror image). A negative figure means the erased shape shielded the net from the substrate.
+
+| Shapes erased, c342c01, if_p | To vdd | To vss | To fp | To ifol |
+|---|---|---|---|---|
+| IF bar across the sink row, metal2, 2.28 um tall | 0.0 fF | 4.9 fF | 1.0 fF | 0.6 fF |
+| IF spine from the row to the well, metal3 | 0.2 fF | 1.2 fF | 0.8 fF | 0.1 fF |
+| Three IF bars across the follower, metal2 | 2.7 fF | -1.0 fF | 0.0 fF | 0.0 fF |
+| Six source strips of the follower, metal1 and local interconnect | 11.9 fF | -1.2 fF | 0.0 fF | 0.0 fF |
+| Drain strip of the finger switch, metal1 and local interconnect | 0.0 fF | -0.2 fF | 7.8 fF | 0.0 fF |
+| Two drain strips of the base sink, metal1 | 0.0 fF | 11.2 fF | 0.8 fF | 2.0 fF |
+| The same strips, metal1 and local interconnect | 0.0 fF | 17.4 fF | 1.0 fF | 5.7 fF |
+
+Of the rest of the coupling to vdd, 10.9 fF is the p-well over its deep n-well (0.12 fF/um^2). About 70 fF of each IF net therefore lies in the devices' own strips and the well, which the kit's generator draws at these sizes, and only the bars and spines, about 10 fF, are wiring that can go. In high-linearity mode the switch joins fp to if_p, so the finger net's own coupling also loads the follower: 48.7 fF to vss at c342c01, most of it on its four 40 um drain strips in the sink row (fn carries 53.1 fF).
+
+The layout was changed in two attempts. Attempt 1 is the commits cd46e8e and 84f6c0f, measured together at 84f6c0f. It narrows the IF and finger bars across the row to 0.8 um, centred in their slots, and takes 0.3 um of margin off every side of the follower wells and the ring. With the wells at 6.51 by 12.14 um (79.0 um^2, 37.3 um), Magic's linear part falls to 9.5 fF, and the top's junction excess becomes 45.05 um^2 and 37.3 um, 23.5 fF at tt with the IF near 0.86 V from the card's own expressions. It also puts if_p and if_n on the bottom edge, mirror images about the block's centre line, each on a 0.4 um metal3 leg that carries its spine on down past the row, so the macro can take the IF off that edge without a route. The leg costs 2.1 fF to vss and 0.5 fF to fp (erased from attempt 1's GDS), which the narrow bars more than repay. Attempt 2 (d567b5f) narrows the three IF bars across each follower to 0.8 um as well. They carry a third of the follower's 4 mA each, and the vdd bars between them, which carry half, stay whole.
+
+| Attempt | Commit | IF to vdd | IF to vss | IF to fp or fn | IF to ifol | fp to vss | IIP3, high-linearity, tt | IIP3, low-power, tt |
+|---|---|---|---|---|---|---|---|---|
+| Baseline | c342c01 | 35.1 fF | 27.6 fF | 12.7 fF | 6.8 fF | 48.7 fF | +6.66 dBm | +2.71 dBm |
+| 1 | 84f6c0f | 33.8 fF | 26.2 fF | 11.5 fF | 6.6 fF | 40.5 fF | +6.80 dBm | +2.96 dBm |
+| 2 | d567b5f | 32.2 fF | 25.9 fF | 11.5 fF | 6.6 fF | 40.5 fF | +6.83 dBm | +3.02 dBm |
+
+The capacitances are if_p's and fp's. Those of if_n agree within 0.3 fF, and fn carries 53.1, 45.5 and 45.5 fF to vss. Every figure comes from the drawn core, load and followers extracted by Magic (capacitance only), with the bias block and coils as schematics. Each run was made at the root of a worktree of its commit after `make build`:
+
+```
+signoff extract signoff/upmix_follower.toml upmix_follower --to build/ext_base
+signoff sim signoff/upmix.toml iip3 --corner tt -j 1 --out build/iip3_base
+signoff sim signoff/upmix.toml convert --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/convert_base
+signoff sim signoff/upmix.toml leak --corner tt --samples 0 -j 1 --out build/leak_base
+signoff extract signoff/upmix_follower.toml upmix_follower --to build/ext_a1
+signoff sim signoff/upmix.toml iip3 --corner tt -j 1 --out build/iip3_a1
+signoff extract signoff/upmix_follower.toml upmix_follower --to build/ext_a2
+signoff sim signoff/upmix.toml iip3 --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/iip3_final
+signoff sim signoff/upmix.toml convert --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/convert_final
+signoff sim signoff/upmix.toml leak --corner tt --samples 0 -j 1 --out build/leak_final
+```
+
+The first four lines ran at c342c01, the next two at 84f6c0f and the rest at d567b5f. Attempt 2 at every corner, against the baseline:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Baseline, worst |
+|---|---|---|---|---|---|
+| IIP3, high-linearity | +6.83 dBm | +7.95 dBm | +9.09 dBm | +8.00 dBm | +6.66 dBm (tt) |
+| IIP3, low-power | +3.02 dBm | +1.97 dBm | +2.27 dBm | +4.57 dBm | +1.66 dBm (ss_cold) |
+| Gain, high-linearity | 2.29 dB | 1.76 dB | 1.27 dB | 1.42 dB | 1.26 dB (ss_hot) |
+| Gain, low-power | 2.10 dB | 1.61 dB | 1.00 dB | 1.08 dB | 0.98 dB (ss_hot) |
+
+The baseline's worst IIP3 figures are those of the whole-mixer run in the Results section of the overview, whose tt figures the baseline run above repeats. Power at tt is 37.686 mW in high-linearity and 14.348 mW in low-power mode, as at the baseline. LO leakage at tt without mismatch is 50.63 dB below the wanted IF, against 50.62 dB at the baseline. The leak row's 20 mismatch samples were not run.
+
+Layout alone cannot reach +8.0 dBm at tt. The two attempts gained 0.17 dB for 6 fF off each IF net's wiring, 2.5 fF off its junction excess and 8 fF off each finger net, about 0.01 dB a femtofarad, so the remaining 1.2 dB would need about 120 fF, more than all of the net's wiring. The circuit has to change, and six changes were tried at tt on attempt 2's extraction. Each was edited into the extracted netlist and the schematic in a scratch worktree, simulated through the cell's extracted key (`signoff sim signoff/upmix.toml iip3 --corner tt -j 1`), and not committed. The drawn wiring was kept, apart from the capacitances named.
+
+| Trial at tt, attempt 2's extraction | IIP3, high-linearity | IIP3, low-power |
+|---|---|---|
+| As drawn, finger switch 60 um | +6.83 dBm | +3.02 dBm |
+| No finger switch, high-linearity fingers straight on the IF node | +5.75 dBm | not valid |
+| Finger switch 90 um | +6.52 dBm | +2.55 dBm |
+| Finger switch 120 um | +5.99 dBm | +2.10 dBm |
+| Deep n-wells on out_p and out_n instead of vdd | +6.97 dBm | +3.93 dBm |
+| Followers 150 um in wells 5 um taller | +5.53 dBm | +1.94 dBm |
+| High-linearity fingers 320 um, 4.8 mA a follower | +7.97 dBm | +3.00 dBm |
+
+The trial without a switch stands for fingers switched at their gates. It leaves the fingers on in low-power mode too, so its low-power figure (+5.57 dBm, with 4 mA in each follower) is no mode of the mixer. For the deep n-well trial, the well's linear 9.5 fF was moved from vdd to the follower's gate, the well excess diode was put on the gate too, and the deep n-well's 16.8 fF to vss (0.12 fF/um^2 on 121.7 um^2, with the ring outside it) was put on out_p and out_n. For the wider followers, the well's linear part and excess grew with the well (111.6 um^2, 47.3 um).
+
+IIP3 at tt does not follow the capacitance on the IF node alone. Taking the switch away costs 1.1 dB and widening it to 120 um costs 0.8 dB, so the switch's nonlinear channel and junction on the IF node partly cancel the follower's own distortion at tt, and 60 um is near the best width. A smaller switch junction is not the change to make. Moving the deep n-wells onto the follower gates bootstraps the well junction, which gains 0.14 dB in high-linearity mode and 0.91 dB in low-power mode. Its cost is 16.8 fF more on each tank node, which a tank capacitor about 0.2 um narrower a side takes back (estimated from the 1 um step in the section on the tank re-centred on the drawn blocks, not run), and the ring and strap moved from vdd to out_p and out_n. A wider follower adds more well junction than its lower overdrive saves.
+
+The change that reaches the aim is the follower's high-linearity bias. With the finger sinks at 320 um instead of 240 um, each follower carries 4.8 mA instead of 4 mA, and high-linearity IIP3 at tt is +7.97 dBm with low-power mode unchanged. That costs 2.9 mW at tt (2 times 0.8 mA at 1.8 V), more than the power row's 2.3 mW of margin (37.69 of 40 mW), so the current has to come out of another branch in high-linearity mode. The only branch large enough is the core's tail, whose cut would cost gain and the core's own IIP3. That trade was not run, nor were the trials at the other corners, nor gain, power and leakage for any trial.
 
 ## Drawn load
 
