@@ -52,7 +52,7 @@ Three blocks are drawn in Magic from the kit's device generators, each by its ow
 
 From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two halves, each with a dummy finger at both ends, with the reference finger between them and the finger switches at the sides. The left half ends on p-side fingers and the right half on n-side fingers, so the dummies load both sides alike. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.
 
-The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their reference finger between the halves and the finger switches at the sides. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. `doc/layout.png` is drawn from the three GDS files by `doc/plot_layout.tcl`, which `make plots` runs.
+The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their reference finger between the halves and the finger switches at the sides. The IF pins (if_p, if_n) leave the block on its bottom edge as mirror images on metal3, so the macro can take the IF off that edge without a route. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. `doc/layout.png` is drawn from the three GDS files by `doc/plot_layout.tcl`, which `make plots` runs.
 
 ![Drawn blocks](doc/layout.png)
 

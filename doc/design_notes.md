@@ -448,7 +448,7 @@ The layout was changed in two attempts. Attempt 1 is the commits cd46e8e and 84f
 | 1 | 84f6c0f | 33.8 fF | 26.2 fF | 11.5 fF | 6.6 fF | 40.5 fF | +6.80 dBm | +2.96 dBm |
 | 2 | d567b5f | 32.2 fF | 25.9 fF | 11.5 fF | 6.6 fF | 40.5 fF | +6.83 dBm | +3.02 dBm |
 
-The capacitances are if_p's and fp's. Those of if_n agree within 0.3 fF, and fn carries 53.1, 45.5 and 45.5 fF to vss. Every figure comes from the drawn core, load and followers extracted by Magic (capacitance only), with the bias block and coils as schematics. Each run was made at the root of a worktree of its commit after `make build`:
+The capacitances are if_p's and fp's. Those of if_n agree within 0.3 fF, and fn carries 53.1, 45.5 and 45.5 fF to vss. Every figure comes from the drawn core, load and followers extracted by Magic (capacitance only), with the bias block and coils as schematics, and with every LO bench still at the 2.5 ps step that the section on the time step below replaced. Each run was made at the root of a worktree of its commit after `make build`:
 
 ```
 signoff extract signoff/upmix_follower.toml upmix_follower --to build/ext_base
