@@ -58,28 +58,26 @@ The followers sit in their own isolated p-wells above one sink row of two mirror
 
 ## Results
 
-The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from one `make check` of 2026-12-25 (`signoff run` on every configuration in `signoff/`, as CI runs it), with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from one `make check` of commit d316e51 in a fresh clone on 2026-12-25 (`signoff run` on every configuration in `signoff/`, as CI runs it), with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.28 dB | 1.26 dB (ss_hot) | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.09 dB | 0.98 dB (ss_hot) | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.7 dBm | +6.7 dBm (tt) | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +2.7 dBm | +1.7 dBm (ss_cold) | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.24 dB (ss_hot) | extracted blocks |
+| Conversion gain, low-power | at least -2 dB | 2.10 dB | 0.98 dB (ss_hot) | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +6.8 dBm (tt) | extracted blocks |
+| IIP3, low-power | at least -3 dBm | +3.0 dBm | +2.0 dBm (ss_cold) | extracted blocks |
 | LO leakage below the wanted IF | at least 15 dB | | 26.9 dB (sample 9) | extracted blocks |
 | Power, high-linearity | at most 40 mW | 37.7 mW | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | extracted blocks |
-| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ss_hot) | extracted blocks |
+| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ff_hot) | extracted blocks |
 | Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.3 dB | -43.2 dB (ff_hot) | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.04 dB | 0.15 dB (ss_hot) | model and extracted blocks |
-| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | extracted blocks |
+| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.14 dB (ss_cold) | model and extracted blocks |
+| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | extracted blocks |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen |
-| Main function of the drawn core | at least -6 dB | 2.21 dB | 0.84 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
-| Main function of the drawn followers | at least -6 dB | 1.74 dB | 0.13 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
-| Main function of the drawn load | at least -6 dB | 2.05 dB | 0.55 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
+| Main function of the drawn core | at least -6 dB | 2.22 dB | 0.86 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
+| Main function of the drawn followers | at least -6 dB | 1.77 dB | 0.16 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
+| Main function of the drawn load | at least -6 dB | 2.07 dB | 0.58 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
 | Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.1% | 2.8% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
-
-Every planted fault is caught: the follower's finger switches on lp, made in both its schematic and its layout script, by power_lp (23.2 mW), the RF coupling capacitors ten times too small by model_gain (4.9 to 7.7 dB), and the miswired quarter of the RF pair by LVS in `signoff/upmix_core.toml`. `signoff/pending` holds the open items: the LO leakage cannot be judged on a faithful resistance extraction through signoff, because of the way it writes that netlist (see the design notes), and the bias block, the input network and the whole macro are not drawn yet.
 
 ## Getting started
 

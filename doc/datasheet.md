@@ -33,14 +33,14 @@ The two pins act independently. hl switches the extra fingers of the tail sinks 
 
 | State | hl | lp | Use | Gain | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.28 dB | +6.7 dBm | 37.7 mW |
-| Low-power | 0 | 1 | recommended | 2.09 dB | +2.7 dBm | 14.3 mW |
-| Both high | 1 | 1 | not recommended | 4.03 dB | +4.3 dBm | 37.7 mW |
-| Both low | 0 | 0 | not recommended | 0.64 dB | +4.8 dBm | 14.3 mW |
+| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.27 dB | +6.8 dBm | 37.7 mW |
+| Low-power | 0 | 1 | recommended | 2.10 dB | +3.0 dBm | 14.3 mW |
+| Both high | 1 | 1 | not recommended | 4.02 dB | +4.5 dBm | 37.7 mW |
+| Both low | 0 | 0 | not recommended | 0.65 dB | +5.1 dBm | 14.3 mW |
 
 The four states were simulated at tt with the core, load and followers extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
 
-Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.7 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
+Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.5 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
 
 ## Supply power
 
@@ -70,32 +70,32 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high pas
 
 ## Performance
 
-Every figure below comes from one `make check` of 2026-12-25 (the same `signoff run` on every configuration as CI), with the core, the load and the followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the bias block is still a schematic. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
+Every figure below comes from one `make check` of commit d316e51 in a fresh clone on 2026-12-25 (the same `signoff run` on every configuration as CI), with the core, the load and the followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the bias block is still a schematic. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.28 dB | 1.75 dB | 1.26 dB | 1.41 dB | 1.26 dB | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.09 dB | 1.59 dB | 0.98 dB | 1.07 dB | 0.98 dB | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.7 dBm | +7.8 dBm | +8.9 dBm | +7.9 dBm | +6.7 dBm | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +2.7 dBm | +1.7 dBm | +2.0 dBm | +4.4 dBm | +1.7 dBm | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.72 dB | 1.24 dB | 1.41 dB | 1.24 dB | extracted blocks |
+| Conversion gain, low-power | at least -2 dB | 2.10 dB | 1.59 dB | 0.98 dB | 1.10 dB | 0.98 dB | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +8.0 dBm | +9.1 dBm | +8.0 dBm | +6.8 dBm | extracted blocks |
+| IIP3, low-power | at least -3 dBm | +3.0 dBm | +2.0 dBm | +2.3 dBm | +4.6 dBm | +2.0 dBm | extracted blocks |
 | LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 26.9 dB | | | | 26.9 dB (sample 9) | extracted blocks, mismatch |
 | Power, high-linearity | at most 40 mW | 37.7 mW | | | | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted blocks |
 | Tail settling after a mode edge | at most 500 ns | 21 ns | 20 ns | 23 ns | 23 ns | 23 ns | extracted blocks |
-| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.3 dB | -46.0 dB | -43.2 dB | -43.2 dB | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.04 dB | 0.15 dB | 0.15 dB | 0.12 dB | 0.15 dB | model and extracted blocks |
-| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.67 dB | | | | | extracted blocks |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.8 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise |
-| Main function of the drawn core | at least -6 dB | 2.21 dB | 2.22 dB | 1.66 dB | 0.84 dB | 0.84 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
-| Main function of the drawn followers | at least -6 dB | 1.74 dB | 2.40 dB | 1.92 dB | 0.13 dB | 0.13 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
-| Main function of the drawn load | at least -6 dB | 2.05 dB | 2.43 dB | 1.94 dB | 0.55 dB | 0.55 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
+| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.2 dB | -46.0 dB | -43.2 dB | -43.2 dB | extracted blocks |
+| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.14 dB | 0.14 dB | 0.11 dB | 0.14 dB | model and extracted blocks |
+| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | | | | extracted blocks |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise |
+| Main function of the drawn core | at least -6 dB | 2.22 dB | 2.21 dB | 1.65 dB | 0.86 dB | 0.86 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
+| Main function of the drawn followers | at least -6 dB | 1.77 dB | 2.42 dB | 1.94 dB | 0.16 dB | 0.16 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
+| Main function of the drawn load | at least -6 dB | 2.07 dB | 2.43 dB | 1.94 dB | 0.58 dB | 0.58 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
 | Tail against its reference times the drawn ratio (project row) | within 3% | 2.1% | 2.3% | 2.8% | 1.9% | 2.8% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
 
-Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 26.7 dB at tt. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
+Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 26.6 dB at tt. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI, on the previous drawing with only the core drawn and the bias, load and followers as schematics, at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc`). Every gain and IIP3 limit holds there. The weakest gain is -0.35 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +6.4 dBm with slow transistors and low passives. The tables are in `doc/design_notes.md`. They have not been repeated with the followers and load drawn, which cost about 1.5 dB of IIP3 at tt, so the weakest crossing's high-linearity margin is not known for the present drawing.
+The convert and iip3 benches were also run outside CI, with the core, load and followers extracted, at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4`, on the tree of d316e51). Every gain and IIP3 limit holds there. The weakest gain is 0.14 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +5.7 dBm with slow transistors and low passives, 0.7 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
 
 ## Noise
 
@@ -111,11 +111,11 @@ x is the voltage behind an input network of the bias block's coupling capacitor 
 
 | Parameter | Meaning | tt, high-linearity | tt, low-power |
 |---|---|---|---|
-| a1 | conversion, gate to open-circuit IF, V/V | 1.440 | 1.449 |
-| a3 | cubic term, 1/V^2 | -0.582 | -1.532 |
-| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 17.5 | 10.3 |
+| a1 | conversion, gate to open-circuit IF, V/V | 1.440 | 1.451 |
+| a3 | cubic term, 1/V^2 | -0.556 | -1.447 |
+| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 17.8 | 11.6 |
 | idd | supply current, mA | 20.9 | 8.0 |
-| r_out | output resistance a side, ohm | 28.7 | 47.5 |
+| r_out | output resistance a side, ohm | 28.8 | 47.6 |
 | c_gate | gate capacitance a side, pF | 0.21 | 0.24 |
 
 The parameters are those of the tt run of the `make check` above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted blocks: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
@@ -124,11 +124,11 @@ The parameters are those of the tt run of the `make check` above. The model benc
 
 ![Conversion gain against RF frequency](gain_vs_frequency.png)
 
-Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.67 dB (high-linearity) and 0.60 dB (low-power) at tt, 0.72 and 0.84 dB at ss_hot, and 1.15 and 0.11 dB at ff_hot. The lowest point is 0.26 dB, high-linearity at ff_hot and 550 MHz.
+Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.66 dB (high-linearity) and 0.59 dB (low-power) at tt, 0.72 and 0.83 dB at ss_hot, and 1.15 and 0.10 dB at ff_hot. The lowest point is 0.26 dB, high-linearity at ff_hot and 550 MHz.
 
 ![Two-tone output spectrum](two_tone_spectrum.png)
 
-IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.0 and -72.1 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
+IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.4 and -72.4 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
 
 ![Conversion gain against input level](compression.png)
 

@@ -91,6 +91,19 @@ The extracted crossings were run once more on the final core, with 183 ohm of de
 
 Every gain and IIP3 limit still holds. The weakest gain is -0.35 dB at ff_high_rc, and the weakest high-linearity IIP3 is +6.4 dBm at ss_low_rc, where low resistors degenerate the pair less, 1.4 dB above the limit.
 
+With the core, load and followers extracted, the kept time steps and attempt 2 of the followers' IF wiring, the same command (`--out build/crossings_ext -j 4`, on the tree of d316e51) gave the table below. It ran beside the datasheet runs and was not timed.
+
+| Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|
+| ss_1v98_cold | 1.62 dB | 1.90 dB | +8.2 dBm | +3.5 dBm | 42.5 mW | 16.2 mW |
+| ff_1v62_hot | 1.42 dB | 0.74 dB | +7.0 dBm | +4.4 dBm | 33.1 mW | 12.7 mW |
+| tt_cold | 2.53 dB | 2.40 dB | +6.6 dBm | +2.8 dBm | 37.5 mW | 14.3 mW |
+| tt_hot | 1.80 dB | 1.62 dB | +7.1 dBm | +3.2 dBm | 38.0 mW | 14.5 mW |
+| ss_low_rc | 2.21 dB | 1.68 dB | +5.7 dBm | +2.8 dBm | 32.8 mW | 12.6 mW |
+| ff_high_rc | 0.14 dB | 0.49 dB | +9.2 dBm | +5.3 dBm | 43.3 mW | 16.5 mW |
+
+Every gain and IIP3 limit holds. Against the core alone drawn, the drawn followers and load cost 0.6 to 1.7 dB of high-linearity IIP3 at the crossings, as they did at the corners, and the weakest case is still ss_low_rc at +5.7 dBm, 0.7 dB above the limit, less than at any corner of the sign-off. The weakest gain rose to 0.14 dB at ff_high_rc with the re-centred tank. The power rows apply at typical, 1.8 V and 27 C only, so the 43.3 and 16.5 mW at 1.98 V are no miss.
+
 ## Drawn core
 
 layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 102 active fingers and eight dummies, four in the quad wells and four at the ends of the sink row's halves (End dummies of the sink row, below). Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
@@ -575,3 +588,35 @@ The model bench was then run with each of its runs at the kept steps (two-tone 5
 | sweeps, transistor intercept points, hl and lp | +0.002, -0.005 / +0.016, +0.001 | the same |
 
 Every figure stays inside its tolerance at the kept steps. The states and response decks were run through signoff/design/upmix_datasheet.toml in both trees, the sweeps with the 150 ns two-tone settling in one tree and without it in another, which gave the same transistor points because those runs read benches/iip3.sp and benches/convert.sp. The model's two-tone runs now settle for 150 ns, where the settling trial of the section on bench run time moved a3 by 0.08 dB at most at 2.5 ps. The leak bench keeps its 200 ns, because that trial moved its figure without mismatch by 0.56 dB at 150 ns.
+
+### CPU of each bench
+
+Each bench was run once at tt on one core in a clone of c342c01 and in the working tree with the kept steps and attempt 2 of the followers' IF wiring, by `/usr/bin/time -f '%U %S' signoff sim signoff/upmix.toml BENCH --corner tt -j 1` (leak with `--samples 0`). The two trees ran one bench each at a time, side by side, with nothing else running on the 8 cores. CPU is user plus system time of the whole command, ngspice included.
+
+| Bench | c342c01, 2.5 ps | Kept steps | Ratio |
+|---|---|---|---|
+| convert | 75.7 s | 28.4 s | 0.38 |
+| iip3 | 512.6 s | 269.1 s | 0.52 |
+| leak, one sample without mismatch | 131.1 s | 57.2 s | 0.44 |
+| mode (LO static) | 14.6 s | 13.9 s | |
+| stability (LO static) | 34.2 s | 33.4 s | |
+| flatness | 113.0 s | 42.3 s | 0.37 |
+| noise | 39.1 s | 17.3 s | 0.44 |
+| headroom (operating point) | 7.7 s | 7.1 s | |
+| model | 424.7 s | 167.9 s | 0.40 |
+| Sum, with the leak row's 20 samples counted as 20 such runs | 3,844 s | 1,723 s | 0.45 |
+
+CPU fell less than the step rose: four times the step gave convert, flatness and noise 0.37 to 0.44 of their CPU, and twice the step gave iip3 0.52. The model bench also gains from its two-tone runs' 150 ns of settling. Per corner, iip3 is now the most costly bench, and the leak row's 20 samples the most costly row. The small_rf_coupling fault reruns the model bench at every corner, about four times its tt figure, so about 670 s of CPU at this speed instead of about 1,700 s.
+
+### make check side by side
+
+`make check` ran in a clone of c342c01 and in a fresh clone of d316e51 (the kept steps, the 150 ns two-tone settling and attempt 2 of the IF wiring) at the same time on one machine of 8 cores, each with an empty HOME and nothing else running, from `/usr/bin/time -f '%U %S %e' make check`. Both ended every configuration SIGNOFF PASS, with every planted fault caught. Because the two shared the machine, both wall times are longer than a run alone would take, and c342c01 ran alone for its last 16 minutes.
+
+| Tree | Wall time | CPU | Whole mixer: rows, faults |
+|---|---|---|---|
+| c342c01 | 2,761 s | 200.1 core-minutes (11,950 s user, 55 s system) | 2,152 s, 438 s |
+| d316e51 | 1,809 s | 100.1 core-minutes (5,964 s user, 44 s system) | 1,293 s, 368 s |
+
+The kept steps take `make check` to 0.50 of c342c01's CPU, against the target of 0.55. The same c342c01 tree took 146.2 core-minutes in an earlier clean-clone run on a machine of this kind with two other simulations beside it, so one tree's CPU moved by about a third with the load beside it (or with the machine, which the two runs did not share). The ratio holds only because both trees ran under the same load.
+
+The kept step moves some figures of the CI run by the amounts of its trial. The worst high-linearity gain reads 1.237 dB at ss_hot against 1.260 dB at c342c01, because 10 ps reads 0.038 dB low there and attempt 2 of the IF wiring adds 0.014 dB. The worst LO leakage sample reads 26.887 against 26.920 dB, of which the step's trial accounts for 0.035 dB. At one step, gain, power and leakage are no worse with the new IF wiring (section on the IF nets of the drawn followers).
