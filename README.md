@@ -137,5 +137,10 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | cbbcfcf | 36 min 50 s | 2,206 s | 218.1 core-minutes (13,024 s user, 61 s system) | 1,529 s, 497 s | not recorded |
 | 4e23dfe | 41 min 40 s | 2,497 s | 245.3 core-minutes (14,646 s user, 72 s system) | 1,683 s, 603 s | not recorded |
 | c342c01 | 16 min 0 s | not recorded | 84.4 core-minutes (5,013 s user, 49 s system) | not recorded | not recorded |
+| ee13f53 | 14 min 27 s | 863 s | 82.7 core-minutes (4,926 s user, 34 s system) | 572 s, 188 s | 28.6 s (28.22 s user, 0.38 s system) |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
+
+The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, run on the same machine right after CI, and its column is the user plus system CPU of that one command. A later run on another machine can be scaled by the ratio of the two reference runs. The c342c01 row was reported with the issue that asked for this column and has no reference run.
+
+From ee13f53 on, each LO bench runs with the longest time step that its trial allows (see Testbenches). `make check` of the d316e51 tree, which differs from ee13f53 only in text, took 0.50 of c342c01's CPU when the two ran side by side on one machine (design notes, section on the time step of the LO benches). At that ratio the slower machine above, which took 218 and 245 core-minutes for nearly c342c01's tree, would take about 110 to 123 core-minutes, or about an hour on 2 cores. That estimate has not been checked on that machine.

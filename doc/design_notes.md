@@ -620,3 +620,5 @@ CPU fell less than the step rose: four times the step gave convert, flatness and
 The kept steps take `make check` to 0.50 of c342c01's CPU, against the target of 0.55. The same c342c01 tree took 146.2 core-minutes in an earlier clean-clone run on a machine of this kind with two other simulations beside it, so one tree's CPU moved by about a third with the load beside it (or with the machine, which the two runs did not share). The ratio holds only because both trees ran under the same load.
 
 The kept step moves some figures of the CI run by the amounts of its trial. The worst high-linearity gain reads 1.237 dB at ss_hot against 1.260 dB at c342c01, because 10 ps reads 0.038 dB low there and attempt 2 of the IF wiring adds 0.014 dB. The worst LO leakage sample reads 26.887 against 26.920 dB, of which the step's trial accounts for 0.035 dB. At one step, gain, power and leakage are no worse with the new IF wiring (section on the IF nets of the drawn followers).
+
+`bash .ci/run` in a fresh clone of ee13f53, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the same machine of 8 cores, passed in 14 min 27 s, with `make check` at 863 s of wall time and 82.7 core-minutes (4,926 s user plus 34 s system), the whole mixer's rows at 572 s and its faults at 188 s. Every configuration ended SIGNOFF PASS and the three planted faults were caught (power_lp at 23.16 mW, model_gain at 4.95 to 7.68 dB, and the core's miswired quarter by LVS). The reference run right after it took 28.6 s of CPU.
