@@ -194,10 +194,14 @@ the architecture, its row says so.
        step trials and each bench's CPU in the design notes
    * - Between the core alone drawn and the followers and load drawn, high-linearity
        IIP3 at its worst corner fell from +8.0 to +6.66 dBm and low-power IIP3 from +5.0
-       to +1.66 dBm, most of it traced to the followers' IF wiring, and the macro would
-       add an IF route.
+       to +1.66 dBm, most of it traced to the capacitance on the followers' IF nets, and
+       the macro would add an IF route.
      - moderate
-     - The IF nets' wiring is traced and cut, and if_p and if_n sit on the follower
-       block's outer edge, so that the macro needs no IF route.
+     - The IF nets' capacitance is traced shape by shape. About 70 fF a net lies in the
+       devices' own strips and wells and about 10 fF in wiring, of which the narrowed
+       bars take 6 fF, and if_p and if_n sit on the follower block's outer edge, so
+       that the macro needs no IF route. High-linearity IIP3 at tt rose to +6.83 dBm.
+       The remaining 1.2 dB needs more follower current than the power row's margin
+       holds, as the design notes show.
      - iip3 at every corner, the IF nets' capacitance before and after each layout
        attempt in the design notes
