@@ -76,13 +76,18 @@ proc model::body {path {replace {}}} {
     return [join [lrange [expand $path $replace] 1 end] \n]
 }
 
-# Return the transient step of a deck, from its first tran line
+# Return the transient step of a deck, which all its tran lines must share
 # The model's runs take the step of the bench whose figure they mirror, so a step is set once.
 proc model::step {path} {
-    if {![regexp -line -nocase {^\s*tran\s+([0-9.]+[a-z]*)\s} [slurp $path] -> step]} {
+    set steps [lsort -unique [lmap {line step} \
+        [regexp -all -inline -line -nocase {^\s*tran\s+([0-9.]+[a-z]*)\s} [slurp $path]] {set step}]]
+    if {[llength $steps] == 0} {
         error "$path: no tran line to take the step from"
     }
-    return $step
+    if {[llength $steps] > 1} {
+        error "$path: its tran lines disagree on the step ([join $steps {, }])"
+    }
+    return [lindex $steps 0]
 }
 
 # Return the top's wire loads, returned to ground
@@ -328,7 +333,8 @@ proc model::blockDeck {header netlist mode sides} {
     set a_gate [toneAmplitude [dict get $tone_dbm $mode] $rsource]
 
     # Settle the two tones for 150 ns, not the iip3 bench's 200 ns, because they drive the gates
-    # directly, not through the RF coupling network. a3 stays within 0.05 dB of 200 ns at tt and ss_hot.
+    # directly, not through the RF coupling network. Against 200 ns a3 moved 0.09 dB at most
+    # (ss_hot), inside the model's 0.1 dB tolerance.
     return [deck "Core and load at the gates, $mode" $header $netlist [list \
         ".param lo_dbm=0 f_lo=$f_lo f_1=$f_1 f_2=$f_2 hl_level=$level" \
         ".param a_gate=$a_gate offset=0" \

@@ -98,12 +98,13 @@ test bars-2 {follower bars alternate source and drain, sources outermost} -body 
     lmap side {p n} {follower_placement::well_bars $side}
 } -result {{if_p vdd if_p vdd if_p} {if_n vdd if_n vdd if_n}}
 
-test bars-3 {narrow bars come in p and n pairs and leave every source bar whole} -body {
+test bars-3 {narrow bars come in p and n pairs, lie on the row and leave every source bar whole} -body {
     set narrow [follower_placement::narrow_bars]
     set partners [lmap net $narrow {string map {if_p if_n if_n if_p fp fn fn fp} $net}]
-    list [lsort $narrow] [expr {[lsort $partners] eq [lsort $narrow]}] [expr {"vss" in $narrow}] \
-        [expr {[llength [lmap net $narrow {expr {$net in [follower_placement::row_bars] ? $net : [continue]}}]] == [llength $narrow]}]
-} -result {{fn fp if_n if_p} 1 0 1}
+    list [lsort $narrow] [expr {[lsort $partners] eq [lsort $narrow]}] \
+        [lsort -unique [lmap net $narrow {expr {$net in [follower_placement::row_bars]}}]] \
+        [expr {"vss" in $narrow || "vdd" in $narrow}]
+} -result {{fn fp if_n if_p} 1 1 0}
 
 puts "followers"
 

@@ -113,13 +113,21 @@ test sample-deck {a sample runs both modes in one deck} -body {
         [regexp -all {(?n)^print @m} $text]
 } -result {2 1 8}
 
-test step-read {a deck's step comes from its first tran line, not from a comment} -body {
+test step-read {a deck's step comes from its tran lines, not from a comment} -body {
     model::step [file join $cases step_deck.sp]
 } -result {8p}
 
 test step-missing {a deck without a tran line is an error} -body {
     model::step [file join $cases step_none.sp]
 } -returnCodes error -match glob -result {*no tran line*}
+
+test step-mixed {a deck whose tran lines disagree on the step is an error} -body {
+    model::step [file join $cases step_mixed.sp]
+} -returnCodes error -match glob -result {*disagree on the step (2p, 8p)}
+
+test step-benches-agree {every bench that the model mirrors has one step} -body {
+    lmap bench {convert iip3 leak} {model::step [file join $root benches $bench.sp]}
+} -result {10p 5p 6.25p}
 
 test step-follows-benches {the block runs take the steps of the iip3 and leak benches} -body {
     set sides [model::halves [file join $cases core_pair.spice]]

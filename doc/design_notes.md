@@ -587,7 +587,7 @@ The model bench was then run with each of its runs at the kept steps (two-tone 5
 | sweeps, transistor gain points (level and 850 MHz, both modes) | -0.013 at most / -0.026 at most | the same |
 | sweeps, transistor intercept points, hl and lp | +0.002, -0.005 / +0.016, +0.001 | the same |
 
-Every figure stays inside its tolerance at the kept steps. The states and response decks were run through signoff/design/upmix_datasheet.toml in both trees, the sweeps with the 150 ns two-tone settling in one tree and without it in another, which gave the same transistor points because those runs read benches/iip3.sp and benches/convert.sp. The model's two-tone runs now settle for 150 ns, where the settling trial of the section on bench run time moved a3 by 0.08 dB at most at 2.5 ps. The leak bench keeps its 200 ns, because that trial moved its figure without mismatch by 0.56 dB at 150 ns.
+Every figure stays inside its tolerance at the kept steps. The states and response decks were run through signoff/design/upmix_datasheet.toml in both trees, the sweeps with the 150 ns two-tone settling in one tree and without it in another, which gave the same transistor points because those runs read benches/iip3.sp and benches/convert.sp. The model's two-tone runs now settle for 150 ns, where the settling trial of the section on bench run time moved a3 by 0.08 dB at most at 2.5 ps. Against 200 ns at the kept steps, 150 ns moved a3_hl by 0.09 dB and a3_lp by 0.06 dB at ss_hot and by 0.02 dB at tt, inside the 0.1 dB tolerance, and the two columns above show the two changes partly cancelling against 2.5 ps. The leak bench keeps its 200 ns, because that trial moved its figure without mismatch by 0.56 dB at 150 ns.
 
 ### CPU of each bench
 
