@@ -138,6 +138,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | 4e23dfe | 41 min 40 s | 2,497 s | 245.3 core-minutes (14,646 s user, 72 s system) | 1,683 s, 603 s | not recorded |
 | c342c01 | 16 min 0 s | not recorded | 84.4 core-minutes (5,013 s user, 49 s system) | not recorded | not recorded |
 | ee13f53 | 14 min 27 s | 863 s | 82.7 core-minutes (4,926 s user, 34 s system) | 572 s, 188 s | 28.6 s (28.22 s user, 0.38 s system) |
+| 3b1779c | 15 min 38 s | 935 s | 88.9 core-minutes (5,298 s user, 38 s system) | 637 s, 199 s | 26.9 s (26.51 s user, 0.35 s system) |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
 

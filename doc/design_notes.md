@@ -622,3 +622,5 @@ The kept steps take `make check` to 0.50 of c342c01's CPU, against the target of
 The kept step moves some figures of the CI run by the amounts of its trial. The worst high-linearity gain reads 1.237 dB at ss_hot against 1.260 dB at c342c01, because 10 ps reads 0.038 dB low there and attempt 2 of the IF wiring adds 0.014 dB. The worst LO leakage sample reads 26.887 against 26.920 dB, of which the step's trial accounts for 0.035 dB. At one step, gain, power and leakage are no worse with the new IF wiring (section on the IF nets of the drawn followers).
 
 `bash .ci/run` in a fresh clone of ee13f53, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the same machine of 8 cores, passed in 14 min 27 s, with `make check` at 863 s of wall time and 82.7 core-minutes (4,926 s user plus 34 s system), the whole mixer's rows at 572 s and its faults at 188 s. Every configuration ended SIGNOFF PASS and the three planted faults were caught (power_lp at 23.16 mW, model_gain at 4.95 to 7.68 dB, and the core's miswired quarter by LVS). The reference run right after it took 28.6 s of CPU.
+
+After the review mends of 3b1779c (the model's step check and two comments, no bench or circuit change), `bash .ci/run` ran once more in the same way in a fresh clone and passed in 15 min 38 s, with `make check` at 935 s of wall time and 88.9 core-minutes (5,298 s user plus 38 s system), rows 637 s and faults 199 s, every configuration SIGNOFF PASS, the three faults caught with the same figures, and every row's figure the same as in the ee13f53 run. Its reference run took 26.9 s of CPU, so the two runs differ by about 8% of CPU on one machine with the same decks.
