@@ -19,9 +19,10 @@ rlon lsrc_n lo_n 50
 rrfp src_p rf_p 50
 rrfn src_n rf_n 50
 
-* Mode pins through 1 kohm
+* Mode and power-down pins through 1 kohm
 rhl hl_src hl 1k
 rlp lp_src lp 1k
+rpd pd_src pd 1k
 
 * Next filter input, 2 kohm floating and 0.25 pF a side
 rif if_p if_n 2k

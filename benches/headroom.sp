@@ -11,6 +11,7 @@ vrfn src_n 0 0
 * Mode pins
 vhl hl_src 0 {hl_level*vdd}
 vlp lp_src 0 {(1-hl_level)*vdd}
+vpd pd_src 0 0
 
 * Load capacitor returns
 vloadp load_p 0 0
@@ -27,6 +28,7 @@ let switch_vds_v = v(xdut.out_p) - v(xdut.xchan.xcore.dp)
 let follower_sink_vds_v = v(if_p)
 let reference_vsd_v = v(vdd) - v(xdut.itail)
 let reference_out_vds_v = v(xdut.xbias.pgate)
+let head_drop_v = v(vdd) - v(xdut.xbias.phead)
 
 * Node voltages against the headroom table
 let sink_drain_v = v(xdut.xchan.xcore.sp)
@@ -34,7 +36,7 @@ let rf_gate_v = v(xdut.rfg_p)
 let rf_drain_v = v(xdut.xchan.xcore.dp)
 let lo_gate_v = v(xdut.log_p)
 let tank_v = v(xdut.out_p)
-print sink_vds_v finger_vds_v rf_vds_v switch_vds_v follower_sink_vds_v reference_vsd_v reference_out_vds_v
+print sink_vds_v finger_vds_v rf_vds_v switch_vds_v follower_sink_vds_v reference_vsd_v reference_out_vds_v head_drop_v
 print sink_drain_v rf_gate_v rf_drain_v lo_gate_v tank_v
 .endc
 .end

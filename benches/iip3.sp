@@ -14,6 +14,7 @@ vrf2n mid_n 0 dc 0 sin(0 {-second*a_rf} {f_2})
 * Mode pins
 vhl hl_src 0 {hl_level*vdd}
 vlp lp_src 0 {(1-hl_level)*vdd}
+vpd pd_src 0 0
 
 * Load capacitor returns
 vloadp load_p 0 0

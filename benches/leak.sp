@@ -11,6 +11,7 @@ vrfn src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
 * High-linearity mode
 vhl hl_src 0 {vdd}
 vlp lp_src 0 0
+vpd pd_src 0 0
 
 * Load capacitor returns
 vloadp load_p 0 0

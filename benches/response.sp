@@ -11,6 +11,7 @@ vrfn src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
 * Mode pins, high-linearity first
 vhl hl_src 0 {hl_level*vdd}
 vlp lp_src 0 {(1-hl_level)*vdd}
+vpd pd_src 0 0
 
 * Load capacitor returns
 vloadp load_p 0 0

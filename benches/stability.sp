@@ -11,6 +11,7 @@ vrfn src_n 0 0
 * Mode pins
 vhl hl_src 0 {hl_level*vdd}
 vlp lp_src 0 {(1-hl_level)*vdd}
+vpd pd_src 0 0
 
 * Kicks through the load capacitors, 50 ps edges
 * Opposite directions at 20 ns, both up together at 45 ns

@@ -19,6 +19,7 @@ namespace eval bench {
         states    {rf 50e6 lo 1.95e9 period 20e-9 f1 50e6 f2 75e6 iip3_period 40e-9 rsource 100}
         stability {gap 25e-9 kicks {}}
         noise     {rf 50e6 lo 1.95e9 period 20e-9 rsource 100}
+        wake      {rf 50e6 lo 1.95e9 period 20e-9 edge 10e-9 hop 2.5e-9 band 0.1}
     }
     variable lists {flatness {rf lo} response {rf lo} stability kicks}
 }
@@ -43,6 +44,68 @@ proc bench::gain {name rf lo period} {
     set frequency [expr {abs($lo - $rf)}]
     return [expr {[upmix::level $record $output $period $frequency]
         - [upmix::level $record $input $period $rf]}]
+}
+
+# Return IF minus RF level over the period that starts at a given time
+proc bench::gainFrom {record input output from rf lo period} {
+    set step [dict get $record step]
+    set file [dict get $record file]
+    set rfSlice [upmix::slice $record $input $from [expr {$from + $period}]]
+    set ifSlice [upmix::slice $record $output $from [expr {$from + $period}]]
+    set part [dict create file "$file at $from s" start $from step $step \
+        count [llength $rfSlice]]
+    set frequency [expr {abs($lo - $rf)}]
+    set input [upmix::level $part $rfSlice $period $rf]
+    # An IF that has not started yet is an infinitely low gain, not a fault of the record.
+    set output [upmix::magnitude [upmix::amplitude $part $ifSlice $period $frequency]]
+    if {!($output > 0)} {
+        return -Inf
+    }
+    return [expr {[upmix::db $output] - $input}]
+}
+
+# Return the time from the pd edge to the end of the first period-long window after which every
+# window's gain lies within the band of the last window's. The settled stretch must span at least
+# one period, or the record is too short to tell.
+proc bench::wakeTime {name rf lo period edge hop band} {
+    if {!($hop > 0) || !($band > 0)} {
+        error "hop and band must be positive, got $hop and $band"
+    }
+    set record [record $name]
+    set input [upmix::signal $record v(rf_p) v(rf_n)]
+    set output [upmix::signal $record v(if_p) v(if_n)]
+    dict with record {}
+    set stop [expr {$start + ($count - 1) * $step}]
+    set windows [expr {int(floor(($stop - $period - $edge) / $hop + 1e-6))}]
+    if {$windows < 1} {
+        error "$file: no whole period after the edge at [format %.4g [expr {$edge * 1e9}]] ns"
+    }
+    set gains {}
+    for {set k 0} {$k <= $windows} {incr k} {
+        lappend gains [gainFrom $record $input $output [expr {$edge + $k * $hop}] $rf $lo $period]
+    }
+    set final [lindex $gains end]
+    set settled $windows
+    for {set k $windows} {$k >= 0} {incr k -1} {
+        if {abs([lindex $gains $k] - $final) > $band} {
+            break
+        }
+        set settled $k
+    }
+    if {($windows - $settled) * $hop < $period} {
+        error "$file: gain not settled within $band dB for a whole period before the record ends"
+    }
+    return [list [expr {$settled * $hop + $period}] $final]
+}
+
+proc bench::wake {options} {
+    dict with options {}
+    foreach mode {hl lp} {
+        lassign [wakeTime wake_$mode.dat $rf $lo $period $edge $hop $band] time($mode) gain($mode)
+    }
+    return [list wake_hl_ns [expr {$time(hl) * 1e9}] wake_lp_ns [expr {$time(lp) * 1e9}] \
+        wake_ns [expr {max($time(hl), $time(lp)) * 1e9}] \
+        wake_gain_hl_db $gain(hl) wake_gain_lp_db $gain(lp)]
 }
 
 proc bench::convert {options} {

@@ -293,7 +293,7 @@ proc model::gainAt {a1 a3 amplitude} {
 proc model::blocks {} {
     return [join [list \
         "* Blocks, the core driven at its gates" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol vdd 0 upmix_bias" \
+        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol pd vdd 0 upmix_bias" \
         "xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel" \
         "xcoil out_p out_n vdd upmix_coil" \
         "xwell if_p if_n vdd upmix_well" \
@@ -309,6 +309,7 @@ proc model::blocks {} {
         "vrfn src_n 0 0" \
         "vhl hl_src 0 {hl_level*vdd}" \
         "vlp lp_src 0 {(1-hl_level)*vdd}" \
+        "vpd pd_src 0 {pd_level*vdd}" \
         "vloadp load_p 0 0" \
         "vloadn load_n 0 0"] \n]
 }
@@ -337,7 +338,7 @@ proc model::blockDeck {header netlist mode sides} {
     # (ss_hot), inside the model's 0.1 dB tolerance.
     return [deck "Core and load at the gates, $mode" $header $netlist [list \
         ".param lo_dbm=0 f_lo=$f_lo f_1=$f_1 f_2=$f_2 hl_level=$level" \
-        ".param a_gate=$a_gate offset=0" \
+        ".param a_gate=$a_gate offset=0 pd_level=0" \
         [blocks] \
         "" \
         ".control" \
@@ -362,6 +363,13 @@ proc model::blockDeck {header netlist mode sides} {
         "tran [step [file join $root benches leak.sp]] 30n 10n" \
         "linearize v(out_p) v(out_n)" \
         "wrdata offset_$mode.dat v(out_p) v(out_n)" \
+        "" \
+        "* Supply current in power-down" \
+        "alterparam pd_level=1" \
+        "reset" \
+        "op" \
+        "let idd_pd = i(vdd)" \
+        "print idd_pd" \
         ".endc"]]
 }
 
@@ -374,7 +382,7 @@ proc model::followerDeck {header netlist mode tank} {
     return [deck "Follower at the IF, $mode" $header $netlist [list \
         ".param lo_dbm=0 f_lo=[dict get $plan f_lo] hl_level=$level" \
         "* Bias only, its follower current copied to the other two followers" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol_bias vdd 0 upmix_bias" \
+        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol_bias pd vdd 0 upmix_bias" \
         "vifol ifol_bias ifol 0" \
         "fifol_open vdd ifol_open vifol 1" \
         "fifol_driven vdd ifol_driven vifol 1" \
@@ -382,6 +390,7 @@ proc model::followerDeck {header netlist mode tank} {
         "vrfn src_n 0 0" \
         "vhl hl_src 0 {hl_level*vdd}" \
         "vlp lp_src 0 {(1-hl_level)*vdd}" \
+        "vpd pd_src 0 0" \
         "vloadp load_p 0 0" \
         "vloadn load_n 0 0" \
         "" \
@@ -450,7 +459,7 @@ proc model::sampleDeck {header netlist sides} {
     variable plan
     return [deck "Core imbalance of one mismatch sample" $header $netlist [list \
         ".param lo_dbm=0 f_lo=[dict get $plan f_lo] f_1=[dict get $plan f_1] f_2=[dict get $plan f_2]" \
-        ".param hl_level=1 a_gate=0 offset=0" \
+        ".param hl_level=1 a_gate=0 offset=0 pd_level=0" \
         [blocks] \
         "" \
         ".control" \
@@ -485,7 +494,7 @@ proc model::card {parameters} {
 # Return the convert deck with the model in place of the mixer
 proc model::modelDeck {header parameters} {
     variable root
-    set instance "ndut rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd 0 upmix_card"
+    set instance "ndut rf_p rf_n lo_p lo_n if_p if_n iref hl lp pd vdd 0 upmix_card"
     return [join [list "* Model at the convert point" \
         ".include \"$header\"" \
         [card $parameters] \

@@ -53,7 +53,7 @@ if {[catch {
     set header [file join $bench header.spice]
     set netlist [file join $bench cells.spice]
     set card [model::card $parameters]
-    set instance "ndut rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd 0 upmix_card"
+    set instance "ndut rf_p rf_n lo_p lo_n if_p if_n iref hl lp pd vdd 0 upmix_card"
     # The model's RF coupling settles with 20 ns, so its runs start reading at 120 ns.
     set modelHeader [file join $work model_header.spice]
     model::spit $modelHeader "[model::slurp $header]$card\n"

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss);
-    inout rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss;
-    electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss;
+module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vss);
+    inout rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vss;
+    electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vss;
     electrical gate_p, gate_n;
 
     // High-linearity mode
@@ -26,6 +26,10 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss);
     parameter real c_gate_lp = 0.25e-12 from [0:inf);  // F a side
     parameter real g_gate_lp = 0.0;                    // S a side
 
+    // Power-down
+    parameter real idd_pd = 0.2e-3 from [0:inf);  // A, supply current, the gate dividers
+    parameter real r_out_pd = 1e6 from (0:inf);    // ohm a side, IF pins with the followers off
+
     // LO switching
     parameter real v_k = 0.02 from (0:inf);        // V, knee of the commutating function
 
@@ -39,15 +43,18 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss);
     parameter real r_ref = 6e3 from (0:inf);       // ohm, reference input
     parameter real v_mode = 0.1 from (0:inf);      // V, width of the mode blend
 
-    real x, s, w, a1, a3, leak, r_out, c_gate, g_gate, y;
+    real x, s, w, on, a1, a3, leak, r_out, c_gate, g_gate, y;
 
     analog begin
         // Mode weight, 1 in high-linearity and 0 in low-power
         w = 0.5 * (1.0 + tanh((V(hl, vss) - V(lp, vss)) / v_mode));
+
+        // Power weight, 1 while pd is below half the supply and 0 in power-down
+        on = 0.5 * (1.0 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / v_mode));
         a1 = w * a1_hl + (1.0 - w) * a1_lp;
         a3 = w * a3_hl + (1.0 - w) * a3_lp;
         leak = w * leak_hl + (1.0 - w) * leak_lp;
-        r_out = w * r_out_hl + (1.0 - w) * r_out_lp;
+        r_out = on * (w * r_out_hl + (1.0 - w) * r_out_lp) + (1.0 - on) * r_out_pd;
         c_gate = w * c_gate_hl + (1.0 - w) * c_gate_lp;
         g_gate = w * g_gate_hl + (1.0 - w) * g_gate_lp;
 
@@ -60,7 +67,7 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss);
         // Mixing
         x = V(gate_p, gate_n);
         s = tanh(V(lo_p, lo_n) / v_k);
-        y = (`M_PI / 2.0) * (a1 * x + a3 * x * x * x) * s + (`M_PI / 4.0) * leak * s;
+        y = on * ((`M_PI / 2.0) * (a1 * x + a3 * x * x * x) * s + (`M_PI / 4.0) * leak * s);
 
         // Output stage
         I(if_p, vss) <+ (V(if_p, vss) - v_cm - y / 2.0) / r_out;
@@ -70,6 +77,6 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, vdd, vss);
         I(lo_p, vss) <+ V(lo_p, vss) / r_lo;
         I(lo_n, vss) <+ V(lo_n, vss) / r_lo;
         I(iref, vss) <+ V(iref, vss) / r_ref;
-        I(vdd, vss) <+ w * idd_hl + (1.0 - w) * idd_lp;
+        I(vdd, vss) <+ on * (w * idd_hl + (1.0 - w) * idd_lp) + (1.0 - on) * idd_pd;
     end
 endmodule

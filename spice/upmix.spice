@@ -7,9 +7,9 @@
 .include upmix_channel.spice
 .include upmix_coil.spice
 
-.subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp vdd vss vss_core
+.subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp pd vdd vss vss_core
 
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol vdd vss upmix_bias
+xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol pd vdd vss upmix_bias
 xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd vss vss_core upmix_channel
 xcoil out_p out_n vdd upmix_coil
 xwell if_p if_n vdd upmix_well

@@ -647,6 +647,63 @@ test noise-8 {missing or garbled transient record} -body {
 } -match glob -result {{*noise_gain.dat: missing file} {*noise_gain.dat: line 3 has a non-numeric field*}}
 
 # Failures
+# Gain after a wake from power-down
+puts "wake"
+
+# IF envelope: a steady fraction before the switch-on time, a ramp ending at it, then whole
+proc wakeRow {rf lo before on ramp time} {
+    set offset [expr {$lo - $rf}]
+    if {$time >= $on} {
+        set scale 1.0
+    } elseif {$time >= $on - $ramp} {
+        set scale [expr {$before + (1.0 - $before) * ($time - $on + $ramp) / $ramp}]
+    } else {
+        set scale $before
+    }
+    set input [tones $time [list 0.02 $rf 0.3]]
+    set output [tones $time [list [expr {0.03 * $scale}] $offset 1.1]]
+    concat [pair 0.6 $input] [pair 0.9 $output]
+}
+
+# A 50 ps step keeps the 1.9 GHz IF well below Nyquist and the records short.
+proc writeWake {path before on ramp stop} {
+    writeRecord $path {time v(rf_p) v(rf_n) v(if_p) v(if_n)} 0.0 5e-11 \
+        [expr {int(round($stop / 5e-11)) + 1}] [list wakeRow 50e6 1.95e9 $before $on $ramp]
+}
+
+test wake-1 {switch-on 30 ns after the edge reads one period later, per mode and worse} -body {
+    set directory [folder wake-1]
+    writeWake [file join $directory wake_hl.dat] 0.0 40e-9 1e-9 130e-9
+    writeWake [file join $directory wake_lp.dat] 0.0 25e-9 1e-9 130e-9
+    set figures [figures $directory wake --edge 10e-9 --hop 2.5e-9 --band 0.1]
+    list [dict get $figures wake_hl_ns] [dict get $figures wake_lp_ns] \
+        [dict get $figures wake_ns] [near [dict get $figures wake_gain_hl_db] 3.52 0.01]
+} -result {50 35 50 ok}
+
+# hl starts 0.04 dB low, inside the band. lp starts 0.18 dB low and ramps up from 55 to 60 ns:
+# its window from 47.5 ns averages 1.0% low (0.09 dB), the one from 45 ns 1.25% (0.11 dB).
+test wake-2 {an early gain within the band counts as settled, a window averages its envelope} -body {
+    set directory [folder wake-2]
+    writeWake [file join $directory wake_hl.dat] 0.995 60e-9 5e-9 130e-9
+    writeWake [file join $directory wake_lp.dat] 0.98 60e-9 5e-9 130e-9
+    set figures [figures $directory wake --edge 10e-9 --hop 2.5e-9 --band 0.1]
+    list [dict get $figures wake_hl_ns] [dict get $figures wake_lp_ns]
+} -result {20 57.5}
+
+test wake-3 {a gain still rising at the end is no figure} -body {
+    set directory [folder wake-3]
+    writeWake [file join $directory wake_hl.dat] 0.0 25e-9 1e-9 130e-9
+    writeWake [file join $directory wake_lp.dat] 0.5 125e-9 100e-9 130e-9
+    refusal $directory wake --edge 10e-9
+} -match glob -result {*wake_lp.dat: gain not settled within 0.1 dB for a whole period before the record ends}
+
+test wake-4 {a record with no whole period after the edge} -body {
+    set directory [folder wake-4]
+    writeWake [file join $directory wake_hl.dat] 0.0 12e-9 1e-9 25e-9
+    writeWake [file join $directory wake_lp.dat] 0.0 12e-9 1e-9 25e-9
+    refusal $directory wake --edge 10e-9
+} -match glob -result {*wake_hl.dat: no whole period after the edge at 10 ns}
+
 puts "failures"
 
 test fail-1 {record shorter than the period} -body {

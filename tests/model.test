@@ -113,6 +113,24 @@ test sample-deck {a sample runs both modes in one deck} -body {
         [regexp -all {(?n)^print @m} $text]
 } -result {2 1 8}
 
+test model-pins {the model instance takes the mixer's pins, vss_core left out} -body {
+    set mixer [lsearch -inline -regexp [model::expand [file join $root benches harness.sp]] {^xdut }]
+    set text [model::modelDeck header.spice {a1_hl 1.25}]
+    regexp {(?n)^ndut (.*) upmix_card$} $text -> nodes
+    set expected [lsearch -all -inline -not -exact [lrange $mixer 1 end-1] vss_core]
+    expr {$nodes eq [join $expected " "] ? "same" : "model $nodes, mixer $expected"}
+} -result same
+
+test block-deck-power-down {the block runs end with the supply current in power-down} -body {
+    set sides [model::halves [file join $cases core_pair.spice]]
+    set lines [split [model::blockDeck header.spice cells.spice hl $sides] \n]
+    set offset [lsearch -regexp $lines {^wrdata offset_hl}]
+    set down [lsearch -exact $lines "alterparam pd_level=1"]
+    list [expr {$down > $offset}] [lsearch -exact [lrange $lines $down end] "print idd_pd"] \
+        [llength [lsearch -all -regexp $lines {^\.param .*pd_level=0}]] \
+        [llength [lsearch -all -regexp $lines {^vpd pd_src 0 \{pd_level\*vdd\}$}]]
+} -result {1 4 1 1}
+
 test step-read {a deck's step comes from its tran lines, not from a comment} -body {
     model::step [file join $cases step_deck.sp]
 } -result {8p}
