@@ -25,7 +25,7 @@ voffp log_bp log_p {freeze_p}
 voffn log_bn log_n {freeze_n}
 
 * Blocks wired as in the top, with the offsets in the LO gate lines
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn itail ifol vdd 0 upmix_bias
+xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn itail ifol pd vdd 0 upmix_bias
 xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel
 xcoil out_p out_n vdd upmix_coil
 xwell if_p if_n vdd upmix_well

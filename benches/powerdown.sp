@@ -27,7 +27,7 @@ meas tran vsup avg v(vdd) from=20n to=40n
 meas tran if_hl avg v(if_p) from=20n to=40n
 meas tran tank_hl avg v(xdut.out_p) from=20n to=40n
 let power_pd_hl_mw = -idd*vsup*1000
-print power_pd_hl_mw
+print power_pd_hl_mw vsup if_hl tank_hl
 set power_hl = "$&power_pd_hl_mw"
 
 * Mode pins as in low-power mode
@@ -41,6 +41,6 @@ meas tran tank_lp avg v(xdut.out_p) from=20n to=40n
 let power_pd_lp_mw = -idd*vsup*1000
 let power_pd_hl_mw = $power_hl
 let power_pd_mw = max(power_pd_hl_mw, power_pd_lp_mw)
-print power_pd_lp_mw power_pd_mw
+print power_pd_lp_mw if_lp tank_lp power_pd_mw
 .endc
 .end

@@ -7,8 +7,9 @@ no simulation. A second review of the plan later added one case on the model. Th
 first schematic was then read as at a design review, with waveforms of its convert and
 noise decks, and the plan for the drawn core was reviewed by hand once more. The last
 six rows come from a reading of the drawn core and a hand review of the plan for the
-blocks beyond the specification, and the last two from a reading of the drawn followers
-and load with CI rerun on a clean clone. Every case below was taken into the plan, and
+blocks beyond the specification, the next two from a reading of the drawn followers
+and load with CI rerun on a clean clone, and the last from a hand review of the power-down
+state. Every case below was taken into the plan, and
 the last column names the bench or run that now covers it. Where a later repair changed
 the architecture, its row says so.
 
@@ -154,8 +155,7 @@ the architecture, its row says so.
      - serious
      - Each local reference is one 10 um finger at 0.1 mA, the pfet diode branch takes
        50 uA, and the datasheet tabulates the power of every pin state at tt.
-     - power_hl and power_lp; the power-down row belongs to the power-down state, not
-       built yet
+     - power_hl and power_lp; power_pd for the power-down state
    * - CI took 116 core-minutes and 20 minutes on 8 cores, and drawn followers and a flat
        macro would add 47 to 88 core-minutes.
      - serious
@@ -166,17 +166,20 @@ the architecture, its row says so.
    * - One pfet mirror for two channels would let channel B's power-down edge kick
        channel A's tail by about 30%.
      - serious
-     - The bias block holds one channel's branch (nfet output, pfet diode, outputs), so a
-       second channel gets a branch of its own. The MIM bypass of the shared iref gate
-       and the second channel's pins come with the second channel.
+     - The bias block holds one channel's branch (nfet output, head switch, pfet diode,
+       outputs and the pull-downs on the local mirror gates), so a second channel gets a
+       branch of its own, switched off inside it by its own pd. The MIM bypass of the
+       shared iref gate and the second channel's pins come with the second channel.
      - disturbance row of the dual macro, not built yet
    * - The local diode's current returns through vss_core, so the mode bench's 1% band
        on the vss_core current loosened the specification's row, and the edge into
        power-down ends at a leakage no simulation settles to.
      - moderate
      - The mode bench reads the tail as the vss_core current less the reference current
-       delivered to the core. The power-down edge row comes with the power-down state.
-     - mode_settle row; the power-down edge row is not built yet
+       delivered to the core. Wake edges into a working state fall under mode_settle,
+       and the edge into power-down has the project's row pd_settle: the tail below 1%
+       of its prior value within 500 ns.
+     - mode_settle row with its wake edges, pd_settle row at every corner
    * - Magic extracts the follower's p-well as a linear 0.12 fF/um^2, so about two
        thirds of the junction would leave each IF node once the followers are drawn.
      - moderate
@@ -205,3 +208,18 @@ the architecture, its row says so.
        holds, as the design notes show.
      - iip3 at every corner, the IF nets' capacitance before and after each layout
        attempt in the design notes
+   * - A pfet switch gated by pd in series with the pfet diode branch cannot sit below
+       the pfet sources, where its channel is near pgate (0.33 to 0.81 V) and never turns
+       on with its gate at 0 V. In the pfet diode's own source it stops the diode while
+       the nfet output pulls pgate to vss, so both outputs run at full source-gate voltage
+       and power-down draws 1.5 to 4 mW against 0.5 mW.
+     - serious
+     - One pfet head switch between vdd and the common source of the pfet diode and both
+       outputs, 32 um at minimum length, off while pd is high. It drops 26 mV at tt and
+       32 mV at ss_cold, the same for the diode and its outputs. nfet switches gated by
+       pd pull itail and ifol to vss. In the powerdown bench at tt on b845a48 (bias as
+       schematic, the other blocks extracted), power-down draws 0.345 mW with the gate
+       dividers kept on, and the planted fault with the head switch's gate on vss
+       0.808 mW.
+     - power_pd at tt, pd_settle at every corner, mode_settle on the wake edges, the
+       pd_branch_left_on fault

@@ -10,6 +10,8 @@ set commands {
     iip3 {signoff sim signoff/upmix.toml iip3 --corner tt --out build/datasheet_iip3}
     states {signoff sim signoff/design/upmix_datasheet.toml states --corner tt --out build/datasheet_states}
     response {signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3 --out build/datasheet_response}
+    powerdown {signoff sim signoff/upmix.toml powerdown --corner tt --out build/datasheet_powerdown}
+    wake {signoff sim signoff/design/upmix_datasheet.toml wake --corner tt --out build/datasheet_wake}
 }
 set corners {tt ss_hot ff_hot}
 set points {50 150 250 350 450 550 650 750 850}
@@ -111,3 +113,17 @@ foreach {state hl lp gain iip3 power} [list \
 table doc/data/states.txt \
     "Mode-pin states at tt (1.8 V, 27 C), gain and power at RF 50 MHz -20 dBm, IIP3 at 50 and 75 MHz" \
     {convert iip3 states} "state hl lp gain_db iip3_dbm power_mw" $rows
+
+# Collect the power-down state at tt
+set down [figures powerdown tt]
+set wake [figures wake tt]
+set rows {}
+foreach {mode hl lp} {hl 1 0 lp 0 1} {
+    set power [figure $down power_pd_${mode}_mw]
+    lappend rows [format "%-2s %d %d %6.3f %6.4f %6.1f %5.2f %5.2f" $mode $hl $lp $power \
+        [expr {$power / [figure $down vsup]}] [figure $wake wake_${mode}_ns] \
+        [figure $down if_${mode}] [figure $down tank_${mode}]]
+}
+table doc/data/powerdown.txt \
+    "Power-down at tt (1.8 V, 27 C), LO running at 0 dBm, RF idle; wake to gain within 0.1 dB with RF 50 MHz at -20 dBm" \
+    {powerdown wake} "mode hl lp power_mw current_ma wake_ns if_pin_v tank_v" $rows
