@@ -17,7 +17,7 @@ vloadp load_p 0 0
 vloadn load_n 0 0
 
 .control
-save v(vdd) i(vdd) v(if_p) v(if_n) v(xdut.out_p) v(xdut.xchan.itail) v(xdut.xbias.pgate)
+save v(vdd) i(vdd) v(if_p) v(if_n) v(xdut.out_p)
 
 * The operating point is the power-down state, so 20 ns of LO settle the coupling capacitors'
 * charge, and the next 20 ns hold 39 LO periods. The step is the convert bench's.

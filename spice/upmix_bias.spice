@@ -32,7 +32,7 @@ xmpf ifol pgate phead vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1
 
 * Power-down switches on the local mirror gates, on while pd is high
 * 2 um at L 0.5 um is about 1 kohm: it discharges some 5 pF of sink gates in a few ns, and holds a
-* gate under 0.1 V against the 0.1 mA of an output left on. Off, it leaks nanoamperes at ff_hot.
+* gate near 0.12 V against the 0.1 mA of an output left on. Off, it leaks 9 pA at ff_hot.
 xmdt itail pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdf ifol pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

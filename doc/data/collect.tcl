@@ -17,8 +17,8 @@ set corners {tt ss_hot ff_hot}
 set points {50 150 250 350 450 550 650 750 850}
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-# Return the figures that one run printed, from its deck log and its post log
-proc figures {bench corner} {
+# Return the figures that one run printed, from its deck log and, where the bench has one, its post log
+proc figures {bench corner {logs {run.log post.log}}} {
     set folder build/datasheet_$bench
     foreach cell {upmix_core upmix_load upmix_follower} {
         if {![file isdirectory $folder/cells/$cell]} {
@@ -26,7 +26,7 @@ proc figures {bench corner} {
         }
     }
     set figures {}
-    foreach log {run.log post.log} {
+    foreach log $logs {
         set path $folder/spec/$bench/$corner/$log
         if {![file isfile $path]} {
             error "$path: missing file"
@@ -115,7 +115,7 @@ table doc/data/states.txt \
     {convert iip3 states} "state hl lp gain_db iip3_dbm power_mw" $rows
 
 # Collect the power-down state at tt
-set down [figures powerdown tt]
+set down [figures powerdown tt run.log]
 set wake [figures wake tt]
 set rows {}
 foreach {mode hl lp} {hl 1 0 lp 0 1} {

@@ -59,26 +59,28 @@ The followers sit in their own isolated p-wells above one sink row of two mirror
 
 ## Results
 
-The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from one `make check` of commit d316e51 in a fresh clone on 2026-12-25 (`signoff run` on every configuration in `signoff/`, as CI runs it), with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from the clean-clone CI run of commit b845a48 on 2026-12-26 (`signoff run` on every configuration in `signoff/`), apart from the noise figure, which that run left unmeasured and which comes from a run of the noise bench at the four corners on e5eaa59, with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.24 dB (ss_hot) | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.10 dB | 0.98 dB (ss_hot) | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.22 dB (ss_hot) | extracted blocks |
+| Conversion gain, low-power | at least -2 dB | 2.09 dB | 0.97 dB (ss_hot) | extracted blocks |
 | IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +6.8 dBm (tt) | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +3.0 dBm | +2.0 dBm (ss_cold) | extracted blocks |
-| LO leakage below the wanted IF | at least 15 dB | | 26.9 dB (sample 9) | extracted blocks |
-| Power, high-linearity | at most 40 mW | 37.7 mW | | extracted blocks |
+| IIP3, low-power | at least -3 dBm | +3.0 dBm | +1.8 dBm (ss_cold) | extracted blocks |
+| LO leakage below the wanted IF | at least 15 dB | | 30.1 dB (sample 7) | extracted blocks |
+| Power, high-linearity | at most 40 mW | 37.6 mW | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | extracted blocks |
-| Tail settling after a mode edge | at most 500 ns | 21 ns | 23 ns (ff_hot) | extracted blocks |
+| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 55 ns | 62 ns (ss_hot) | extracted blocks |
 | Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.3 dB | -43.2 dB (ff_hot) | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.14 dB (ss_cold) | model and extracted blocks |
+| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.15 dB (ss_cold) | model and extracted blocks |
 | Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | extracted blocks |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen, separate run on e5eaa59 |
 | Main function of the drawn core | at least -6 dB | 2.22 dB | 0.86 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
-| Main function of the drawn followers | at least -6 dB | 1.77 dB | 0.16 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
-| Main function of the drawn load | at least -6 dB | 2.07 dB | 0.58 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
-| Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.1% | 2.8% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
+| Main function of the drawn followers | at least -6 dB | 1.76 dB | 0.16 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
+| Main function of the drawn load | at least -6 dB | 2.06 dB | 0.57 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
+| Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.0% | 2.7% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
+| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 5.1 ns | 7.3 ns (ss_hot) | extracted blocks |
+| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | extracted blocks |
 
 ## Getting started
 
@@ -120,7 +122,7 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz, 40 ns of settling | flatness_db |
 | tail | LO static, each mode, the tail against the core's delivered reference current times the drawn ratio | tail_ratio_hl, tail_ratio_lp, tail_error_pct |
 | noise | Blocks wired as in the top with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
-| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages, node voltages and the bias branch's output voltages |
+| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages, node voltages, the bias branch's output voltages and its head switch's drop |
 | model | Command bench `model/bench.tcl`: block runs per mode, 20 mismatch operating points, then the model and the whole mixer at the convert point | gain_error_db, and the model's parameters |
 | states | Convert and two-tone runs with both mode pins high and both low (outside CI) | gain, IIP3 and power of the two states |
 | response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
@@ -142,9 +144,12 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | c342c01 | 16 min 0 s | not recorded | 84.4 core-minutes (5,013 s user, 49 s system) | not recorded | not recorded |
 | ee13f53 | 14 min 27 s | 863 s | 82.7 core-minutes (4,926 s user, 34 s system) | 572 s, 188 s | 28.6 s (28.22 s user, 0.38 s system) |
 | 3b1779c | 15 min 38 s | 935 s | 88.9 core-minutes (5,298 s user, 38 s system) | 637 s, 199 s | 26.9 s (26.51 s user, 0.35 s system) |
+| b845a48 | 17 min 32 s | 1,049 s | 83.8 core-minutes (4,995 s user, 34 s system) | 590 s, 354 s | 29.9 s (29.47 s user, 0.41 s system), about 40 minutes after CI |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
 
-The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, run on the same machine right after CI, and its column is the user plus system CPU of that one command. A later run on another machine can be scaled by the ratio of the two reference runs. The c342c01 row was reported with the issue that asked for this column and has no reference run.
+The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, run on the same machine right after CI (for b845a48 about 40 minutes later, with nothing else running), and its column is the user plus system CPU of that one command. A later run on another machine can be scaled by the ratio of the two reference runs. The c342c01 row was reported with the issue that asked for this column and has no reference run.
 
 From ee13f53 on, each LO bench runs with the longest time step that its trial allows (see Testbenches). `make check` of the d316e51 tree, which differs from ee13f53 only in text, took 0.50 of c342c01's CPU when the two ran side by side on one machine (design notes, section on the time step of the LO benches). At that ratio the slower machine above, which took 218 and 245 core-minutes for nearly c342c01's tree, would take about 110 to 123 core-minutes, or about an hour on 2 cores. That estimate has not been checked on that machine.
+
+b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time; their CPU is unchanged.

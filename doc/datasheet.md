@@ -30,31 +30,50 @@ vss and vss_core are joined through the substrate on silicon, so both must go to
 
 ## Modes
 
-The two pins act independently. hl switches the extra fingers of the tail sinks and of the follower sinks, so it alone sets the supply current. lp switches the shunt across the middle degeneration segment, which carries no DC, so it sets the gain and linearity and leaves the power unchanged. The specification names two states, and you should drive hl and lp as a complementary pair to select one of them. The other two states are characterised at tt only.
+The two mode pins act independently of each other and of pd. hl switches the extra fingers of the tail sinks and of the follower sinks, so it alone sets the supply current. lp switches the shunt across the middle degeneration segment, which carries no DC, so it sets the gain and linearity and leaves the power unchanged. The specification names two states, and you should drive hl and lp as a complementary pair to select one of them. The other two states are characterised at tt only.
 
 | State | hl | lp | Use | Gain | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.27 dB | +6.8 dBm | 37.7 mW |
-| Low-power | 0 | 1 | recommended | 2.10 dB | +3.0 dBm | 14.3 mW |
-| Both high | 1 | 1 | not recommended | 4.02 dB | +4.5 dBm | 37.7 mW |
+| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.27 dB | +6.8 dBm | 37.6 mW |
+| Low-power | 0 | 1 | recommended | 2.09 dB | +3.0 dBm | 14.3 mW |
+| Both high | 1 | 1 | not recommended | 4.01 dB | +4.4 dBm | 37.6 mW |
 | Both low | 0 | 0 | not recommended | 0.65 dB | +5.1 dBm | 14.3 mW |
+| Power-down | any | any | pd high, idle channel | off | off | 0.35 mW |
 
-The four states were simulated at tt with the core, load and followers extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
+The four states were simulated at tt with the core, load and followers extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all on the tree of e5eaa59 and into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
 
-Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.5 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
+The last row is pd high, in which the mode pins do nothing, from the powerdown bench (`doc/data/powerdown.txt`): see Power-down below.
+
+Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.6 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
 
 ## Supply power
 
-Every figure is the average supply current from vdd times the supply, at tt (1.8 V, 27 C), with the RF at -20 dBm and the LO running at 0 dBm, from the same runs as the table above. The 100 uA into iref comes from your reference and is not counted. Of the totals, the bias block's reference branch (the nfet output, the pfet diode and its two 0.1 mA outputs) draws about 0.26 mA, or 0.46 mW, in every state.
+Every figure is the average supply current from vdd times the supply, at tt (1.8 V, 27 C), with the RF at -20 dBm and the LO running at 0 dBm, from the same runs as the table above. The 100 uA into iref comes from your reference and is not counted. Of the totals, the bias block's reference branch (the nfet output, the pfet diode and its two 0.1 mA outputs) draws about 0.26 mA, or 0.46 mW, in every working state. The power-down row comes from the powerdown bench with pd high, the LO running and the RF idle (`doc/data/powerdown.txt`), and holds with the mode pins set either way.
 
 | State | hl | lp | Supply current | Power |
 |---|---|---|---|---|
-| High-linearity | 1 | 0 | 20.94 mA | 37.69 mW |
-| Low-power | 0 | 1 | 7.97 mA | 14.35 mW |
-| Both high | 1 | 1 | 20.94 mA | 37.69 mW |
-| Both low | 0 | 0 | 7.97 mA | 14.35 mW |
+| High-linearity | 1 | 0 | 20.87 mA | 37.57 mW |
+| Low-power | 0 | 1 | 7.95 mA | 14.30 mW |
+| Both high | 1 | 1 | 20.87 mA | 37.57 mW |
+| Both low | 0 | 0 | 7.95 mA | 14.30 mW |
+| Power-down (pd high) | any | any | 0.192 mA | 0.345 mW |
 
-hl alone sets the current, so the four states draw one of two powers. The IP has no power-down state yet.
+hl alone sets the current of the working states, so the four states draw one of two powers. In power-down only the RF and LO gate dividers draw current, so the power follows the supply and the poly resistors: once at ff_hot (1.98 V, 85 C, low passives) it was 0.52 mW, of which leakage is about 4 uW.
+
+## Power-down
+
+pd high turns the channel off. A pfet head switch cuts the supply of the bias branch's pfet mirror, and two nfet switches pull the core's and the followers' local mirror gates to vss, so the tail sinks, the follower sinks and both local reference fingers carry no current. The RF and LO gate dividers stay on, so the coupling capacitors keep their charge and a wake needs only the mirror gates to recharge. pd drives these switches directly and has no gate behind it, so drive it at CMOS levels like hl and lp. The mode pins may change inside power-down, one at a time or together, and the channel wakes into the state they then select.
+
+In power-down each IF pin is held only by its follower's subthreshold current, so it floats up towards its gate less a threshold: 1.66 V (mode pins as for high-linearity) and 1.68 V (low-power) at tt with the next filter's 2 kohm floating input, and 1.83 to 1.85 V at ff_hot. The tank sits at vdd through the coils. The RF and LO inputs keep their bias and their input impedance.
+
+| Figure | tt | Worst | Source |
+|---|---|---|---|
+| Power, LO running at 0 dBm | 0.35 mW | 0.52 mW at ff_hot, outside CI | powerdown bench |
+| Tail below 1% of its prior value after pd rises | 5.1 ns | 7.3 ns at ss_hot | mode bench, project row pd_settle |
+| Tail within 1% after pd falls, into high-linearity / low-power mode | 53 / 55 ns | 60 / 62 ns at ss_hot | mode bench, row mode_settle |
+| Gain within 0.1 dB after pd falls, high-linearity / low-power mode | 55 / 57.5 ns | 57.5 / 65 ns at ss_cold | wake bench, outside CI, tt and ss_cold only |
+
+The tt power and gain wake come from `doc/data/powerdown.txt`, which `doc/data/collect.tcl` writes from the runs it names (on the tree of e5eaa59), the edges from the CI run of the Performance section, and the ff_hot power and the ss_cold wake from single runs on the tree of b845a48 recorded in the design notes. The wake reads gain with RF 50 MHz at -20 dBm, over 20 ns windows stepped by 2.5 ns, and is the end of the first window after which every window lies within 0.1 dB of the last.
 
 ## Operating conditions
 
@@ -71,32 +90,34 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high pas
 
 ## Performance
 
-Every figure below comes from one `make check` of commit d316e51 in a fresh clone on 2026-12-25 (the same `signoff run` on every configuration as CI), with the core, the load and the followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the bias block is still a schematic. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
+Every figure below comes from the clean-clone CI run of commit b845a48 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on every configuration), apart from the noise figure, which that run left unmeasured (design notes, Power-down state) and which comes from `signoff sim signoff/upmix.toml noise` at the four corners on e5eaa59, with the core, the load and the followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the bias block is still a schematic. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.72 dB | 1.24 dB | 1.41 dB | 1.24 dB | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.10 dB | 1.59 dB | 0.98 dB | 1.10 dB | 0.98 dB | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +8.0 dBm | +9.1 dBm | +8.0 dBm | +6.8 dBm | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +3.0 dBm | +2.0 dBm | +2.3 dBm | +4.6 dBm | +2.0 dBm | extracted blocks |
-| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 26.9 dB | | | | 26.9 dB (sample 9) | extracted blocks, mismatch |
-| Power, high-linearity | at most 40 mW | 37.7 mW | | | | | extracted blocks |
+| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.71 dB | 1.22 dB | 1.42 dB | 1.22 dB | extracted blocks |
+| Conversion gain, low-power | at least -2 dB | 2.09 dB | 1.58 dB | 0.97 dB | 1.09 dB | 0.97 dB | extracted blocks |
+| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +7.9 dBm | +9.0 dBm | +8.0 dBm | +6.8 dBm | extracted blocks |
+| IIP3, low-power | at least -3 dBm | +3.0 dBm | +1.8 dBm | +2.2 dBm | +4.6 dBm | +1.8 dBm | extracted blocks |
+| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 30.1 dB | | | | 30.1 dB (sample 7) | extracted blocks, mismatch |
+| Power, high-linearity | at most 40 mW | 37.6 mW | | | | | extracted blocks |
 | Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted blocks |
-| Tail settling after a mode edge | at most 500 ns | 21 ns | 20 ns | 23 ns | 23 ns | 23 ns | extracted blocks |
-| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.2 dB | -46.0 dB | -43.2 dB | -43.2 dB | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.14 dB | 0.14 dB | 0.11 dB | 0.14 dB | model and extracted blocks |
+| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 55 ns | 58 ns | 62 ns | 52 ns | 62 ns | extracted blocks |
+| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.1 dB | -45.9 dB | -43.2 dB | -43.2 dB | extracted blocks |
+| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.15 dB | 0.14 dB | 0.10 dB | 0.15 dB | model and extracted blocks |
 | Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | | | | extracted blocks |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise, separate run on e5eaa59 |
 | Main function of the drawn core | at least -6 dB | 2.22 dB | 2.21 dB | 1.65 dB | 0.86 dB | 0.86 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
-| Main function of the drawn followers | at least -6 dB | 1.77 dB | 2.42 dB | 1.94 dB | 0.16 dB | 0.16 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
-| Main function of the drawn load | at least -6 dB | 2.07 dB | 2.43 dB | 1.94 dB | 0.58 dB | 0.58 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
-| Tail against its reference times the drawn ratio (project row) | within 3% | 2.1% | 2.3% | 2.8% | 1.9% | 2.8% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
+| Main function of the drawn followers | at least -6 dB | 1.76 dB | 2.40 dB | 1.92 dB | 0.16 dB | 0.16 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
+| Main function of the drawn load | at least -6 dB | 2.06 dB | 2.41 dB | 1.92 dB | 0.57 dB | 0.57 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
+| Tail against its reference times the drawn ratio (project row) | within 3% | 2.0% | 2.3% | 2.7% | 1.9% | 2.7% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
+| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 5.1 ns | 5.5 ns | 7.3 ns | 5.4 ns | 7.3 ns | extracted blocks |
+| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | | | | extracted blocks |
 
-Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 26.6 dB at tt. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
+Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 29.7 dB at tt. The power-down branch added devices to the bias block, so every mismatch sample is a new draw against earlier runs. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI, with the core, load and followers extracted, at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4`, on the tree of d316e51). Every gain and IIP3 limit holds there. The weakest gain is 0.14 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +5.7 dBm with slow transistors and low passives, 0.7 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
+The convert and iip3 benches were also run outside CI, with the core, load and followers extracted, at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, on the tree of e5eaa59). Every gain and IIP3 limit holds there. The weakest gain is 0.14 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +5.7 dBm with slow transistors and low passives, 0.7 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
 
 ## Noise
 
@@ -108,28 +129,29 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. The 
 
 v(if_p, if_n) = (pi/2) (a1 x + a3 x^3) s + (pi/4) leak s, with x = v(gate_p, gate_n) and s = tanh(v(lo_p, lo_n) / V_k).
 
-x is the voltage behind an input network of the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled.
+x is the voltage behind an input network of the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled. pd above half the supply turns the output off, raises each IF pin's output resistance to 1 Mohm and draws idd_pd; the model bench reads idd_pd from an operating point of the block runs with pd high, and no row checks the model in power-down.
 
 | Parameter | Meaning | tt, high-linearity | tt, low-power |
 |---|---|---|---|
-| a1 | conversion, gate to open-circuit IF, V/V | 1.440 | 1.451 |
-| a3 | cubic term, 1/V^2 | -0.556 | -1.447 |
-| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 17.8 | 11.6 |
-| idd | supply current, mA | 20.9 | 8.0 |
-| r_out | output resistance a side, ohm | 28.8 | 47.6 |
+| a1 | conversion, gate to open-circuit IF, V/V | 1.440 | 1.450 |
+| a3 | cubic term, 1/V^2 | -0.559 | -1.451 |
+| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 12.4 | 5.7 |
+| idd | supply current, mA | 20.9 | 7.9 |
+| r_out | output resistance a side, ohm | 28.8 | 47.7 |
 | c_gate | gate capacitance a side, pF | 0.21 | 0.24 |
+| idd_pd | supply current with pd high, mA | 0.19 | 0.19 |
 
-The parameters are those of the tt run of the `make check` above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted blocks: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
+The parameters are those of the tt run of the CI run above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted blocks: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
 
 ## Plots
 
 ![Conversion gain against RF frequency](gain_vs_frequency.png)
 
-Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3`, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.66 dB (high-linearity) and 0.59 dB (low-power) at tt, 0.72 and 0.83 dB at ss_hot, and 1.15 and 0.10 dB at ff_hot. The lowest point is 0.26 dB, high-linearity at ff_hot and 550 MHz.
+Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3` on the tree of e5eaa59, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.66 dB (high-linearity) and 0.60 dB (low-power) at tt, 0.73 and 0.85 dB at ss_hot, and 1.15 and 0.11 dB at ff_hot. The lowest point is 0.27 dB, high-linearity at ff_hot and 550 MHz.
 
 ![Two-tone output spectrum](two_tone_spectrum.png)
 
-IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt`, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.4 and -72.4 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
+IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt` on the tree of e5eaa59, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.3 and -72.4 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
 
 ![Conversion gain against input level](compression.png)
 
@@ -158,5 +180,6 @@ The quad and the RF pair use 12.5 um fingers because the kit contacts each short
 - The unnamed mode-pin states were run at tt only, and not through the settling, stability or noise benches.
 - The noise figure is an estimate from a frozen quad, because ngspice has no periodic noise analysis.
 - The model is memoryless apart from its input network, so it does not follow the gain's variation across the RF band or the compression beyond its cubic term.
-- No power-down state and no second channel exist yet.
+- No second channel exists yet.
+- Power-down power is a row at tt only; at ff_hot it was run once outside CI (0.52 mW). The gain wake was run at tt and ss_cold only, and the model's power-down behaviour is checked by no row.
 - No ESD, packaging or electromigration check was made, and the antenna and density rules were not run.

@@ -104,6 +104,19 @@ With the core, load and followers extracted, the kept time steps and attempt 2 o
 
 Every gain and IIP3 limit holds. Against the core alone drawn, the drawn followers and load cost 0.6 to 1.7 dB of high-linearity IIP3 at the crossings, as they did at the corners, and the weakest case is still ss_low_rc at +5.7 dBm, 0.7 dB above the limit, less than at any corner of the sign-off. The weakest gain rose to 0.14 dB at ff_high_rc with the re-centred tank. The power rows apply at typical, 1.8 V and 27 C only, so the 43.3 and 16.5 mW at 1.98 V are no miss.
 
+With the power-down branch in the bias block, the same command (`--out build/crossings_pd -j 5`, on the tree of e5eaa59, beside one iip3 run and not timed) gave:
+
+| Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|
+| ss_1v98_cold | 1.62 dB | 1.90 dB | +8.2 dBm | +3.4 dBm | 42.4 mW | 16.1 mW |
+| ff_1v62_hot | 1.41 dB | 0.73 dB | +7.0 dBm | +4.4 dBm | 32.9 mW | 12.6 mW |
+| tt_cold | 2.53 dB | 2.40 dB | +6.6 dBm | +2.7 dBm | 37.4 mW | 14.2 mW |
+| tt_hot | 1.80 dB | 1.62 dB | +7.0 dBm | +3.2 dBm | 37.9 mW | 14.5 mW |
+| ss_low_rc | 2.20 dB | 1.68 dB | +5.7 dBm | +2.8 dBm | 32.6 mW | 12.5 mW |
+| ff_high_rc | 0.14 dB | 0.49 dB | +9.2 dBm | +5.3 dBm | 43.2 mW | 16.4 mW |
+
+Every gain and IIP3 limit holds. The weakest high-linearity IIP3 is +5.69 dBm at ss_low_rc, 0.04 dB below the tree of d316e51 and 0.69 dB above the limit, and the weakest gain 0.14 dB at ff_high_rc. The branch's head-switch drop takes a little tail current in every mode (section on the power-down state), which is the whole of the change.
+
 ## Drawn core
 
 layout/upmix_core.tcl draws the core in Magic from the kit's generators, and `make build` writes build/gds/upmix_core.gds. The core is 56.3 by 165.8 um (9,361 um^2 as signoff reports it). It holds 102 active fingers and eight dummies, four in the quad wells and four at the ends of the sink row's halves (End dummies of the sink row, below). Each quad p-well is 13.25 by 17.54 um (232.4 um^2, 61.6 um of perimeter), close to the 232 um^2 that the schematic had planned.
@@ -624,3 +637,73 @@ The kept step moves some figures of the CI run by the amounts of its trial. The 
 `bash .ci/run` in a fresh clone of ee13f53, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the same machine of 8 cores, passed in 14 min 27 s, with `make check` at 863 s of wall time and 82.7 core-minutes (4,926 s user plus 34 s system), the whole mixer's rows at 572 s and its faults at 188 s. Every configuration ended SIGNOFF PASS and the three planted faults were caught (power_lp at 23.16 mW, model_gain at 4.95 to 7.68 dB, and the core's miswired quarter by LVS). The reference run right after it took 28.6 s of CPU.
 
 After the review mends of 3b1779c (the model's step check and two comments, no bench or circuit change), `bash .ci/run` ran once more in the same way in a fresh clone and passed in 15 min 38 s, with `make check` at 935 s of wall time and 88.9 core-minutes (5,298 s user plus 38 s system), rows 637 s and faults 199 s, every configuration SIGNOFF PASS, the three faults caught with the same figures, and every row's figure the same as in the ee13f53 run. Its reference run took 26.9 s of CPU, so the two runs differ by about 8% of CPU on one machine with the same decks.
+
+## Power-down state
+
+The pd pin drives its switches directly, as hl and lp do, so the IP still holds no control logic (design review, the head-switch finding). In upmix_bias the channel's branch (the nfet output, a pfet head switch, the pfet diode and its two outputs, and two pull-down switches) sits in its own section, with only the reference diode's gate, vdd and vss shared, so that a second channel can take a copy with its own pd, pgate, phead, itail and ifol. pd high turns the head switch off and the two nfet switches on: these pull itail and ifol, the local mirror gates of the core and the followers, to vss, so every sink, both local reference fingers and the core's replica cascodes carry no current, and the nfet output then pulls pgate to vss. The four states of hl and lp are unchanged, and the mode pins do nothing in power-down.
+
+### Head switch
+
+The head switch carries the branch's 0.25 mA, the same drop for the pfet diode and both outputs, so their ratio holds, but pgate moves down with the common source and takes drain voltage from the nfet output. The pfets' bodies stay on vdd, so the drop also body-biases them and their source-gate voltage grows: pgate fell by more than the drop itself. The first size, 24 um at minimum length, dropped 35 mV at tt and 43 mV at ss_cold and left the nfet output 0.278 V at ss_cold, 52 mV less than before. 32 um was kept. From the headroom bench (`signoff sim signoff/upmix.toml headroom --corner C`, the bias a schematic and the other blocks extracted, on the tree of b845a48; the column without a switch is the table of the section on headroom on the drawn blocks):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Head switch drop, 24 um | 35.2 mV | 42.7 mV | not run |
+| Head switch drop, 32 um (kept) | 26.3 mV | 31.9 mV | 23.4 mV |
+| nfet output drain, no switch | 0.55 V | 0.33 V | 0.81 V |
+| nfet output drain, 24 um | 0.507 V | 0.278 V | not run |
+| nfet output drain, 32 um (kept) | 0.518 V | 0.291 V | 0.783 V |
+
+The nfet output keeps 0.29 V at ss_cold against a saturation voltage near 0.15 V. The pull-down switches are 2 um at L 0.5 um, about 1 kohm on: they discharge some 5 pF of sink gates in a few ns, and under the planted fault, with the outputs left on, they hold itail and ifol at 0.116 V at tt, well below the sinks' threshold (powerdown bench on a patched copy, with the two gates measured). Off, the itail switch leaks 1 pA at tt and 9 pA at ff_hot (headroom bench on a scratch copy with a zero-volt source in its drain).
+
+The branch costs the working modes a little tail current: each pfet output and the nfet output lose the drop from their drain voltages. In the convert bench at tt, high-linearity power went from 37.686 to 37.569 mW and gain from 2.2714 to 2.2683 dB, low-power power from 14.348 to 14.304 mW and gain from 2.0996 to 2.0946 dB (d316e51's make check against the clean-clone CI run of b845a48). In the same CI run high-linearity IIP3 at tt went from +6.830 to +6.804 dBm, and low-power IIP3 at ss_cold from +1.973 to +1.845 dBm, the largest move, where the drop is largest. tail_rc holds 2.74% at worst (ss_hot), against 2.8% before, because it compares the tail with the reference that is actually delivered.
+
+The new devices change the order of the mismatch draws, so every sample of the leak row and of the model's 20 operating points is a new draw: the leak row's worst sample is now sample 7 at 30.1 dB (sample 9 at 26.9 dB before).
+
+### Edges and power
+
+From the clean-clone CI run of b845a48 (bias a schematic, core, load and followers extracted), the mode bench at every corner:
+
+| Edge | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Wake into high-linearity mode, tail within 1% | 52.7 ns | 57.0 ns | 59.8 ns | 49.1 ns |
+| High-linearity to low-power | 21.4 ns | 20.5 ns | 23.1 ns | 23.1 ns |
+| Low-power to high-linearity | 19.7 ns | 19.2 ns | 21.7 ns | 21.2 ns |
+| Wake into low-power mode, tail within 1% | 54.8 ns | 58.3 ns | 61.5 ns | 52.4 ns |
+| Into power-down, tail below 1% (pd_settle) | 5.1 ns | 5.5 ns | 7.3 ns | 5.4 ns |
+| Tail in power-down, highest in the last 50 ns of that window, against the prior tail | 8.9e-6 | 9.9e-6 | 1.3e-5 | 8.9e-6 |
+| The same, 100 to 150 ns after hl and lp changed inside power-down | 4.3e-6 | 5.7e-6 | 8.3e-6 | 3.6e-6 |
+
+mode_settle now reads the worst wake, 61.5 ns at ss_hot, against the 500 ns limit. The wake takes about 55 ns, inside the 60 to 100 ns estimated by hand: pgate recharges through the pfet diode, and the outputs then charge the sink gates.
+
+power_pd is 0.345 mW at tt with the mode pins set either way (powerdown bench, same run): 0.192 mA, nearly all of it the RF and LO gate dividers. Once outside CI at ff_hot (`signoff sim signoff/upmix.toml powerdown --corner ff_hot`, same tree, not in CI) it is 0.519 mW, over the 0.5 mW that the row holds at tt: the dividers draw more at 1.98 V on the low-resistance corner, and leakage is only about 3.6 uW of it (the trial below, with the dividers off, at ff_hot). The row is stated at tt as the specification's power rows are, so ff_hot is recorded here and in the datasheet and gates nothing. In power-down the IF pins float up near their follower's gate less a threshold, 1.66 and 1.68 V at tt and 1.83 and 1.85 V at ff_hot (mode pins as for high-linearity and low-power), held only by the follower's subthreshold current against the next filter's input, and the tank sits at vdd through the coils.
+
+The planted fault (tests/faults/pd_branch_left_on.patch, the head switch's gate on vss) draws 0.808 mW at tt in the same bench on a patched copy, so power_pd catches it: the pfet outputs push their currents into the pull-downs.
+
+### Dividers on or off in power-down: trial
+
+The trial turned the dividers off too: in a scratch copy (not committed), a pfet of 60 um at minimum length, gate on pd, fed the tops of the RF and LO dividers from vdd. It drops about 10 mV at tt (LO gates 1.711 V against 1.721 V, RF gates 1.442 V against 1.449 V), and the dividers were not re-trimmed for it. Power is the powerdown bench; the wake is the time from pd falling to the end of the first 20 ns window after which every window's gain lies within 0.1 dB of the last, with RF 50 MHz at -20 dBm (the wake bench of signoff/design/upmix_datasheet.toml), each on the tree of b845a48 and on the trial copy.
+
+| | Dividers on (kept) | Dividers off (trial) |
+|---|---|---|
+| Power in power-down, tt | 0.345 mW | 0.0007 mW |
+| Power in power-down, ff_hot | 0.519 mW | 0.0036 mW |
+| Wake, tt, high-linearity / low-power | 55.0 / 57.5 ns | 137.5 / 115.0 ns |
+| Wake, ss_cold, high-linearity / low-power | 57.5 / 65.0 ns | 192.5 / 145.0 ns |
+
+The dividers stay on. Off, they save 0.34 mW at tt, under 1% of the high-linearity power, but the wake takes 2.4 times as long at tt and 3 times at ss_cold, because the RF coupling capacitors then recharge through 5 kohm (about 20 ns a time constant, to within a fraction of a percent). Their charge would also flow back into the RF and LO sources at every wake, and the switch's drop would move the gate levels with the corner, so the dividers would need re-trimming. 0.345 mW meets the 0.5 mW row at tt.
+
+### Model
+
+The Verilog-A model has a pd pin. pd above half the supply turns the output off, raises each IF pin's output resistance to 1 Mohm and draws idd_pd from vdd. The model bench reads idd_pd from an operating point of the block runs with pd high: 0.192 mA at tt in the CI run of b845a48. The model deck of that run, rerun by hand with pd high, drew 0.345 mW with no IF at 1.9 GHz in either mode. No row checks the model in power-down.
+
+### Problems met
+
+- pd_settle first read 301 ns at tt. Its window also held the mode pins' change inside power-down, and the hl edge's gate charge flowed into vss_core for a nanosecond, above 1% of the prior tail. That is displacement current, not a tail. The 500 ns window now closes before the mode pins change, and the tail after they change is printed on its own (residue_pins).
+- The powerdown bench lost its high-linearity figure at `reset`, which opens a new plot, and ngspice stopped. The figure now crosses in a string variable, as in the tail bench.
+- The model's mismatch deck shares the block wiring, which now names pd_level, but not its parameter line, so ngspice stopped at sample 1 and the bench failed. The parameter is in both decks, and a test checks the block deck.
+- The noise bench wires the bias itself and was missed: its first CI run (b845a48) left the stretch row nf_dsb not measured, which a stretch row does not gate. e5eaa59 gives it pd; nf_dsb is 17.01 dB at tt again.
+
+### CI
+
+`bash .ci/run` in a fresh clone of b845a48, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores (Intel Xeon, 2.60 GHz) of the earlier runs, passed in 17 min 32 s, with `make check` at 1,049 s of wall time and 83.8 core-minutes (4,995 s user plus 34 s system), the whole mixer's rows at 590 s and its faults at 354 s. Every configuration ended SIGNOFF PASS, and the four planted faults were caught: power_lp at 23.09 mW under follower_finger_on_lp, model_gain at 4.95 to 7.68 dB under small_rf_coupling, power_pd at 0.808 mW under pd_branch_left_on, and the core's miswired quarter by LVS. The reference run (`signoff sim signoff/upmix.toml convert --corner tt -j 1` in the same clone) took 29.9 s of CPU, about 40 minutes after CI with nothing else running. CPU is within the spread of the runs of ee13f53 and 3b1779c (82.7 and 88.9 core-minutes). The faults' wall time grew from 188 to 354 s because signoff gives each of three faults two jobs, so the model fault's four corners ran two at a time. That run left nf_dsb unmeasured, as said above.
