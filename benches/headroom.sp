@@ -26,7 +26,7 @@ let finger_vds_v = v(xdut.xchan.xcore.fp) - v(vss_core)
 let rf_vds_v = v(xdut.xchan.xcore.dp) - v(xdut.xchan.xcore.sp)
 let switch_vds_v = v(xdut.out_p) - v(xdut.xchan.xcore.dp)
 let follower_sink_vds_v = v(if_p)
-let reference_vsd_v = v(vdd) - v(xdut.itail)
+let reference_vsd_v = v(xdut.xbias.phead) - v(xdut.itail)
 let reference_out_vds_v = v(xdut.xbias.pgate)
 let head_drop_v = v(vdd) - v(xdut.xbias.phead)
 

@@ -8,7 +8,7 @@
 vrfp src_p 0 0
 vrfn src_n 0 0
 
-* Edges, 1 ns each, every window 300 ns but the one into power-down, which has 500 ns:
+* Edges, 1 ns each, 300 ns apart, but 500 ns into power-down and 200 ns for the pin changes inside it:
 *   50 ns    pd falls, wake into high-linearity mode
 *   350 ns   high-linearity to low-power mode
 *   650 ns   low-power to high-linearity mode
@@ -50,16 +50,28 @@ let settle_fall_ns = (leave_lp - 350n) * 1e9
 let settle_rise_ns = (leave_hl - 650n) * 1e9
 let settle_wake_lp_ns = (leave_wake_lp - 1650n) * 1e9
 let settle_ns = max(max(settle_wake_hl_ns, settle_wake_lp_ns), max(settle_fall_ns, settle_rise_ns))
-print settle_wake_hl_ns settle_fall_ns settle_rise_ns settle_wake_lp_ns settle_ns
+
+* Cross-check each mode's two final readings
+* A window shorter than a slow edge would read that edge against its own unsettled end, so each
+* mode's two readings must agree within 1%, or the figure is set past the limit.
+let apart_hl = abs(tail_wake_hl - tail_hl) / tail_hl
+let apart_lp = abs(tail_wake_lp - tail_lp) / tail_lp
+if apart_hl > 0.01
+  let settle_ns = 1000
+end
+if apart_lp > 0.01
+  let settle_ns = 1000
+end
+print settle_wake_hl_ns settle_fall_ns settle_rise_ns settle_wake_lp_ns apart_hl apart_lp settle_ns
 
 * Edge into power-down: last exit from below 1% of the prior tail within 500 ns. The last 50 ns
-* must be below 1%, or the window holds no final fall and the figure is the whole window.
+* must be below 1%, or the window holds no final fall and the figure is set past the limit.
 let residue = abs(tail) / tail_hl
 meas tran leave_pd when residue=0.01 cross=last from=950n to=1450n
 meas tran residue_end max residue from=1400n to=1450n
 let pd_settle_ns = (leave_pd - 950n) * 1e9
 if residue_end >= 0.01
-  let pd_settle_ns = 500
+  let pd_settle_ns = 1000
 end
 
 * Tail in power-down after the mode pins have changed, against the prior high-linearity tail

@@ -25,7 +25,7 @@ proc characterise {mode header netlist sides} {
     # Two tones at the gates, then the known imbalance
     model::spit blocks_$mode.sp [model::blockDeck $header $netlist $mode $sides]
     set log [model::ngspice blocks_$mode.sp]
-    set levels [model::measured $log {idd tank idd_pd}]
+    set levels [model::measured $log {idd tank idd_pd if_pd}]
     set known [lindex [model::imbalances $log $sides] 0]
 
     set record [upmix::readRecord tones_$mode.dat]
@@ -57,6 +57,7 @@ proc characterise {mode header netlist sides} {
         a3 [model::cubic $a1 $ratio $gate] \
         idd [expr {-[dict get $levels idd]}] \
         idd_pd [expr {-[dict get $levels idd_pd]}] \
+        if_pd [dict get $levels if_pd] \
         r_out [lindex $impedance 0] \
         factor $factor \
         c_gate $capacitance \
@@ -106,8 +107,10 @@ if {[catch {
         dict set parameters c_gate_$mode $c_gate
         dict set parameters g_gate_$mode $g_gate
     }
-    # The mode pins do not reach the supply in power-down, so both runs read the same current.
+    # Both runs read the same current in power-down. Their IF levels differ by some 20 mV with hl,
+    # so the model takes the mean.
     dict set parameters idd_pd [expr {max([dict get $found(hl) idd_pd], [dict get $found(lp) idd_pd])}]
+    dict set parameters v_cm_pd [expr {([dict get $found(hl) if_pd] + [dict get $found(lp) if_pd]) / 2.0}]
     set channel [open model.params w]
     puts $channel "# Model parameters at $corner, written by model/bench.tcl"
     dict for {name value} $parameters {

@@ -364,12 +364,13 @@ proc model::blockDeck {header netlist mode sides} {
         "linearize v(out_p) v(out_n)" \
         "wrdata offset_$mode.dat v(out_p) v(out_n)" \
         "" \
-        "* Supply current in power-down" \
+        "* Supply current and IF level in power-down" \
         "alterparam pd_level=1" \
         "reset" \
         "op" \
         "let idd_pd = i(vdd)" \
-        "print idd_pd" \
+        "let if_pd = v(if_p)" \
+        "print idd_pd if_pd" \
         ".endc"]]
 }
 

@@ -29,6 +29,7 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vs
     // Power-down
     parameter real idd_pd = 0.2e-3 from [0:inf);  // A, supply current, the gate dividers
     parameter real r_out_pd = 1e6 from (0:inf);    // ohm a side, IF pins with the followers off
+    parameter real v_cm_pd = 1.66;                 // V, IF level with the followers off
 
     // LO switching
     parameter real v_k = 0.02 from (0:inf);        // V, knee of the commutating function
@@ -43,7 +44,7 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vs
     parameter real r_ref = 6e3 from (0:inf);       // ohm, reference input
     parameter real v_mode = 0.1 from (0:inf);      // V, width of the mode blend
 
-    real x, s, w, on, a1, a3, leak, r_out, c_gate, g_gate, y;
+    real x, s, w, on, a1, a3, leak, r_out, c_gate, g_gate, y, level;
 
     analog begin
         // Mode weight, 1 in high-linearity and 0 in low-power
@@ -55,6 +56,7 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vs
         a3 = w * a3_hl + (1.0 - w) * a3_lp;
         leak = w * leak_hl + (1.0 - w) * leak_lp;
         r_out = on * (w * r_out_hl + (1.0 - w) * r_out_lp) + (1.0 - on) * r_out_pd;
+        level = on * v_cm + (1.0 - on) * v_cm_pd;
         c_gate = w * c_gate_hl + (1.0 - w) * c_gate_lp;
         g_gate = w * g_gate_hl + (1.0 - w) * g_gate_lp;
 
@@ -70,8 +72,8 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vs
         y = on * ((`M_PI / 2.0) * (a1 * x + a3 * x * x * x) * s + (`M_PI / 4.0) * leak * s);
 
         // Output stage
-        I(if_p, vss) <+ (V(if_p, vss) - v_cm - y / 2.0) / r_out;
-        I(if_n, vss) <+ (V(if_n, vss) - v_cm + y / 2.0) / r_out;
+        I(if_p, vss) <+ (V(if_p, vss) - level - y / 2.0) / r_out;
+        I(if_n, vss) <+ (V(if_n, vss) - level + y / 2.0) / r_out;
 
         // Inputs and supply
         I(lo_p, vss) <+ V(lo_p, vss) / r_lo;

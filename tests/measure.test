@@ -646,7 +646,6 @@ test noise-8 {missing or garbled transient record} -body {
     list $missing [refusal $directory noise]
 } -match glob -result {{*noise_gain.dat: missing file} {*noise_gain.dat: line 3 has a non-numeric field*}}
 
-# Failures
 # Gain after a wake from power-down
 puts "wake"
 
@@ -704,6 +703,7 @@ test wake-4 {a record with no whole period after the edge} -body {
     refusal $directory wake --edge 10e-9
 } -match glob -result {*wake_hl.dat: no whole period after the edge at 10 ns}
 
+# Failures
 puts "failures"
 
 test fail-1 {record shorter than the period} -body {

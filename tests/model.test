@@ -121,15 +121,15 @@ test model-pins {the model instance takes the mixer's pins, vss_core left out} -
     expr {$nodes eq [join $expected " "] ? "same" : "model $nodes, mixer $expected"}
 } -result same
 
-test block-deck-power-down {the block runs end with the supply current in power-down} -body {
+test block-deck-power-down {the block runs end with the supply current and IF level in power-down} -body {
     set sides [model::halves [file join $cases core_pair.spice]]
     set lines [split [model::blockDeck header.spice cells.spice hl $sides] \n]
     set offset [lsearch -regexp $lines {^wrdata offset_hl}]
     set down [lsearch -exact $lines "alterparam pd_level=1"]
-    list [expr {$down > $offset}] [lsearch -exact [lrange $lines $down end] "print idd_pd"] \
+    list [expr {$down > $offset}] [lsearch -exact [lrange $lines $down end] "print idd_pd if_pd"] \
         [llength [lsearch -all -regexp $lines {^\.param .*pd_level=0}]] \
         [llength [lsearch -all -regexp $lines {^vpd pd_src 0 \{pd_level\*vdd\}$}]]
-} -result {1 4 1 1}
+} -result {1 5 1 1}
 
 test step-read {a deck's step comes from its tran lines, not from a comment} -body {
     model::step [file join $cases step_deck.sp]

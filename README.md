@@ -145,6 +145,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | ee13f53 | 14 min 27 s | 863 s | 82.7 core-minutes (4,926 s user, 34 s system) | 572 s, 188 s | 28.6 s (28.22 s user, 0.38 s system) |
 | 3b1779c | 15 min 38 s | 935 s | 88.9 core-minutes (5,298 s user, 38 s system) | 637 s, 199 s | 26.9 s (26.51 s user, 0.35 s system) |
 | b845a48 | 17 min 32 s | 1,049 s | 83.8 core-minutes (4,995 s user, 34 s system) | 590 s, 354 s | 29.9 s (29.47 s user, 0.41 s system), about 40 minutes after CI |
+| 2e2a101 | 22 min 31 s | 1,347 s | 103.8 core-minutes (6,175 s user, 51 s system) | 719 s, 482 s | 43.2 s (42.60 s user, 0.57 s system) |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
 
@@ -152,4 +153,4 @@ The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, 
 
 From ee13f53 on, each LO bench runs with the longest time step that its trial allows (see Testbenches). `make check` of the d316e51 tree, which differs from ee13f53 only in text, took 0.50 of c342c01's CPU when the two ran side by side on one machine (design notes, section on the time step of the LO benches). At that ratio the slower machine above, which took 218 and 245 core-minutes for nearly c342c01's tree, would take about 110 to 123 core-minutes, or about an hour on 2 cores. That estimate has not been checked on that machine.
 
-b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time; their CPU is unchanged.
+b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 changed only text and one bench's saved vectors, yet took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it.

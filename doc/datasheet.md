@@ -62,9 +62,9 @@ hl alone sets the current of the working states, so the four states draw one of 
 
 ## Power-down
 
-pd high turns the channel off. A pfet head switch cuts the supply of the bias branch's pfet mirror, and two nfet switches pull the core's and the followers' local mirror gates to vss, so the tail sinks, the follower sinks and both local reference fingers carry no current. The RF and LO gate dividers stay on, so the coupling capacitors keep their charge and a wake needs only the mirror gates to recharge. pd drives these switches directly and has no gate behind it, so drive it at CMOS levels like hl and lp. The mode pins may change inside power-down, one at a time or together, and the channel wakes into the state they then select.
+pd high turns the channel off. A pfet head switch cuts the supply of the bias branch's pfet mirror, and two nfet switches pull the core's and the followers' local mirror gates to vss, so the tail sinks, the follower sinks and both local reference fingers carry no current. The RF and LO gate dividers stay on, so the coupling capacitors keep their charge and a wake needs only the mirror gates to recharge. pd drives these switches directly and has no gate behind it, so drive it at CMOS levels like hl and lp. The mode pins may change inside power-down (the mode bench changes them one at a time there), and the channel wakes into the state they then select.
 
-In power-down each IF pin is held only by its follower's subthreshold current, so it floats up towards its gate less a threshold: 1.66 V (mode pins as for high-linearity) and 1.68 V (low-power) at tt with the next filter's 2 kohm floating input, and 1.83 to 1.85 V at ff_hot. The tank sits at vdd through the coils. The RF and LO inputs keep their bias and their input impedance.
+In power-down each IF pin is held only by its follower's subthreshold current, so it floats up towards its gate less a threshold: 1.66 V (mode pins as for high-linearity) and 1.68 V (low-power) at tt with the next filter's 2 kohm floating input, and 1.83 to 1.85 V at ff_hot. The tank sits at vdd through the coils. The RF and LO gates keep their divider bias; the input impedance in power-down was not simulated.
 
 | Figure | tt | Worst | Source |
 |---|---|---|---|
@@ -129,7 +129,7 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. The 
 
 v(if_p, if_n) = (pi/2) (a1 x + a3 x^3) s + (pi/4) leak s, with x = v(gate_p, gate_n) and s = tanh(v(lo_p, lo_n) / V_k).
 
-x is the voltage behind an input network of the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled. pd above half the supply turns the output off, raises each IF pin's output resistance to 1 Mohm and draws idd_pd; the model bench reads idd_pd from an operating point of the block runs with pd high, and no row checks the model in power-down.
+x is the voltage behind an input network of the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled. pd above half the supply turns the output off, leaves each IF pin at v_cm_pd behind 1 Mohm and draws idd_pd. The model bench reads both from an operating point of the block runs with pd high, and no row checks the model in power-down.
 
 | Parameter | Meaning | tt, high-linearity | tt, low-power |
 |---|---|---|---|
@@ -140,6 +140,7 @@ x is the voltage behind an input network of the bias block's coupling capacitor 
 | r_out | output resistance a side, ohm | 28.8 | 47.7 |
 | c_gate | gate capacitance a side, pF | 0.21 | 0.24 |
 | idd_pd | supply current with pd high, mA | 0.19 | 0.19 |
+| v_cm_pd | IF level with pd high, V, mean of the two mode-pin settings | 1.67 | 1.67 |
 
 The parameters are those of the tt run of the CI run above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted blocks: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
 

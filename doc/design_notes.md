@@ -674,7 +674,7 @@ From the clean-clone CI run of b845a48 (bias a schematic, core, load and followe
 | Tail in power-down, highest in the last 50 ns of that window, against the prior tail | 8.9e-6 | 9.9e-6 | 1.3e-5 | 8.9e-6 |
 | The same, 100 to 150 ns after hl and lp changed inside power-down | 4.3e-6 | 5.7e-6 | 8.3e-6 | 3.6e-6 |
 
-mode_settle now reads the worst wake, 61.5 ns at ss_hot, against the 500 ns limit. The wake takes about 55 ns, inside the 60 to 100 ns estimated by hand: pgate recharges through the pfet diode, and the outputs then charge the sink gates.
+mode_settle now reads the worst wake, 61.5 ns at ss_hot, against the 500 ns limit. The wake takes about 55 ns, a little under the 60 to 100 ns estimated by hand: pgate recharges through the pfet diode, and the outputs then charge the sink gates.
 
 power_pd is 0.345 mW at tt with the mode pins set either way (powerdown bench, same run): 0.192 mA, nearly all of it the RF and LO gate dividers. Once outside CI at ff_hot (`signoff sim signoff/upmix.toml powerdown --corner ff_hot`, same tree, not in CI) it is 0.519 mW, over the 0.5 mW that the row holds at tt: the dividers draw more at 1.98 V on the low-resistance corner, and leakage is only about 3.6 uW of it (the trial below, with the dividers off, at ff_hot). The row is stated at tt as the specification's power rows are, so ff_hot is recorded here and in the datasheet and gates nothing. In power-down the IF pins float up near their follower's gate less a threshold, 1.66 and 1.68 V at tt and 1.83 and 1.85 V at ff_hot (mode pins as for high-linearity and low-power), held only by the follower's subthreshold current against the next filter's input, and the tank sits at vdd through the coils.
 
@@ -695,15 +695,18 @@ The dividers stay on. Off, they save 0.34 mW at tt, under 1% of the high-lineari
 
 ### Model
 
-The Verilog-A model has a pd pin. pd above half the supply turns the output off, raises each IF pin's output resistance to 1 Mohm and draws idd_pd from vdd. The model bench reads idd_pd from an operating point of the block runs with pd high: 0.192 mA at tt in the CI run of b845a48. The model deck of that run, rerun by hand with pd high, drew 0.345 mW with no IF at 1.9 GHz in either mode. No row checks the model in power-down.
+The Verilog-A model has a pd pin. pd above half the supply turns the output off, leaves each IF pin at v_cm_pd behind 1 Mohm and draws idd_pd from vdd. The model bench reads both from an operating point of the block runs with pd high. The first version held the IF pins at the working common mode, 0.9 V, in power-down, against the transistors' 1.66 to 1.85 V, so v_cm_pd was added. In a model run at tt on the tree after the review mends, idd_pd is 0.192 mA and v_cm_pd 1.669 V (the mean of 1.658 and 1.680 V with the mode pins set either way). That run's model deck, rerun by hand with pd high, drew 0.345 mW with the IF pins at 1.669 V and no IF at 1.9 GHz in either mode. No row checks the model in power-down.
 
 ### Problems met
 
 - pd_settle first read 301 ns at tt. Its window also held the mode pins' change inside power-down, and the hl edge's gate charge flowed into vss_core for a nanosecond, above 1% of the prior tail. That is displacement current, not a tail. The 500 ns window now closes before the mode pins change, and the tail after they change is printed on its own (residue_pins).
 - The powerdown bench lost its high-linearity figure at `reset`, which opens a new plot, and ngspice stopped. The figure now crosses in a string variable, as in the tail bench.
 - The model's mismatch deck shares the block wiring, which now names pd_level, but not its parameter line, so ngspice stopped at sample 1 and the bench failed. The parameter is in both decks, and a test checks the block deck.
+- A review of the change, by reading only, found that the mode bench could pass an edge slower than its window. The power-down window's fallback figure was 500 ns, which the row's limit passes, so it is now 1000 ns. Each wake and mode edge was read against the end of its own 300 ns window, so an edge with a 150 ns time constant would read about 280 ns and pass, while it takes about 690 ns to come within 1%. The bench now compares each mode's two final readings (after the wake and after the mode edge into it), and sets the figure past the limit if they differ by more than 1%. They agree within 5e-6 at tt. The same review found that the headroom bench still took the pfet outputs' source-drain voltage from vdd rather than from the head switch's common source, 0.785 V against the true 0.753 V at ss_cold, and the bias comment that quoted it.
 - The noise bench wires the bias itself and was missed: its first CI run (b845a48) left the stretch row nf_dsb not measured, which a stretch row does not gate. e5eaa59 gives it pd; nf_dsb is 17.01 dB at tt again.
 
 ### CI
 
 `bash .ci/run` in a fresh clone of b845a48, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores (Intel Xeon, 2.60 GHz) of the earlier runs, passed in 17 min 32 s, with `make check` at 1,049 s of wall time and 83.8 core-minutes (4,995 s user plus 34 s system), the whole mixer's rows at 590 s and its faults at 354 s. Every configuration ended SIGNOFF PASS, and the four planted faults were caught: power_lp at 23.09 mW under follower_finger_on_lp, model_gain at 4.95 to 7.68 dB under small_rf_coupling, power_pd at 0.808 mW under pd_branch_left_on, and the core's miswired quarter by LVS. The reference run (`signoff sim signoff/upmix.toml convert --corner tt -j 1` in the same clone) took 29.9 s of CPU, about 40 minutes after CI with nothing else running. CPU is within the spread of the runs of ee13f53 and 3b1779c (82.7 and 88.9 core-minutes). The faults' wall time grew from 188 to 354 s because signoff gives each of three faults two jobs, so the model fault's four corners ran two at a time. That run left nf_dsb unmeasured, as said above.
+
+`bash .ci/run` in a fresh clone of 2e2a101 (the documents, the noise bench's pd and the powerdown bench's saved vectors) ran in the same way and passed in 22 min 31 s, with `make check` at 1,347 s of wall time and 103.8 core-minutes (6,175 s user plus 51 s system), rows 719 s and faults 482 s, every configuration SIGNOFF PASS and the four faults caught. A reading-only review ran beside it and used little CPU. The reference run right after it took 43.2 s of CPU against 29.9 s after b845a48's run, so the machine ran about 1.44 times slower than before, and CI's 24% more CPU is the machine's.
