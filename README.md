@@ -153,4 +153,4 @@ The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, 
 
 From ee13f53 on, each LO bench runs with the longest time step that its trial allows (see Testbenches). `make check` of the d316e51 tree, which differs from ee13f53 only in text, took 0.50 of c342c01's CPU when the two ran side by side on one machine (design notes, section on the time step of the LO benches). At that ratio the slower machine above, which took 218 and 245 core-minutes for nearly c342c01's tree, would take about 110 to 123 core-minutes, or about an hour on 2 cores. That estimate has not been checked on that machine.
 
-b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 changed only text and one bench's saved vectors, yet took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it.
+b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 added little besides text: the noise bench, which had stopped at once in b845a48's run, ran again (about 1 core-minute). Yet it took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it.

@@ -709,4 +709,4 @@ The Verilog-A model has a pd pin. pd above half the supply turns the output off,
 
 `bash .ci/run` in a fresh clone of b845a48, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores (Intel Xeon, 2.60 GHz) of the earlier runs, passed in 17 min 32 s, with `make check` at 1,049 s of wall time and 83.8 core-minutes (4,995 s user plus 34 s system), the whole mixer's rows at 590 s and its faults at 354 s. Every configuration ended SIGNOFF PASS, and the four planted faults were caught: power_lp at 23.09 mW under follower_finger_on_lp, model_gain at 4.95 to 7.68 dB under small_rf_coupling, power_pd at 0.808 mW under pd_branch_left_on, and the core's miswired quarter by LVS. The reference run (`signoff sim signoff/upmix.toml convert --corner tt -j 1` in the same clone) took 29.9 s of CPU, about 40 minutes after CI with nothing else running. CPU is within the spread of the runs of ee13f53 and 3b1779c (82.7 and 88.9 core-minutes). The faults' wall time grew from 188 to 354 s because signoff gives each of three faults two jobs, so the model fault's four corners ran two at a time. That run left nf_dsb unmeasured, as said above.
 
-`bash .ci/run` in a fresh clone of 2e2a101 (the documents, the noise bench's pd and the powerdown bench's saved vectors) ran in the same way and passed in 22 min 31 s, with `make check` at 1,347 s of wall time and 103.8 core-minutes (6,175 s user plus 51 s system), rows 719 s and faults 482 s, every configuration SIGNOFF PASS and the four faults caught. A reading-only review ran beside it and used little CPU. The reference run right after it took 43.2 s of CPU against 29.9 s after b845a48's run, so the machine ran about 1.44 times slower than before, and CI's 24% more CPU is the machine's.
+`bash .ci/run` in a fresh clone of 2e2a101 (the documents, the noise bench's pd, so that its four runs of about 17 s each came back, and the powerdown bench's saved vectors) ran in the same way and passed in 22 min 31 s, with `make check` at 1,347 s of wall time and 103.8 core-minutes (6,175 s user plus 51 s system), rows 719 s and faults 482 s, every configuration SIGNOFF PASS and the four faults caught. A reading-only review ran beside it and used little CPU. The reference run right after it took 43.2 s of CPU against 29.9 s after b845a48's run, so the machine ran about 1.44 times slower than before, and nearly all of CI's 24% more CPU is the machine's.
