@@ -146,6 +146,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | 3b1779c | 15 min 38 s | 935 s | 88.9 core-minutes (5,298 s user, 38 s system) | 637 s, 199 s | 26.9 s (26.51 s user, 0.35 s system) |
 | b845a48 | 17 min 32 s | 1,049 s | 83.8 core-minutes (4,995 s user, 34 s system) | 590 s, 354 s | 29.9 s (29.47 s user, 0.41 s system), about 40 minutes after CI |
 | 2e2a101 | 22 min 31 s | 1,347 s | 103.8 core-minutes (6,175 s user, 51 s system) | 719 s, 482 s | 43.2 s (42.60 s user, 0.57 s system) |
+| 830c227 | 20 min 58 s | 1,255 s | 106.9 core-minutes (6,367 s user, 46 s system) | 748 s, 392 s | 26.3 s (25.92 s user, 0.40 s system) |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
 
@@ -153,4 +154,6 @@ The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, 
 
 From ee13f53 on, each LO bench runs with the longest time step that its trial allows (see Testbenches). `make check` of the d316e51 tree, which differs from ee13f53 only in text, took 0.50 of c342c01's CPU when the two ran side by side on one machine (design notes, section on the time step of the LO benches). At that ratio the slower machine above, which took 218 and 245 core-minutes for nearly c342c01's tree, would take about 110 to 123 core-minutes, or about an hour on 2 cores. That estimate has not been checked on that machine.
 
-b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 added little besides text: the noise bench, which had stopped at once in b845a48's run, ran again (about 1 core-minute). Yet it took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it.
+b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 added little besides text: the noise bench, which had stopped at once in b845a48's run, ran again (about 1 core-minute). Yet it took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it. 830c227 took 106.9 core-minutes, yet its reference run right after was the fastest recorded, and every bench of that run took 1.1 to 2 times the wall time of the same bench in b845a48's run, so the machine's speed changed within the run and one reference run after CI does not always capture it.
+
+To measure the power-down pin's own cost, `make check` of 9784c4e (before it) and of 830c227 ran side by side in fresh clones on one machine of 8 cores, each with an empty HOME and nothing else running. 9784c4e took 96.9 core-minutes (5,775 s user, 42 s system) and 1,511 s of wall time, and 830c227 took 97.5 core-minutes (5,808 s user, 44 s system) and 1,702 s, with its third fault running alone at the end. The power-down pin costs 0.6% of CPU, so CI keeps the half of c342c01's CPU that the previous work reached.

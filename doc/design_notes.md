@@ -656,7 +656,7 @@ The head switch carries the branch's 0.25 mA, the same drop for the pfet diode a
 
 The nfet output keeps 0.29 V at ss_cold against a saturation voltage near 0.15 V. The pull-down switches are 2 um at L 0.5 um, about 1 kohm on: they discharge some 5 pF of sink gates in a few ns, and under the planted fault, with the outputs left on, they hold itail and ifol at 0.116 V at tt, well below the sinks' threshold (powerdown bench on a patched copy, with the two gates measured). Off, the itail switch leaks 1 pA at tt and 9 pA at ff_hot (headroom bench on a scratch copy with a zero-volt source in its drain).
 
-The branch costs the working modes a little tail current: each pfet output and the nfet output lose the drop from their drain voltages. In the convert bench at tt, high-linearity power went from 37.686 to 37.569 mW and gain from 2.2714 to 2.2683 dB, low-power power from 14.348 to 14.304 mW and gain from 2.0996 to 2.0946 dB (d316e51's make check against the clean-clone CI run of b845a48). In the same CI run high-linearity IIP3 at tt went from +6.830 to +6.804 dBm, and low-power IIP3 at ss_cold from +1.973 to +1.845 dBm, the largest move, where the drop is largest. tail_rc holds 2.74% at worst (ss_hot), against 2.8% before, because it compares the tail with the reference that is actually delivered.
+The branch costs the working modes a little tail current: each pfet output and the nfet output lose the drop from their drain voltages. In the convert bench at tt, high-linearity power went from 37.686 to 37.569 mW and gain from 2.2714 to 2.2683 dB, low-power power from 14.348 to 14.304 mW and gain from 2.0996 to 2.0946 dB (d316e51's make check against the clean-clone CI run of b845a48). In the same CI run high-linearity IIP3 at tt went from +6.830 to +6.804 dBm, and low-power IIP3 at ss_cold from +1.973 to +1.845 dBm, the largest move, at the corner where the drop is largest. tail_rc holds 2.74% at worst (ss_hot), against 2.8% before, because it compares the tail with the reference that is actually delivered.
 
 The new devices change the order of the mismatch draws, so every sample of the leak row and of the model's 20 operating points is a new draw: the leak row's worst sample is now sample 7 at 30.1 dB (sample 9 at 26.9 dB before).
 
@@ -691,7 +691,7 @@ The trial turned the dividers off too: in a scratch copy (not committed), a pfet
 | Wake, tt, high-linearity / low-power | 55.0 / 57.5 ns | 137.5 / 115.0 ns |
 | Wake, ss_cold, high-linearity / low-power | 57.5 / 65.0 ns | 192.5 / 145.0 ns |
 
-The dividers stay on. Off, they save 0.34 mW at tt, under 1% of the high-linearity power, but the wake takes 2.4 times as long at tt and 3 times at ss_cold, because the RF coupling capacitors then recharge through 5 kohm (about 20 ns a time constant, to within a fraction of a percent). Their charge would also flow back into the RF and LO sources at every wake, and the switch's drop would move the gate levels with the corner, so the dividers would need re-trimming. 0.345 mW meets the 0.5 mW row at tt.
+The dividers stay on. Off, they save 0.34 mW at tt, under 1% of the high-linearity power, but the wake takes 2.4 times as long at tt and 3 times at ss_cold, because the RF coupling capacitors then recharge through 5 kohm (about 20 ns a time constant, to within a fraction of a percent). Their charge would also flow back into the RF and LO sources at every wake (not simulated), and the switch's drop would move the gate levels with the corner, so the dividers would need re-trimming. 0.345 mW meets the 0.5 mW row at tt.
 
 ### Model
 
@@ -710,3 +710,14 @@ The Verilog-A model has a pd pin. pd above half the supply turns the output off,
 `bash .ci/run` in a fresh clone of b845a48, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores (Intel Xeon, 2.60 GHz) of the earlier runs, passed in 17 min 32 s, with `make check` at 1,049 s of wall time and 83.8 core-minutes (4,995 s user plus 34 s system), the whole mixer's rows at 590 s and its faults at 354 s. Every configuration ended SIGNOFF PASS, and the four planted faults were caught: power_lp at 23.09 mW under follower_finger_on_lp, model_gain at 4.95 to 7.68 dB under small_rf_coupling, power_pd at 0.808 mW under pd_branch_left_on, and the core's miswired quarter by LVS. The reference run (`signoff sim signoff/upmix.toml convert --corner tt -j 1` in the same clone) took 29.9 s of CPU, about 40 minutes after CI with nothing else running. CPU is within the spread of the runs of ee13f53 and 3b1779c (82.7 and 88.9 core-minutes). The faults' wall time grew from 188 to 354 s because signoff gives each of three faults two jobs, so the model fault's four corners ran two at a time. That run left nf_dsb unmeasured, as said above.
 
 `bash .ci/run` in a fresh clone of 2e2a101 (the documents, the noise bench's pd, so that its four runs of about 17 s each came back, and the powerdown bench's saved vectors) ran in the same way and passed in 22 min 31 s, with `make check` at 1,347 s of wall time and 103.8 core-minutes (6,175 s user plus 51 s system), rows 719 s and faults 482 s, every configuration SIGNOFF PASS and the four faults caught. A reading-only review ran beside it and used little CPU. The reference run right after it took 43.2 s of CPU against 29.9 s after b845a48's run, so the machine ran about 1.44 times slower than before, and nearly all of CI's 24% more CPU is the machine's.
+
+`bash .ci/run` in a fresh clone of 830c227 (the review mends) passed in 20 min 58 s, with `make check` at 1,255 s of wall time and 106.9 core-minutes (6,367 s user plus 46 s system), rows 748 s and faults 392 s, every configuration SIGNOFF PASS and the four faults caught with the same figures. Its reference run right after took 26.3 s, the fastest recorded, while every bench of the run took 1.1 to 2 times the wall time of the same bench in b845a48's run (convert at tt 54 s against 26 s, iip3 at tt 432 s against 338 s). The machine's speed changed within the run.
+
+`make check` of 9784c4e and of 830c227 then ran side by side in fresh clones on the same machine, each with an empty HOME and nothing else running, from `/usr/bin/time -f '%U %S %e' make check`. Both ended every configuration SIGNOFF PASS.
+
+| Tree | Wall time | CPU | Whole mixer: rows, faults |
+|---|---|---|---|
+| 9784c4e | 1,511 s | 96.9 core-minutes (5,775 s user, 42 s system) | 1,173 s, 227 s |
+| 830c227 | 1,702 s | 97.5 core-minutes (5,808 s user, 44 s system) | 1,168 s, 423 s |
+
+Under the same load the power-down pin costs 0.6% of CPU. The longer mode bench, the powerdown bench and the third fault are small against the LO transients. The wall time grew with the third fault, whose model corners run two at a time, and 830c227 ran alone for its last three minutes.
