@@ -25,7 +25,7 @@ xmhead phead pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28
 * 50 uA in 60 um at L 2 um puts VSG near 1.25 V at tt, from the common source under the head switch.
 * Each output is twice the diode. Its drain sits on a local nfet diode near 0.8 V, which leaves
 * 0.75 V of source-drain voltage at ss_cold, and L 2 um holds the drain-voltage offset to about 2%.
-* Bodies stay on vdd, 30 mV above the common source, the same for all three.
+* Bodies stay on vdd, 23 to 32 mV above the common source, the same for all three.
 xmpd pgate pgate phead vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.2
 xmpt itail pgate phead vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 xmpf ifol pgate phead vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
