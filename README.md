@@ -147,6 +147,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | b845a48 | 17 min 32 s | 1,049 s | 83.8 core-minutes (4,995 s user, 34 s system) | 590 s, 354 s | 29.9 s (29.47 s user, 0.41 s system), about 40 minutes after CI |
 | 2e2a101 | 22 min 31 s | 1,347 s | 103.8 core-minutes (6,175 s user, 51 s system) | 719 s, 482 s | 43.2 s (42.60 s user, 0.57 s system) |
 | 830c227 | 20 min 58 s | 1,255 s | 106.9 core-minutes (6,367 s user, 46 s system) | 748 s, 392 s | 26.3 s (25.92 s user, 0.40 s system) |
+| 11c8c4f | 20 min 3 s | 1,200 s | 101.6 core-minutes (6,056 s user, 42 s system) | 713 s, 370 s | 29.7 s (29.31 s user, 0.35 s system) |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
 

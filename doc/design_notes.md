@@ -721,3 +721,5 @@ The Verilog-A model has a pd pin. pd above half the supply turns the output off,
 | 830c227 | 1,702 s | 97.5 core-minutes (5,808 s user, 44 s system) | 1,168 s, 423 s |
 
 Under the same load the power-down pin costs 0.6% of CPU. The longer mode bench, the powerdown bench and the third fault are small against the LO transients. The wall time grew with the third fault, whose model corners run two at a time, and 830c227 ran alone for its last three minutes.
+
+After one comment of the bias netlist changed (11c8c4f), `bash .ci/run` ran once more in a fresh clone beside a read-only copy of the shared folder with an empty HOME and passed in 20 min 3 s, with `make check` at 1,200 s of wall time and 101.6 core-minutes (6,056 s user plus 42 s system), rows 713 s and faults 370 s. Every configuration ended SIGNOFF PASS and the four faults were caught with the same figures. Its reference run right after took 29.7 s of CPU.
