@@ -1,5 +1,5 @@
 * Gerbera-Upmix tail settling after a mode-pin or power-down edge
-.include probed.sp
+.include harness.sp
 
 * LO static: the source sits at zero and the quad at its bias
 .param lo_dbm=-300 f_lo=1.95e9
@@ -24,11 +24,15 @@ vloadp load_p 0 0
 vloadn load_n 0 0
 
 .control
-save i(vcore) i(vitail)
+save i(vcore)
 tran 0.1n 1950n
 
-* Tail without the local diode's current, which also returns through vss_core
-let tail = i(vcore) - i(vitail)
+* Tail as the vss_core pin carries it, with the local reference finger's current
+* The drawn macro has no place to read that finger apart, so each band is 1% of the pin's final
+* current less 0.11 mA, the most the finger is delivered at any corner, which keeps the bands
+* no wider than 1% of the tail alone.
+let tail = i(vcore)
+let finger = 0.11e-3
 
 * Final currents from the last 50 ns before each next edge
 meas tran tail_wake_hl avg tail from=300n to=350n
@@ -37,10 +41,10 @@ meas tran tail_hl avg tail from=900n to=950n
 meas tran tail_wake_lp avg tail from=1900n to=1950n
 
 * Last exit from the 1% band after each edge into a working state
-let error_wake_hl = abs(tail - tail_wake_hl) / tail_wake_hl
-let error_lp = abs(tail - tail_lp) / tail_lp
-let error_hl = abs(tail - tail_hl) / tail_hl
-let error_wake_lp = abs(tail - tail_wake_lp) / tail_wake_lp
+let error_wake_hl = abs(tail - tail_wake_hl) / (tail_wake_hl - finger)
+let error_lp = abs(tail - tail_lp) / (tail_lp - finger)
+let error_hl = abs(tail - tail_hl) / (tail_hl - finger)
+let error_wake_lp = abs(tail - tail_wake_lp) / (tail_wake_lp - finger)
 meas tran leave_wake_hl when error_wake_hl=0.01 cross=last from=50n to=350n
 meas tran leave_lp when error_lp=0.01 cross=last from=350n to=650n
 meas tran leave_hl when error_hl=0.01 cross=last from=650n to=950n
@@ -66,7 +70,7 @@ print settle_wake_hl_ns settle_fall_ns settle_rise_ns settle_wake_lp_ns apart_hl
 
 * Edge into power-down: last exit from below 1% of the prior tail within 500 ns. The last 50 ns
 * must be below 1%, or the window holds no final fall and the figure is set past the limit.
-let residue = abs(tail) / tail_hl
+let residue = abs(tail) / (tail_hl - finger)
 meas tran leave_pd when residue=0.01 cross=last from=950n to=1450n
 meas tran residue_end max residue from=1400n to=1450n
 let pd_settle_ns = (leave_pd - 950n) * 1e9

@@ -17,16 +17,20 @@ vpd pd_src 0 0
 vloadp load_p 0 0
 vloadn load_n 0 0
 
-* Quad frozen by a DC offset behind the LO feed resistors
+* Quad frozen by a DC offset in the LO gate lines, after the input network
 * The lo_p switches carry the whole tail and the lo_n switches are off.
 * The transient sets both offsets to zero.
 .param freeze_p=-0.3 freeze_n=0.7
-voffp log_bp log_p {freeze_p}
-voffn log_bn log_n {freeze_n}
+voffp log_ip log_p {freeze_p}
+voffn log_in log_n {freeze_n}
 
-* Blocks wired as in the top, with the offsets in the LO gate lines
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_bp log_bn itail ifol pd vdd 0 upmix_bias
-xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel
+* Blocks wired as in the macro, with the offsets in the LO gate lines and the estimated wire loads
+xbias iref rfb lob itail ifol pd vdd 0 upmix_bias
+xinput rf_p rf_n lo_p lo_n rfb lob rfg_p rfg_n log_ip log_in 0 upmix_input
+xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core
+xload out_p out_n vdd 0 upmix_load
+xfol out_p out_n if_p if_n ifol hl vdd 0 upmix_follower
+xwires rfg_p rfg_n log_p log_n out_p out_n itail ifol if_p if_n 0 upmix_wires
 xcoil out_p out_n vdd upmix_coil
 xwell if_p if_n vdd upmix_well
 

@@ -43,11 +43,12 @@ proc model::spit {path text} {
 
 # Return a deck's lines with its includes written out
 # Block files under spice/ are left out, because the run's netlist holds them.
-# The levels that join the blocks are not blocks of the run, so they stay.
+# The levels that join the blocks are not blocks of the run, so they stay. The macro's own file stays
+# too: where the run lists the macro, the netlist comes first and its definition is the one kept.
 proc model::expand {path {replace {}}} {
     variable root
     set blocks [file join $root spice]
-    set levels {upmix.spice upmix_channel.spice}
+    set levels {upmix.spice upmix_ip.spice upmix_channel.spice upmix_wires.spice}
     set lines {}
     foreach line [split [slurp $path] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
@@ -90,17 +91,17 @@ proc model::step {path} {
     return [lindex $steps 0]
 }
 
-# Return the top's wire loads, returned to ground
+# Return the estimated wire loads between the blocks, returned to ground
 proc model::wireLoads {} {
     variable root
     set loads {}
-    foreach line [split [slurp [file join $root spice upmix_channel.spice]] \n] {
+    foreach line [split [slurp [file join $root spice upmix_wires.spice]] \n] {
         if {[regexp {^cw_\S+\s+\S+\s+vss\s+\S+$} $line]} {
             lappend loads [regsub {\svss\s} $line " 0 "]
         }
     }
     if {[llength $loads] == 0} {
-        error "spice/upmix_channel.spice: no wire loads (cw_*) found"
+        error "spice/upmix_wires.spice: no wire loads (cw_*) found"
     }
     return [join $loads \n]
 }
@@ -112,7 +113,7 @@ proc model::wireLoad {net} {
             return $value
         }
     }
-    error "spice/upmix_channel.spice: no wire load on $net"
+    error "spice/upmix_wires.spice: no wire load on $net"
 }
 
 # Return the core's RF pair devices per side, as ngspice current vectors
@@ -135,7 +136,7 @@ proc model::halves {netlist} {
             set ends [lsort [list $drain $source]]
             if {$gate eq "rfg_$side" && $ends eq [lsort [list d$side s$side]]} {
                 dict lappend sides $side \
-                    "@m.xchan.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
+                    "@m.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
             }
         }
     }
@@ -287,14 +288,18 @@ proc model::gainAt {a1 a3 amplitude} {
     return [expr {20.0 * log10(abs($a1 + 0.75 * $a3 * $amplitude * $amplitude))}]
 }
 
-# Return the blocks as the top connects them, with the core driven at its gates
-# The bias block's RF ports are grounded and its gate outputs carry only the bias level,
+# Return the blocks as the macro connects them, with the core driven at its gates
+# The input network's RF pins are grounded and its gate outputs carry only the bias level,
 # so the coupling network is left out of a1, as a fault in it must show.
 proc model::blocks {} {
     return [join [list \
-        "* Blocks, the core driven at its gates" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol pd vdd 0 upmix_bias" \
-        "xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd 0 vss_core upmix_channel" \
+        "* Blocks, the core driven at its gates, with the estimated wire loads" \
+        "xbias iref rfb lob itail ifol pd vdd 0 upmix_bias" \
+        "xinput 0 0 lo_p lo_n rfb lob rfb_p rfb_n log_p log_n 0 upmix_input" \
+        "xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core" \
+        "xload out_p out_n vdd 0 upmix_load" \
+        "xfol out_p out_n if_p if_n ifol hl vdd 0 upmix_follower" \
+        "xwires rfg_p rfg_n log_p log_n out_p out_n itail ifol if_p if_n 0 upmix_wires" \
         "xcoil out_p out_n vdd upmix_coil" \
         "xwell if_p if_n vdd upmix_well" \
         "" \
@@ -383,7 +388,7 @@ proc model::followerDeck {header netlist mode tank} {
     return [deck "Follower at the IF, $mode" $header $netlist [list \
         ".param lo_dbm=0 f_lo=[dict get $plan f_lo] hl_level=$level" \
         "* Bias only, its follower current copied to the other two followers" \
-        "xbias iref 0 0 lo_p lo_n rfb_p rfb_n log_p log_n itail ifol_bias pd vdd 0 upmix_bias" \
+        "xbias iref rfb lob itail ifol_bias pd vdd 0 upmix_bias" \
         "vifol ifol_bias ifol 0" \
         "fifol_open vdd ifol_open vifol 1" \
         "fifol_driven vdd ifol_driven vifol 1" \

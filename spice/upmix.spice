@@ -1,16 +1,14 @@
 * Gerbera-Upmix top level
 
-.include upmix_bias.spice
-.include upmix_core.spice
-.include upmix_load.spice
-.include upmix_follower.spice
-.include upmix_channel.spice
+.include upmix_ip.spice
 .include upmix_coil.spice
+* For decks that wire the leaf blocks themselves
+.include upmix_wires.spice
 
+* The macro with its two coils, which stay lumped outside it, and the follower wells' junction excess
 .subckt upmix rf_p rf_n lo_p lo_n if_p if_n iref hl lp pd vdd vss vss_core
 
-xbias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol pd vdd vss upmix_bias
-xchan rfg_p rfg_n log_p log_n out_p out_n if_p if_n itail ifol hl lp vdd vss vss_core upmix_channel
+xip rf_p rf_n lo_p lo_n out_p out_n if_p if_n iref hl lp pd vdd vss vss_core upmix_ip
 xcoil out_p out_n vdd upmix_coil
 xwell if_p if_n vdd upmix_well
 

@@ -1,6 +1,7 @@
 * Gerbera-Upmix bias and gate dividers
+* The dividers' nodes rfb and lob feed each channel's input network (upmix_input).
 
-.subckt upmix_bias iref rf_p rf_n lo_p lo_n rfg_p rfg_n log_p log_n itail ifol pd vdd vss
+.subckt upmix_bias iref rfb lob itail ifol pd vdd vss
 
 * Reference diode, shared by every channel
 * L 1 um, because the channel's output sits 0.2 to 0.5 V below the diode's gate
@@ -43,27 +44,11 @@ xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=15.3
 xmrr rfb rfb rfs vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.90 as=0.90 pd=6.78 ps=6.78
 xrr2 rfs vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
 
-* RF feed resistors and coupling
-* 5 kohm a side keeps the input above 1 kohm differential; 4 pF keeps the coupling time near 20 ns
-* 4 pF divides about 0.5 dB against the RF pair's input. A 12.8 pF trial gained 0.4 dB
-* but cost 1.8 dB of high-linearity IIP3 at tt.
-xrfp rfb rfg_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrfn rfb rfg_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xcrp rfg_p rf_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcrn rfg_n rf_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-
 * LO gate divider with a switch replica stacked on the RF-drain target
 * The replica body sits on its source, as the quad's does in its isolated p-well.
 * The upper leg is only 0.8 kohm, so the LO gates stay within 0.1 V of vdd and the quad keeps its source high.
 xrl1 vdd lob vss sky130_fd_pr__res_high_po w=1.41 l=2.26
 xmsr lob lob los los sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 xrl2 los vss vss sky130_fd_pr__res_high_po w=0.69 l=17.4
-
-* LO feed resistors and coupling
-* 2 kohm and 2 pF give a 4 ns time constant; 2 pF is 41 ohm at 1.95 GHz
-xrlp lob log_p vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrln lob log_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xclp log_p lo_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcln log_n lo_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends upmix_bias
