@@ -11,7 +11,7 @@ all: build
 
 # Compile the model and draw every drawn block into build/gds
 # Magic is fed /dev/null so that an error in a script ends it instead of waiting at its prompt.
-DRAWN := upmix_core upmix_load upmix_follower
+DRAWN := upmix_core upmix_load upmix_follower upmix_input
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build:

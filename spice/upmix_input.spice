@@ -10,14 +10,26 @@
 * the substrate, some 60 fF, hangs on the gate behind 4 pF (about 0.1 dB) and not on the input's impedance.
 xrfp rfb rfg_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrfn rfb rfg_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xcrp rf_p rfg_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcrn rf_n rfg_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* The kit's MIM generator stops at 30 um a side, so each 4 pF is three parallel 22.5 x 30 um
+* units, 2025 um^2 in all as the 45 um square was.
+xcrp1 rf_p rfg_p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
+xcrp2 rf_p rfg_p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
+xcrp3 rf_p rfg_p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
+xcrn1 rf_n rfg_n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
+xcrn2 rf_n rfg_n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
+xcrn3 rf_n rfg_n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=30
 
 * LO feed resistors and coupling
 * 2 kohm and 2 pF give a 4 ns time constant; 2 pF is 41 ohm at 1.95 GHz. Top plates on the pins, as above.
 xrlp lob log_p vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrln lob log_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xclp lo_p log_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcln lo_n log_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Each 2 pF is three parallel 11.02 x 30 um units, 991.8 um^2 against the 31.5 um square's 992.25,
+* so that the LO column stands as tall as the RF one.
+xclp1 lo_p log_p sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
+xclp2 lo_p log_p sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
+xclp3 lo_p log_p sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
+xcln1 lo_n log_n sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
+xcln2 lo_n log_n sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
+xcln3 lo_n log_n sky130_fd_pr__cap_mim_m3_1 w=11.02 l=30
 
 .ends upmix_input
