@@ -124,8 +124,8 @@ proc inputplan::straps {rfUnit loUnit} {
 }
 
 # Return the metal 4 pads that take the top plates of the p half to the top edge
-# A pad is 4 um wide where its plate allows, and never wider than the plate, so that it stays
-# clear of the bottom-plate strip.
+# A pad is 4 um wide and centred on its plate, but never reaches past the plate's edge on the
+# side of the bottom-plate strip, so that a narrow plate keeps its pad clear of the strip.
 proc inputplan::topPads {rfUnit loUnit} {
     variable capShift
     variable topInset
@@ -134,11 +134,18 @@ proc inputplan::topPads {rfUnit loUnit} {
     set top [top $rfUnit $loUnit]
     set pads {}
     foreach unit [list $loUnit $rfUnit] x [list [expr {$loX - $capShift}] [expr {$rfX + $capShift}]] \
-        y [list $loY $rfY] {
+        y [list $loY $rfY] strip {1 -1} {
         lassign $unit w l
-        set half [expr {min(2.0, $w / 2.0 - $topInset)}]
         set plateTop [expr {$y + [halfHeight $l] + $metal4Margin}]
-        lappend pads [list metal4 [expr {$x - $half}] $plateTop [expr {$x + $half}] $top]
+        set edge [expr {$x + $strip * ($w / 2.0 - $topInset)}]
+        if {$strip > 0} {
+            set x1 [expr {min($x + 2.0, $edge)}]
+            set x0 [expr {$x1 - 4.0}]
+        } else {
+            set x0 [expr {max($x - 2.0, $edge)}]
+            set x1 [expr {$x0 + 4.0}]
+        }
+        lappend pads [list metal4 $x0 $plateTop $x1 $top]
     }
     return $pads
 }

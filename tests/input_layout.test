@@ -109,21 +109,21 @@ test columns-1 {columns keep apart, the LO column clear of the line} -body {
 
 # A unit of a tenth of the RF area, as a slip in the sizes would draw it
 foreach {case unit} [list drawn $rfUnit narrow {2.25 30.0}] {
-    test columns-$case {each gate drop meets its column's bottom plate and each top pad stays on its plate} -body {
+    test columns-$case {each gate drop meets its column's bottom plate and each top pad keeps off the strip side} -body {
         set straps [inputplan::straps $unit $loUnit]
         set drops [lmap shape $straps {if {[lindex $shape 0] eq "metal3"} {set shape} continue}]
         set pads [inputplan::topPads $unit $loUnit]
         lassign [inputplan::columnCentres $unit $loUnit] loX loY rfX rfY
         set result {}
         foreach drop [lreverse $drops] pad $pads x [list $loX $rfX] w [list [lindex $loUnit 0] [lindex $unit 0]] \
-            shift [list [expr {-$inputplan::capShift}] $inputplan::capShift] {
+            strip {1 -1} {
             lassign [plateSpan $x $w] left right
             lassign $drop - x0 y0 x1 y1
             lappend result [expr {$x1 > $left + 0.5 && $x0 < $right - 0.5 && $y1 > [inputplan::capBottom] + 0.6}]
             lassign $pad - x0 y0 x1 y1
-            set plateHalf [expr {$w / 2.0 - $inputplan::topInset}]
-            set centre [expr {$x + $shift}]
-            lappend result [expr {$x0 >= $centre - $plateHalf - 1e-9 && $x1 <= $centre + $plateHalf + 1e-9}]
+            set centre [expr {$x - $strip * $inputplan::capShift}]
+            set edge [expr {$centre + $strip * ($w / 2.0 - $inputplan::topInset)}]
+            lappend result [expr {abs($x1 - $x0 - 4.0) < 1e-9 && ($strip > 0 ? $x1 <= $edge : $x0 >= $edge)}]
         }
         set result
     } -result {1 1 1 1}
