@@ -7,7 +7,7 @@
 * 4 pF keeps the coupling time near 20 ns and divides about 0.5 dB against the RF pair's input.
 * A 12.8 pF trial gained 0.4 dB but cost 1.8 dB of high-linearity IIP3 at tt.
 * Each capacitor's top plate (first terminal) is on the pin, so that its bottom plate's capacitance to
-* the substrate, some 60 fF, hangs on the gate behind 4 pF (about 0.1 dB) and not on the input's impedance.
+* the substrate, 41 fF in the extraction, hangs on the gate behind 4 pF (under 0.1 dB) and not on the input's impedance.
 xrfp rfb rfg_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrfn rfb rfg_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 * The kit's MIM generator stops at 30 um a side, so each 4 pF is three parallel 22.5 x 30 um
