@@ -11,7 +11,7 @@ all: build
 
 # Compile the model and draw every drawn block into build/gds
 # Magic is fed /dev/null so that an error in a script ends it instead of waiting at its prompt.
-DRAWN := upmix_core upmix_load upmix_follower
+DRAWN := upmix_core upmix_load upmix_follower upmix_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build:
@@ -22,7 +22,7 @@ build:
 	  echo "magic layout/$$cell.tcl"; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.magic.log 2>&1 \
 	    || { tail -20 build/$$cell.magic.log; exit 1; }; \
-	  grep -E '^(core|load|follower) |^wrote' build/$$cell.magic.log; \
+	  grep -E '^(core|load|follower|bias) |^wrote' build/$$cell.magic.log; \
 	  test -s build/gds/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
 	done
 
