@@ -117,8 +117,8 @@ proc biasplan::rowFingers {} {
 }
 
 # Return the met2 bars across the head and the row, each {net y0 y1}
-# The itail and ifol bars nearest the middle run on to their pads, and the lower two feed
-# the spines down to the pull-downs. The vdd bar crosses the head alone.
+# The upper itail and ifol bars run on to their pads, and the lower two feed the spines down
+# to the pull-downs. The vdd bar crosses the head alone.
 proc biasplan::rowBars {} {
     return {
         {phead 32.0 34.0}

@@ -26,8 +26,7 @@ foreach entry [biasplan::devices] {
     device $name $gencell $x $y {*}$parameters
 }
 
-# Supply bands, each on met1, met2 and met3
-# The via1 and via2 arrays lie in separate bands, because Magic does not stack them.
+# Draw the vss and vdd bands on met1, met2 and met3
 set right [expr {$width - 0.5}]
 rect metal1 0 0 $width $vssTop
 rect metal2 0 0 $width $vssTop
@@ -55,14 +54,14 @@ foreach x [biasplan::rowStripX] net $rowStrips {
 rect metal1 [expr {$rowX - 11.995}] [expr {$rowY + 15.715}] [expr {$rowX + 11.995}] [expr {$vddBottom + 0.05}]
 rect metal1 [expr {$headX - 0.765}] [expr {$rowY + 16.54}] [expr {$headX + 0.765}] [expr {$vddBottom + 0.05}]
 
-# Spines down from the bars: vdd to the head's source, itail and ifol to the pull-downs
+# Spine places: vdd down to the head's source, itail and ifol down to the pull-downs
 set drainOffset 0.395
 set spineX [dict create \
     vdd [list $headX] \
     itail [list [expr {$tailPullX + $drainOffset}]] \
     ifol [list [expr {$folPullX + $drainOffset}]]]
 
-# Bars across the head and the row
+# Tap the head and the row with met2 bars
 # The head's left strip is its vdd source and its right strip the phead drain.
 set taps [dict create vdd [list [expr {$headX - 0.22}]] phead [list [expr {$headX + 0.22}]]]
 foreach x [biasplan::rowStripX] net $rowStrips {
@@ -85,7 +84,7 @@ pin phead metal2 [lindex [biasplan::rowStripX] 2] [expr {([lindex [dict get $bar
 lassign [lindex [dict get $barSpans vdd] 0] y0 y1
 spine $headX [expr {$y0 - 0.1}] [expr {$vddBottom - 0.1}]
 
-# Reference diode and nfet output: sources down to the vss band, the diode's drain onto the gate strap
+# Run both sources down to the vss band and the diode's drain onto the gate strap
 set refStrap [list [expr {$refY + 10.005}] [expr {$refY + 10.435}]]
 rect metal1 [expr {$refX - 0.76}] [expr {$vssTop - 0.1}] [expr {$refX - 0.53}] [expr {$refY - 10.155}]
 rect metal1 [expr {$outX - 0.76}] [expr {$vssTop - 0.1}] [expr {$outX - 0.53}] [expr {$outY - 5.155}]
@@ -103,7 +102,7 @@ lassign [lindex [biasplan::ports] 0] - - x0 y0 x1 y1
 padStack 0.3 [expr {$y0 + 0.5}] 2.1 [expr {$y1 - 0.5}]
 rect metal1 1.1 [expr {$y0 + 0.55}] 1.5 [lindex $refStrap 1]
 
-# Pull-downs: sources down to the vss band, gates up to the pd bar, drains up the spines
+# Wire the pull-downs: sources down to the vss band, gates up to the pd bar, drains up the spines
 lassign $pdBar pdBottom pdTop
 foreach x [list $tailPullX $folPullX] {
     rect metal1 [expr {$x - 0.51}] [expr {$vssTop - 0.1}] [expr {$x - 0.28}] [expr {$pullY - 1.155}]
@@ -120,18 +119,18 @@ foreach net {itail ifol} {
     spine $x [expr {$pullY - 0.1}] [expr {$y1 + 0.1}]
 }
 
-# pd bar from its pad to the head's gate and the pull-down gates
+# Run the pd bar from its pad to the head's gate and the pull-down gates
 rect metal1 [expr {$headX - 0.145}] [expr {$pdBottom - 0.05}] [expr {$headX + 0.145}] [expr {$rowY - 16.025}]
 bar $pdBottom $pdTop [lmap x [list $headX $tailPullX $folPullX] {stripTile $x}] {{0.4 1.8}}
 
-# RF divider: upper resistor to vdd, replica's gate and drain onto rfb, source down to the lower resistor
+# Wire the RF divider: upper resistor to vdd, replica's gate and drain onto rfb, source to the lower resistor
 rect metal1 [expr {$rfX - 0.655}] [expr {$rfTopY + 9.6}] [expr {$rfX + 0.655}] [expr {$vddBottom + 0.05}]
 rect metal1 [expr {$rfX - 0.145}] [expr {$rfReplicaY + 1.555}] [expr {$rfX + 0.145}] [expr {$rfTopY - 9.6}]
 rect metal1 [expr {$rfX + 0.105}] [expr {$rfReplicaY + 1.3}] [expr {$rfX + 0.335}] [expr {$rfReplicaY + 1.785}]
 rect metal1 [expr {$rfX - 0.335}] [expr {$rfBottomY + 13.8}] [expr {$rfX - 0.105}] [expr {$rfReplicaY - 1.6}]
 rect metal1 [expr {$rfX - 0.655}] [expr {$vssTop - 0.1}] [expr {$rfX + 0.655}] [expr {$rfBottomY - 13.8}]
 
-# LO replica's isolated p-well, its ring tapped to the vdd band along the top
+# Isolate the LO replica's p-well and tap its ring to the vdd band along the top
 set wellTop [expr {$loY + $wellHalfHeight}]
 setBox [expr {$loX - $wellHalfWidth}] [expr {$loY - $wellHalfHeight}] [expr {$loX + $wellHalfWidth}] $wellTop
 sky130::deep_nwell_draw
@@ -141,18 +140,18 @@ rect mcon [expr {$loX - $wellHalfWidth + 1.035}] [expr {$wellTop - 0.055}] \
 rect metal1 [expr {$loX - $wellHalfWidth + 0.97}] [expr {$wellTop - 0.115}] \
     [expr {$loX + $wellHalfWidth - 0.97}] [expr {$vddBottom + 0.05}]
 
-# LO replica: source onto its body ring, gate onto its drain, los down to the lower resistor
+# Tie the LO replica's source to its body ring and its gate to its drain, and run los to the lower resistor
 rect metal1 [expr {$loX - 0.905}] [expr {$loY - 0.75}] [expr {$loX - 0.105}] [expr {$loY + 0.75}]
 rect metal1 [expr {$loX + 0.105}] [expr {$loY + 1.3}] [expr {$loX + 0.335}] [expr {$loY + 1.9}]
 rect metal1 [expr {$loX - 0.905}] [expr {$loLowerY + 10.2}] [expr {$loX - 0.675}] [expr {$loY - 2.27}]
 rect metal1 [expr {$loX - 0.905}] [expr {$loLowerY + 10.2}] [expr {$loX + 0.295}] [expr {$loLowerY + 10.7}]
 rect metal1 [expr {$loX - 0.295}] [expr {$vssTop - 0.1}] [expr {$loX + 0.295}] [expr {$loLowerY - 10.6}]
 
-# Upper LO resistor to vdd, lob from the replica's drain through its lower end to the pad
+# Run the upper LO resistor to vdd, and lob from the replica's drain through its lower end to the pad
 rect metal1 [expr {$loUpperX - 0.655}] [expr {$loUpperY + 3.0}] [expr {$loUpperX + 0.655}] [expr {$vddBottom + 0.05}]
 rect metal1 [expr {$loX + 0.105}] [expr {$loY - 0.3}] [expr {$width - 0.5}] [expr {$loY + 0.3}]
 
-# Right-hand pads: lob from met1, the others from their met2 bars
+# Connect the right-hand pads: lob from met1, the others from their met2 bars
 set padLeft [expr {$width - 2.2}]
 padStack [expr {$padLeft + 0.1}] [expr {$loY - 0.5}] [expr {$width - 0.5}] [expr {$loY + 0.5}]
 set rfbBar {42.7 43.5}
