@@ -1,0 +1,57 @@
+# Gerbera-Upmix macro layout
+
+source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] ip_plan.tcl]
+
+drc off
+
+# Read the drawn blocks as they are
+# Read-only cells go back into the macro's GDS byte for byte, so the kit's devices stay as drawn.
+gds readonly true
+foreach cell {upmix_core upmix_load upmix_follower} {
+    gds read build/gds/$cell.gds
+}
+
+proc block {name cell x y orientation} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+    puts "placed $name ($cell) at $x $y, orientation $orientation"
+}
+
+proc drawShapes {shapes} {
+    foreach shape $shapes {
+        rect {*}$shape
+    }
+}
+
+# Channel: core, load and followers
+load upmix_channel
+foreach entry [ipplan::channelBlocks] {
+    block {*}$entry
+}
+
+# Tank straps, the n half mirrored, and the IF legs
+set tank [ipplan::tankStraps]
+drawShapes [concat $tank [ipplan::mirror $tank]]
+set leg [ipplan::ifLeg]
+drawShapes [concat $leg [ipplan::mirror $leg]]
+
+# Supplies, grounds and control pads
+drawShapes [ipplan::powerStraps]
+dict for {net shapes} [ipplan::controlPads] {
+    drawShapes $shapes
+}
+
+# Give the core a substrate of its own, so its tap ring stays on vss_core
+lassign [ipplan::isolation] area holes
+rect isosub {*}$area
+foreach hole $holes {
+    setBox {*}$hole
+    erase isosub
+}
+
+# Write the GDS
+writeGds upmix_channel channel
+quit -noprompt
