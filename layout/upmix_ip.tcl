@@ -8,7 +8,7 @@ drc off
 # Read the drawn blocks as they are
 # Read-only cells go back into the macro's GDS byte for byte, so the kit's devices stay as drawn.
 gds readonly true
-foreach cell {upmix_core upmix_load upmix_follower} {
+foreach cell {upmix_core upmix_load upmix_follower upmix_bias upmix_input} {
     gds read build/gds/$cell.gds
 }
 
@@ -26,7 +26,7 @@ proc drawShapes {shapes} {
     }
 }
 
-# Channel: core, load and followers
+# Channel: input network, core, load and followers
 load upmix_channel
 foreach entry [ipplan::channelBlocks] {
     block {*}$entry
@@ -37,6 +37,13 @@ set tank [ipplan::tankStraps]
 drawShapes [concat $tank [ipplan::mirror $tank]]
 set leg [ipplan::ifLeg]
 drawShapes [concat $leg [ipplan::mirror $leg]]
+
+# Gate straps from the input network to the core
+set lo [ipplan::loStrap]
+drawShapes [concat $lo [ipplan::mirrorX $lo]]
+dict for {net shapes} [ipplan::rfStraps] {
+    drawShapes $shapes
+}
 
 # Supplies, grounds and control pads
 drawShapes [ipplan::powerStraps]
@@ -52,6 +59,33 @@ foreach hole $holes {
     erase isosub
 }
 
-# Write the GDS
-writeGds upmix_channel channel
+foreach entry [ipplan::channelLabels] {
+    pin {*}$entry 0
+}
+
+# Macro: bias and channel
+load upmix_ip
+foreach entry [ipplan::macroBlocks] {
+    block {*}$entry
+}
+dict for {net shapes} [ipplan::biasStraps] {
+    drawShapes $shapes
+}
+foreach entry [ipplan::macroLabels] {
+    pin {*}$entry 0
+}
+
+# Pins in the schematic's order
+foreach entry [ipplan::pins] {
+    lassign $entry name layer x0 y0 x1 y1
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Write the GDS and the LEF abstract
+writeGds upmix_ip macro
+file mkdir build/lef
+lef write build/lef/upmix_ip.lef
+puts "wrote build/lef/upmix_ip.lef"
 quit -noprompt
