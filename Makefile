@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-# Compile the model and draw every drawn block into build/gds
+# Compile the model, draw every drawn block into build/gds, then assemble the macro and its LEF
 # Magic is fed /dev/null so that an error in a script ends it instead of waiting at its prompt.
 DRAWN := upmix_core upmix_load upmix_follower
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -25,6 +25,12 @@ build:
 	  grep -E '^(core|load|follower) |^wrote' build/$$cell.magic.log; \
 	  test -s build/gds/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
 	done
+	@rm -f build/gds/upmix_ip.gds build/lef/upmix_ip.lef
+	@echo "magic layout/upmix_ip.tcl"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/upmix_ip.tcl < /dev/null > build/upmix_ip.magic.log 2>&1 \
+	  || { tail -20 build/upmix_ip.magic.log; exit 1; }
+	@grep -E '^macro |^wrote' build/upmix_ip.magic.log
+	@test -s build/gds/upmix_ip.gds -a -s build/lef/upmix_ip.lef || { tail -20 build/upmix_ip.magic.log; exit 1; }
 
 test:
 	tclsh tests/all.tcl

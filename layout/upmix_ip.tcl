@@ -86,6 +86,6 @@ foreach entry [ipplan::pins] {
 # Write the GDS and the LEF abstract
 writeGds upmix_ip macro
 file mkdir build/lef
-lef write build/lef/upmix_ip.lef
+lef write build/lef/upmix_ip.lef -toplayer
 puts "wrote build/lef/upmix_ip.lef"
 quit -noprompt
