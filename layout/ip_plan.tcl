@@ -63,17 +63,16 @@ proc ipplan::grow {box margin} {
     return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
 }
 
-# Return the shapes of a via stack between two metals over one box, each {layer x0 y0 x1 y1}
+# Return the shapes of a via stack between two metals up to metal4, each {layer x0 y0 x1 y1}
 # Each metal pad is the cut box grown by margin, which covers every enclosure below metal5.
 proc ipplan::stack {from to x0 y0 x1 y1 {margin 0.1}} {
-    set metals {metal1 metal2 metal3 metal4 metal5}
-    set cuts {via1 via2 via3 via4}
+    set metals {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
     set low [lsearch $metals $from]
     set high [lsearch $metals $to]
     set shapes {}
     for {set level $low} {$level <= $high} {incr level} {
-        set grow [expr {$level == 4 ? max($margin, 0.2) : $margin}]
-        lappend shapes [list [lindex $metals $level] {*}[grow [list $x0 $y0 $x1 $y1] $grow]]
+        lappend shapes [list [lindex $metals $level] {*}[grow [list $x0 $y0 $x1 $y1] $margin]]
         if {$level < $high} {
             lappend shapes [list [lindex $cuts $level] $x0 $y0 $x1 $y1]
         }
@@ -153,8 +152,8 @@ proc ipplan::loStrap {} {
 
 # Return the RF gate straps, each {net shapes}
 # Both leave the input's outer pads and come down the core's left side, because the tank straps
-# close the right side. rfg_n crosses the two log stubs on metal5, with the same overlap on each,
-# and enters below the quad's wells above the RF pair.
+# close the right side. rfg_n crosses the two log stubs on metal5 with the same overlap on each,
+# so the LO's two phases cancel on it, and enters below the quad's wells above the RF pair.
 proc ipplan::rfStraps {} {
     set straps {}
 
@@ -241,8 +240,8 @@ proc ipplan::isolation {} {
 
 # Return the macro-level straps of the bias nets, each {net shapes}
 proc ipplan::biasStraps {} {
-    variable centre
     variable left
+    variable right
     set straps {}
 
     # Tail mirror gate straight across to the bias
@@ -250,7 +249,7 @@ proc ipplan::biasStraps {} {
         [list [list metal4 10.6 25.45 77.2 26.2]] \
         [land xbias 46.4 52.9 47.4 55.0]]
 
-    # Follower mirror gate down through the p follower, over the bias's pad column
+    # Follower mirror gate down through the followers' p half, over the bias's pad column
     lassign [place xfol 1.49 20.27 2.01 20.79] x0 y0 x1 y1
     dict set straps ifol [concat \
         [list [list metal4 $x0 39.5 $x1 $y1] \
@@ -258,7 +257,7 @@ proc ipplan::biasStraps {} {
               [list metal4 77.7 21.3 78.15 40.0]] \
         [land xbias 45.35 49.5 47.2 51.5]]
 
-    # Divider feeds from the input's pads, down the core's left side and across its sinks
+    # Divider feeds and the input network's ground, down the core's left side and across its sinks
     # Each run keeps its pad's order, so no run crosses another.
     foreach net {rfb vss lob} pad {{-4.82 -2.715} {-1.05 1.05} {2.715 4.82}} run {149.6 146.4 143.2} \
         column {-41.6 -38.4 -35.2} across {14.1 20.2 28.8} {
@@ -280,7 +279,7 @@ proc ipplan::biasStraps {} {
     dict lappend straps rfb {*}[land xbias 45.3 42.0 47.4 44.2]
     dict lappend straps lob {*}[land xbias 46.4 56.665 47.4 58.865]
 
-    # Supply down through the n follower onto the bias's top strap
+    # Supply down through the followers' p half onto the bias's top strap
     dict set straps vdd [list \
         [list via4 108.1 115.0 109.9 118.2] \
         [list metal4 108.0 34.7 110.0 118.3] \
@@ -310,7 +309,6 @@ proc ipplan::biasStraps {} {
     dict set straps lp [list [list metal4 $left 63.85 0.7 64.45]]
 
     # Reference and power-down pads to the right edge
-    variable right
     foreach net {iref pd} pad {{21.5 23.7} {25.9 28.1}} {
         set shapes [land xbias 0.0 [lindex $pad 0] 2.2 [lindex $pad 1]]
         lassign [lindex $shapes 0] - x0 y0 x1 y1

@@ -59,6 +59,7 @@ foreach hole $holes {
     erase isosub
 }
 
+# Label the gate nets for the benches' probes
 foreach entry [ipplan::channelLabels] {
     pin {*}$entry 0
 }
@@ -68,9 +69,13 @@ load upmix_ip
 foreach entry [ipplan::macroBlocks] {
     block {*}$entry
 }
+
+# Bias nets, supply and ground to the bias, and control nets to the pins
 dict for {net shapes} [ipplan::biasStraps] {
     drawShapes $shapes
 }
+
+# Label the bias nets between the blocks
 foreach entry [ipplan::macroLabels] {
     pin {*}$entry 0
 }
@@ -84,6 +89,8 @@ foreach entry [ipplan::pins] {
 }
 
 # Write the GDS and the LEF abstract
+# Each pin is written on its top metal only, because Magic otherwise follows the grounds through the
+# substrate into every tap ring's local interconnect, which lies off the pins' own metal.
 writeGds upmix_ip macro
 file mkdir build/lef
 lef write build/lef/upmix_ip.lef -toplayer
