@@ -12,7 +12,9 @@ namespace eval ipplan {
     variable biasY -28.175
     variable left -46.0
     variable right 130.5
-    variable bottom -32.21
+
+    # Magic's abstract takes the core's p-well, 5 nm below its ring, as the macro's lower edge
+    variable bottom -32.215
 
     # Magic orientations as {a b c d}, with x' = a x + b y and y' = c x + d y
     variable matrices {0 {1 0 0 1} h {-1 0 0 1} 270 {0 -1 1 0}}
@@ -212,8 +214,9 @@ proc ipplan::powerStraps {} {
     lappend shapes [list via3 {*}[place xfol -9.3 -23.8 9.3 -21.2]]
 
     # Core's ground bus up to metal4 and down to the edge
+    variable bottom
     lappend shapes [list via3 -13.3 -29.3 13.3 -25.8]
-    lappend shapes [list metal4 -13.4 -32.21 13.4 -25.7]
+    lappend shapes [list metal4 -13.4 $bottom 13.4 -25.7]
     return $shapes
 }
 
@@ -242,6 +245,7 @@ proc ipplan::isolation {} {
 proc ipplan::biasStraps {} {
     variable left
     variable right
+    variable bottom
     set straps {}
 
     # Tail mirror gate straight across to the bias
@@ -293,7 +297,7 @@ proc ipplan::biasStraps {} {
         [list metal5 124.2 -28.0 127.4 95.72] \
         [list metal5 118.7 -28.0 127.4 -25.0] \
         [list via4 119.0 -27.8 123.3 -25.2] \
-        [list metal4 118.9 -32.21 123.4 -25.1] \
+        [list metal4 118.9 $bottom 123.4 -25.1] \
         [list via3 119.0 -28.075 123.3 -25.2]]
 
     # hl from the followers' bar down and over to the core's bar, and from the core to the left edge
