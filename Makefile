@@ -22,7 +22,7 @@ build:
 	  echo "magic layout/$$cell.tcl"; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/$$cell.magic.log 2>&1 \
 	    || { tail -20 build/$$cell.magic.log; exit 1; }; \
-	  grep -E '^(core|load|follower|bias) |^wrote' build/$$cell.magic.log; \
+	  grep -E '^(core|load|follower|bias|input) |^wrote' build/$$cell.magic.log; \
 	  test -s build/gds/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
 	done
 	@rm -f build/gds/upmix_ip.gds build/lef/upmix_ip.lef

@@ -1,5 +1,5 @@
 * Gerbera-Upmix operating-point headroom
-.include harness.sp
+.include macro.sp
 
 * LO static puts every switch at its crossover point
 .param lo_dbm=-300 f_lo=1.95e9 hl_level=1
@@ -21,21 +21,21 @@ vloadn load_n 0 0
 op
 
 * Drain-source voltages
-let sink_vds_v = v(xdut.xip.xchan.xcore.sp) - v(vss_core)
-let finger_vds_v = v(xdut.xip.xchan.xcore.fp) - v(vss_core)
-let rf_vds_v = v(xdut.xip.xchan.xcore.dp) - v(xdut.xip.xchan.xcore.sp)
-let switch_vds_v = v(xdut.out_p) - v(xdut.xip.xchan.xcore.dp)
+let sink_vds_v = v(xip.xchan.xcore.sp) - v(vss_core)
+let finger_vds_v = v(xip.xchan.xcore.fp) - v(vss_core)
+let rf_vds_v = v(xip.xchan.xcore.dp) - v(xip.xchan.xcore.sp)
+let switch_vds_v = v(out_p) - v(xip.xchan.xcore.dp)
 let follower_sink_vds_v = v(if_p)
-let reference_vsd_v = v(xdut.xip.xbias.phead) - v(xdut.xip.itail)
-let reference_out_vds_v = v(xdut.xip.xbias.pgate)
-let head_drop_v = v(vdd) - v(xdut.xip.xbias.phead)
+let reference_vsd_v = v(xip.xbias.phead) - v(xip.itail)
+let reference_out_vds_v = v(xip.xbias.pgate)
+let head_drop_v = v(vdd) - v(xip.xbias.phead)
 
 * Node voltages against the headroom table
-let sink_drain_v = v(xdut.xip.xchan.xcore.sp)
-let rf_gate_v = v(xdut.xip.xchan.rfg_p)
-let rf_drain_v = v(xdut.xip.xchan.xcore.dp)
-let lo_gate_v = v(xdut.xip.xchan.log_p)
-let tank_v = v(xdut.out_p)
+let sink_drain_v = v(xip.xchan.xcore.sp)
+let rf_gate_v = v(xip.xchan.rfg_p)
+let rf_drain_v = v(xip.xchan.xcore.dp)
+let lo_gate_v = v(xip.xchan.log_p)
+let tank_v = v(out_p)
 print sink_vds_v finger_vds_v rf_vds_v switch_vds_v follower_sink_vds_v reference_vsd_v reference_out_vds_v head_drop_v
 print sink_drain_v rf_gate_v rf_drain_v lo_gate_v tank_v
 .endc

@@ -1,4 +1,4 @@
-# doc/plot_layout.tcl, drawn blocks
+# doc/plot_layout.tcl, drawn macro
 # Draws doc/layout.png from the GDS files that make build writes, side by side.
 
 source [file join [file dirname [file normalize [info script]]] plot.tcl]
@@ -17,6 +17,7 @@ set layers {
     70 20 met3   "#20b0b0"
     89 44 capm   "#b06030"
     71 20 met4   "#808080"
+    72 20 met5   "#c060a0"
 }
 
 namespace eval gds {}
@@ -232,7 +233,7 @@ proc gds::top {cells} {
 }
 
 if {[catch {
-    set options [plot::options $argv {gds {build/gds/upmix_core.gds build/gds/upmix_follower.gds build/gds/upmix_load.gds} out doc/layout.png}]
+    set options [plot::options $argv {gds {build/gds/upmix_ip.gds} out doc/layout.png}]
     set wanted {}
     foreach {layer datatype name colour} $layers {
         lappend wanted $layer/$datatype
@@ -293,7 +294,7 @@ if {[catch {
                 [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] $x0 $x1 $y0 $y1]
         }
         append body [plot::block $name $rows]
-        set fill [expr {$name in {li1 met1 met2 met3 met4} ? "transparent solid 0.3" : "solid 1.0"}]
+        set fill [expr {$name in {li1 met1 met2 met3 met4 met5} ? "transparent solid 0.3" : "solid 1.0"}]
         lappend curves [format {$%s with boxxyerror fs %s border lw 0.5 lc rgb "%s" title "%s"} \
             $name $fill $colour $name]
     }
@@ -313,7 +314,7 @@ set ytics 20
 set key outside right top Left reverse samplen 1.5
 }
     append body "plot [join $curves ", \\\n     "]\n"
-    plot::gnuplot [dict get $options out] $body 760 600
+    plot::gnuplot [dict get $options out] $body 700 900
 } message]} {
     plot::fail $message
 }

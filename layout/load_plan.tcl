@@ -3,7 +3,7 @@
 namespace eval loadplan {
     # The p half lies left of the centre line at x = 0
     # The tank capacitor's side is set by the tank centre, and its right edge stays 2.93 um from the line.
-    variable capSize 18.45
+    variable capSize 18.65
     variable capX [expr {-2.93 - $capSize / 2.0}]
     variable resistorX -6.0
     variable resistorY -12.5

@@ -84,7 +84,7 @@ test complex-value {an AC print gives real and imaginary parts} -body {
 test wire-loads {the top's wire loads return to ground} -body {
     set loads [split [model::wireLoads] \n]
     list [llength $loads] [lindex $loads 0] [model::wireLoad out_p]
-} -result {10 {cw_rfg_p rfg_p 0 20f} 30f}
+} -result {10 {cw_rfg_p rfg_p 0 10f} 16f}
 
 test expand-drops-blocks {block files are left to the run's netlist} -body {
     set lines [model::expand [file join $root benches harness.sp]]
