@@ -20,7 +20,7 @@ xmout pgate iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=
 * 32 mV at ss_cold, the same drop for the diode and its outputs, so the ratio holds, and the nfet
 * output keeps 0.29 V of drain voltage at ss_cold against a saturation voltage near 0.15 V.
 * Minimum length for the least gate load on pd.
-xmhead phead pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmhead phead pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * pfet diode and the current outputs to the core and the followers
 * 50 uA in 60 um at L 2 um puts VSG near 1.25 V at tt, from the common source under the head switch.
