@@ -11,31 +11,35 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit in `spice/`. `spice/upmix_channel.spice` joins the core, load and followers with the estimated wire loads of the nets between them, and `spice/upmix.spice` joins the bias block, the channel and the coils. The core, the load and the followers are drawn in Magic, and every bench simulates their extractions.
+Every block is one hand-written SPICE subcircuit in `spice/`, and every block is drawn in Magic. `spice/upmix_channel.spice` joins the input network, the core, the load and the followers, `spice/upmix_ip.spice` is the hard macro (the bias block and one channel), and `spice/upmix.spice` adds the two coils, which stay lumped outside the macro, and the follower wells' junction excess. Every bench that instantiates the mixer simulates the flat extraction of the whole macro, wiring between the blocks included.
 
 | Block | Contents |
 |---|---|
-| upmix_bias | Reference diode for iref, and the channel's branch: one nfet output, a pfet head switch gated by pd, a pfet diode whose two outputs send 0.1 mA each to the core (itail) and the followers (ifol), and two nfet switches gated by pd that pull itail and ifol to vss. Also the RF gate divider with an RF-half replica, the LO gate divider with a switch replica, res_high_po feed resistors and MIM coupling capacitors |
+| upmix_bias | Reference diode for iref, and the channel's branch: one nfet output, a pfet head switch gated by pd, a pfet diode whose two outputs send 0.1 mA each to the core (itail) and the followers (ifol), and two nfet switches gated by pd that pull itail and ifol to vss. Also the RF gate divider with an RF-half replica and the LO gate divider with a switch replica, whose nodes rfb and lob feed the input network. Drawn by `layout/upmix_bias.tcl` |
+| upmix_input | MIM coupling capacitors (4 pF RF, 2 pF LO, each three parallel units, top plates on the pins) and res_high_po feed resistors from rfb and lob to the core's gates. Drawn by `layout/upmix_input.tcl` |
 | upmix_core | RF pair (four halves for a common centroid), split tail sinks with high-linearity fingers switched in their drains, the tail's reference finger and its drain-voltage replica at the centre of the sink row, three res_high_po degeneration segments with the lp shunt across the middle one, LO quad in isolated p-wells with bodies on the common sources. Drawn by `layout/upmix_core.tcl` |
 | upmix_load | res_high_po de-Q shunt and MIM tank capacitor a side. Drawn by `layout/upmix_load.tcl` |
 | upmix_follower | NMOS source followers in isolated p-wells with bodies on their sources, mirrored sinks with high-linearity fingers and the followers' reference finger. Drawn by `layout/upmix_follower.tcl` |
-| upmix_coil | Lumped 7 nH coil of Q 8 a side to vdd, outside the drawn blocks |
+| upmix_coil | Lumped 7 nH coil of Q 8 a side to vdd, outside the macro |
 
 Each mirror is closed in its own sink row: the bias block sends a reference current, and a 10 um reference finger at the row's length and density, on the sinks' own source bars, turns it back into a gate voltage. The top carries the part of the followers' p-well junctions that Magic's linear well capacitance leaves out, as a diode model of the project's own (`pw2dn`), which keeps the kit's junction card but drops its series resistance, because the kit's card stalls ngspice's transient. The design notes give the details.
 
 ## Pins
 
-| Pin | Use |
-|---|---|
-| rf_p, rf_n | RF input, AC-coupled, from a 100 ohm differential source |
-| lo_p, lo_n | LO input, AC-coupled, 0 dBm from a 100 ohm differential source |
-| if_p, if_n | IF output, DC-coupled follower outputs into the next filter's input (2 kohm floating, 0.25 pF a side) |
-| iref | 100 uA reference sunk by the IP, turned into 0.1 mA references for the core and the followers |
-| hl, lp | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
-| pd | Power-down pin, CMOS level, high turns the channel's bias branch off: the core and followers carry no current, the gate dividers stay on |
-| vdd | Supply of bias, load and followers, and of the deep n-wells under the quad and the followers |
-| vss | Ground of bias, load and followers |
-| vss_core | Return of the tail sinks and their reference finger, and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
+The macro, upmix_ip, has the pins below. Edges and places are those of the LEF abstract `build/lef/upmix_ip.lef`, in um from the macro's origin, which sits at the core's centre line, 46.0 um from the left edge and 32.215 um above the bottom edge. `spice/upmix.spice` adds the two coils at out_p and out_n, so its level has the same pins less those two.
+
+| Pin | Edge | Metal | Place | Use |
+|---|---|---|---|---|
+| rf_p, rf_n | top | metal4 | x -30.37 to -26.37, 26.37 to 30.37 | RF input, AC-coupled, from a 100 ohm differential source |
+| lo_p, lo_n | top | metal4 | x -11.23 to -7.23, 7.23 to 11.23 | LO input, AC-coupled, 0 dBm from a 100 ohm differential source |
+| out_p, out_n | right | metal5 | y 98.11 to 100.11, 133.11 to 135.11 | Tank nodes, each to its 7 nH coil (Q 8) from vdd, outside the macro |
+| if_p, if_n | right | metal3 | y 105.16 to 106.16, 127.07 to 128.07 | IF output, DC-coupled follower outputs into the next filter's input (2 kohm floating, 0.25 pF a side) |
+| iref | right | metal4 | y -6.68 to -4.48 | 100 uA reference sunk by the IP, turned into 0.1 mA references for the core and the followers |
+| pd | right | metal4 | y -2.28 to -0.08 | Power-down pin, CMOS level, high turns the channel's bias branch off: the core and followers carry no current, the gate dividers stay on |
+| hl, lp | left | metal4 | y 27.0 to 27.6, 63.85 to 64.45 | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
+| vdd | right | metal5 | y 114.61 to 118.61 | Supply of bias, load and followers, and of the deep n-wells under the quad, the followers and the LO replica |
+| vss | bottom | metal4 | x 118.9 to 123.4 | Ground of bias, input network, load and followers |
+| vss_core | bottom | metal4 | x -13.4 to 13.4 | Return of the tail sinks and their reference finger, and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
 
 vss and vss_core are joined through the substrate, so both must go to ground together.
 
@@ -43,19 +47,22 @@ The IP has no control logic, so it has no logic bench, reset test or OpenROAD fl
 
 ## Layout
 
-Three blocks are drawn in Magic from the kit's device generators, each by its own short script, and `make build` writes their GDS into `build/gds`. The bias block and the coils are not drawn.
+Every block is drawn in Magic from the kit's device generators, each by its own short script, and `layout/upmix_ip.tcl` places them from their GDS, draws the straps between them and puts the pins on the macro's edge. `make build` writes every GDS into `build/gds` and the macro's LEF abstract into `build/lef`. The macro is 176.5 by 295.6 um (52,176 um^2).
 
-| Block | Script | Size | Area | Fingers |
+| Block | Script | Size | Area | Devices |
 |---|---|---|---|---|
-| upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active, 8 dummies |
-| upmix_follower | `layout/upmix_follower.tcl` | 29.9 by 67.0 um | 2,002 um^2 | 45 |
-| upmix_load | `layout/upmix_load.tcl` | 44.6 by 24.8 um | 1,108 um^2 | two MIM capacitors, two resistors |
+| upmix_ip | `layout/upmix_ip.tcl` | 176.5 by 295.6 um | 52,176 um^2 | the blocks below and their straps |
+| upmix_core | `layout/upmix_core.tcl` | 56.3 by 165.8 um | 9,332 um^2 | 102 active fingers, 8 dummies |
+| upmix_input | `layout/upmix_input.tcl` | 84.5 by 107.4 um | 9,077 um^2 | 12 MIM units, 4 resistors |
+| upmix_bias | `layout/upmix_bias.tcl` | 47.5 by 66.0 um | 3,135 um^2 | 17 fingers, 4 resistors |
+| upmix_follower | `layout/upmix_follower.tcl` | 29.9 by 67.0 um | 2,002 um^2 | 45 fingers |
+| upmix_load | `layout/upmix_load.tcl` | 45.0 by 24.9 um | 1,122 um^2 | two MIM capacitors, two resistors |
 
-From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two halves, each with a dummy finger at both ends, with the reference finger between them and the finger switches at the sides. The left half ends on p-side fingers and the right half on n-side fingers, so the dummies load both sides alike. Metal2 source bars cross every sink finger, and metal3 spines take them to the vss bus below the row, which holds the vss label. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist.
+The macro keeps the schematic's hierarchy: a cell upmix_channel holds the input network, the core, the load and the followers, and upmix_ip holds the bias and the channel. The core sits at the centre, the input network above it on its centre line with the RF and LO pins on the top edge, the load and the followers on the tank pair's mirror line to the core's right, and the bias below the followers. The tank straps, the IF legs, the LO gate straps and the pins are mirror images. No gate strap overlaps a tank or IF strap, and no strap runs over a capacitor. vdd and the grounds run as wide straps on metal 4 and metal 5. The core's ground, vss_core, has its own tap ring, so the substrate-isolation marker covers the core to keep it apart from vss in extraction.
 
-The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their reference finger between the halves and the finger switches at the sides. The IF pins (if_p, if_n) leave the block on its bottom edge as mirror images on metal3, so the macro can take the IF off that edge without a route. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. `doc/layout.png` is drawn from the three GDS files by `doc/plot_layout.tcl`, which `make plots` runs.
+From the top down the core holds the LO quad in two deep n-wells (each pair interdigitated A B B A A B B A by drain strip, a dummy at both ends), the RF pair as a two-by-two common centroid, the degeneration row with the three-finger lp shunt at its centre, the two drain-voltage replicas of the tail reference, and the tail sinks as one common-centroid row of two halves, each with a dummy finger at both ends, with the reference finger between them and the finger switches at the sides. The quad and the RF pair use 12.5 um fingers, because the kit contacts each short-channel gate at one end only and longer fingers put kilohms of poly before the LO switches. The sinks, finger switches and lp shunt use 27 to 50 um fingers, because every finger is a device in the extracted netlist. The followers sit in their own isolated p-wells above one sink row of two mirror-image halves of 40 um fingers, with their IF legs on the block's outer edge. The load is a mirror-image pair of tank capacitor and de-Q shunt about a vdd spine. The input network is a mirror-image pair of an RF and an LO capacitor column above a row of feed resistors. In the bias the pfet diode and its two outputs form one row of ten fingers on one source, and each divider's replica sits beside its resistors. `doc/layout.png` is drawn from the macro's GDS by `doc/plot_layout.tcl`, which `make plots` runs.
 
-![Drawn blocks](doc/layout.png)
+![Drawn macro](doc/layout.png)
 
 ## Results
 
@@ -91,19 +98,22 @@ bash .ci/run
 make main
 ```
 
-`make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi` and draws the core, the load and the followers into `build/gds/`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
+`make build` compiles the Verilog-A model with OpenVAF into `build/model/upmix.osdi`, draws every block into `build/gds/`, assembles the macro from them and writes its LEF abstract into `build/lef/`. `make test` runs the tcltest suites alone, and `make check` runs them and `signoff run` on every configuration in `signoff/`, as `.ci/run` does. `make sweeps` sweeps the model at tt, ss_hot and ff_hot with one transistor point a curve and writes `doc/sweeps.md` (about 12 minutes on 8 cores). `make plots` redraws the PNG plots in `doc/` from the tables in `doc/data/` with gnuplot, and `make spectrum` remakes the two-tone table from a fresh iip3 run. `make lock` refreshes the locked limits from the shared lock folder. While designing, `signoff sim signoff/upmix.toml BENCH --corner tt` runs one bench at one corner.
 
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Every configuration in `signoff/` ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds the project's open items: the leak row cannot yet be judged on a faithful resistance extraction, because of the way signoff writes that netlist (see the design notes), and the bias block, the input network and the whole macro, whose locked limits are already in `signoff/`, are not drawn yet.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Every configuration in `signoff/` ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds the project's open items: the leak row cannot yet be judged on a faithful resistance extraction, because of the way signoff writes that netlist (see the design notes), and nothing else.
 
 ## Configurations
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the core, load and followers extracted, at every corner, the Verilog-A model's agreement, the project's power-down rows pd_settle (every corner) and power_pd (tt), and the follower, RF coupling and power-down branch faults |
+| signoff/upmix.toml | models | Every row of the specification on the whole mixer, with the macro's flat extraction, at every corner, the Verilog-A model's agreement, the project's power-down rows pd_settle (every corner) and power_pd (tt), and the follower, RF coupling and power-down branch faults |
+| signoff/upmix_ip.toml | analog | DRC in both of the kit's decks, LVS, extraction, the LEF abstract and the main function of the whole drawn macro at every corner |
+| signoff/upmix_bias.toml | analog | DRC in both decks, LVS, extraction and the main function of the drawn bias at every corner |
+| signoff/upmix_input.toml | analog | The same for the drawn input network |
 | signoff/upmix_core.toml | analog | DRC in both of the kit's decks, LVS, extraction and the main function of the drawn core at every corner, and the miswired-quarter fault |
 | signoff/upmix_follower.toml | analog | The same for the drawn followers |
 | signoff/upmix_load.toml | analog | The same for the drawn load |
-| signoff/upmix_core_rc.toml | models | The project's row tail_rc: each mode's tail against its delivered reference current times the drawn ratio, on the core extracted with wire resistance, at every corner |
+| signoff/upmix_core_rc.toml | models | The project's row tail_rc: each mode's tail against its delivered reference current times the drawn ratio, on the core extracted with wire resistance, at every corner. The macro's resistance extraction joins vss and vss_core through the substrate, so the row stays on the core (design notes) |
 | signoff/design/upmix_crossings.toml | (not run by CI) | The crossings of the specified ranges |
 | signoff/design/upmix_pwell.toml | (not run by CI) | The extracted core with the full p-well junction added on the RF drains |
 | signoff/design/upmix_rc.toml | (not run by CI) | LO leakage with a resistance and capacitance extraction of the core |
@@ -116,19 +126,19 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | convert | RF 50 MHz at -20 dBm, LO 1.95 GHz, each mode, one 20 ns period after 40 ns | gain_hl_db, gain_lp_db, gain_db, power_hl_mw, power_lp_mw |
 | iip3 | Tones at 50 and 75 MHz, -20 dBm (high-linearity) and -25 dBm (low-power), one 40 ns period after 200 ns, and a one-tone run for the numerical floor | iip3_hl_dbm, iip3_lp_dbm (worse side), floor_hl_db, floor_lp_db |
 | leak | RF 50 MHz at -10 dBm, high-linearity mode, 20 mismatch samples | lo_leak_db |
-| mode | LO static, 1 ns edges: a wake (pd falling) into high-linearity mode, the mode pins stepped both ways, pd rising, the mode pins changed one at a time inside power-down, and a wake into low-power mode; the tail read as the vss_core current less the core's delivered reference | settle_ns (worst edge into a working state), pd_settle_ns (edge into power-down) |
+| mode | LO static, 1 ns edges: a wake (pd falling) into high-linearity mode, the mode pins stepped both ways, pd rising, the mode pins changed one at a time inside power-down, and a wake into low-power mode; the tail read on the macro's vss_core pin, each 1% band taken on its final current less 0.11 mA, the most the core's reference finger is delivered | settle_ns (worst edge into a working state), pd_settle_ns (edge into power-down) |
 | powerdown | pd high from the operating point, LO at 0 dBm for 40 ns, RF idle, mode pins set as for each mode | power_pd_hl_mw, power_pd_lp_mw, power_pd_mw, IF pin and tank levels |
 | stability | LO static, far ends of the load capacitors stepped in opposite directions, then together, both modes | decay_db |
 | flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz, 40 ns of settling | flatness_db |
 | tail | LO static, each mode, the tail against the core's delivered reference current times the drawn ratio | tail_ratio_hl, tail_ratio_lp, tail_error_pct |
-| noise | Blocks wired as in the top with the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
-| headroom | Operating point with the LO static (run by hand, no row uses it) | drain-source voltages, node voltages, the bias branch's output voltages and its head switch's drop |
+| noise | Blocks wired as in the macro, with its wiring as ground loads and the quad frozen, .noise at 1.9 GHz and an AC scan of the tank, then a transient with the quad switching | tank_peak_ghz, conversion_db, nf_dsb_db |
+| headroom | Operating point with the LO static, the macro at the deck's top level so that probes reach its flat extraction (run by hand, no row uses it) | drain-source voltages, node voltages, the bias branch's output voltages and its head switch's drop |
 | model | Command bench `model/bench.tcl`: block runs per mode, 20 mismatch operating points, then the model and the whole mixer at the convert point | gain_error_db, and the model's parameters |
 | states | Convert and two-tone runs with both mode pins high and both low (outside CI) | gain, IIP3 and power of the two states |
 | response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
 | wake | RF 50 MHz at -20 dBm and LO running from a power-down operating point, pd falling at 10 ns, 240 ns after it, each mode (outside CI) | wake_hl_ns, wake_lp_ns: time from the edge to the end of the first 20 ns window after which every window's gain lies within 0.1 dB of the last |
 
-Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins and pd through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it. `benches/probed.sp` wires the bias block, the channel, the coils and the well junctions as the top does, with a zero-volt source in the core's reference line, so the mode and tail benches can read the delivered reference current, and the noise deck wires them itself with the LO offsets. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak). The model's two-tone runs drive the core's gates directly and settle for 150 ns. Each LO bench takes the longest time step at which its figures stay within their tolerance of a 2.5 ps run at tt and ss_hot, with reltol 1e-4: 10 ps for convert, flatness, noise and the gain runs of the datasheet decks, 6.25 ps for leak, and 5 ps for iip3 and every two-tone run. The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
+Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins and pd through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and `benches/macro.sp` places the macro, the coils and the well junctions at the deck's top level, so that a probe inside the macro reaches its flat extraction. `benches/probed.sp` wires the bias block and the channel as the macro does, with a zero-volt source in the core's reference line, so the tail bench can read the delivered reference current, and the noise deck wires the leaves itself with the LO offsets. The noise deck and the model's block runs take the macro's wiring from `spice/upmix_wires.spice` as ground loads, each the macro's extracted capacitance on that net less the leaves' own. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak). The model's two-tone runs drive the core's gates directly and settle for 150 ns. Each LO bench takes the longest time step at which its figures stay within their tolerance of a 2.5 ps run at tt and ss_hot, with reltol 1e-4: 10 ps for convert, flatness, noise and the gain runs of the datasheet decks, 6.25 ps for leak, and 5 ps for iip3 and every two-tone run. The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 
 ## CI
 

@@ -723,3 +723,85 @@ The Verilog-A model has a pd pin. pd above half the supply turns the output off,
 Under the same load the power-down pin costs 0.6% of CPU. The longer mode bench, the powerdown bench and the third fault are small against the LO transients. The wall time grew with the third fault, whose model corners run two at a time, and 830c227 ran alone for its last three minutes.
 
 After one comment of the bias netlist changed (11c8c4f), `bash .ci/run` ran once more in a fresh clone beside a read-only copy of the shared folder with an empty HOME and passed in 20 min 3 s, with `make check` at 1,200 s of wall time and 101.6 core-minutes (6,056 s user plus 42 s system), rows 713 s and faults 370 s. Every configuration ended SIGNOFF PASS and the four faults were caught with the same figures. Its reference run right after took 29.7 s of CPU.
+
+## Whole macro drawn
+
+The coupling network left the bias block for a leaf of its own, upmix_input, which sits between the pins and the core's gates and is fed from the two divider nodes rfb and lob. upmix_bias keeps the iref diode, the channel's branch and the two dividers with their replicas. upmix_channel joins input, core, load and followers, upmix_ip is the macro (the bias and one channel), and upmix holds the macro with its two coils and the follower wells' junction excess, with the pins it had. Every block is drawn, each by its own short Magic script, and layout/upmix_ip.tcl places them from their GDS and draws the straps between them. The macro carries no estimated wire loads, because its wiring is drawn and extracted.
+
+### Input network
+
+layout/upmix_input.tcl draws the network in 84.5 by 107.4 um (9,066 um^2 as signoff reports it). The kit's MIM generator stops at 30 um a side, so each 4 pF RF capacitor is three parallel 22.5 by 30 um units (2,025 um^2, as the 45 um square of the schematic was) and each 2 pF LO capacitor three 11.02 by 30 um units, so that the LO column stands as tall as the RF one. Each half has its RF column outside and its LO column inside, with the top plates on the pins along the block's top edge and the four feed resistors in one row below, their guard rings tapping vss. The n half is the mirror image of the p half. Only the pads of the shared feeds rfb and lob differ, one either side of the centre line.
+
+Magic extracts 41.3 fF from each RF gate net to vss and 22.5 fF from each LO gate net, and between the plates it adds 180.6 fF to each RF capacitor and 93.2 fF to each LO capacitor (metal 4 over metal 3 under the capacitor layer, about 4.5%, the artefact of the section on the drawn load). A log net couples 2.8 fF to the rfg net of its own half and 3.4 fF to the other log net. Its own configuration, with only the input network drawn, gave function_input between -0.33 dB (ff_hot) and 2.36 dB (ss_cold) (`signoff run signoff/upmix_input.toml`).
+
+### Bias
+
+layout/upmix_bias.tcl draws the bias in 47.5 by 66.0 um (3,135 um^2). The reference diode and the nfet output sit side by side at one orientation. The pfet diode and its two outputs are one row of ten 30 um fingers at L 2 um on one source (drains in the order T F D F T, so the three share a centre), with the head switch beside the row as one 32 um finger. The RF replica lies between the two resistors of its divider in one column, and the LO replica sits in its own isolated p-well, its body on its source, beside the upper LO resistor. Every port is a metal3 pad on the block's edge with nothing of the block above it, and the internal nets phead and pgate carry labels so that the headroom bench can probe them. Its own configuration gave function_bias between -0.27 dB (ff_hot) and 2.41 dB (ss_cold). The extracted bias took 10.9 s of CPU for the convert bench at tt, against 9.5 s for its schematic.
+
+### Macro
+
+layout/upmix_ip.tcl builds the schematic's hierarchy: a cell upmix_channel holds xinput, xcore, xload and xfol, and the top cell upmix_ip holds xbias and xchan. The core sits at the centre with the input network above it on its centre line, the load and the followers turned onto the tank pair's mirror line to the core's right, and the bias below the followers. The macro is 176.5 by 295.6 um (52,176 um^2). Its pins sit on the edges (README, Layout), vdd and the grounds run as wide straps on metal 4 and metal 5, and Magic writes the LEF abstract build/lef/upmix_ip.lef with each pin on its top metal. No leaf needed an access pad.
+
+The tank straps, the IF legs, the pins and the LO gate straps are mirror images. The RF gate straps are not: every path from the input's right-hand rfg_n pad to the core's rfg_n spine from that side would cross the tank straps, so both come down the core's left side and rfg_n crosses log_p and log_n once each on metal 5 with equal overlap, so that the two LO phases cancel on it. No gate strap overlaps a tank or IF strap, no strap runs over a capacitor of the load or of the input (tests/ip_layout.test checks the first), and the LO-to-tank coupling of the macro is within 0.08 fF of the core's alone.
+
+The core's ground is vss_core, and its tap ring and the other blocks' rings tap one substrate, which Magic's extraction would join into one net. The substrate-isolation marker (81/53) covers the core, with holes at its deep n-wells, so LVS keeps vss and vss_core apart. The flat extraction of the macro holds 202 devices (161 nfet, 11 pfet, 14 MIM units and 16 resistors) and 251 coupling capacitors, with 2,795 fF of wiring in all. signoff/upmix_ip.toml judges it alone (DRC in both decks, LVS, extraction, the LEF and function_ip at every corner), and signoff/upmix.toml lists it with its layout, so every bench that instantiates the mixer simulates the macro's flat extraction, wiring included. The extracted convert bench at tt took 33.2 s of CPU with the macro flat, against 29.7 s for the reference run of 11c8c4f with the leaves and their estimated wire loads.
+
+### Benches on the macro
+
+A probe inside the macro is rewritten to its flat name only when the macro's instance sits at the deck's top level, and the harness places it inside upmix. The headroom bench therefore includes benches/macro.sp, which places xip, the coils and the well junctions at the top, and probes v(xip.xchan.xcore.sp) and so on.
+
+The mode bench read the tail as the vss_core current less the reference current delivered to the core (design review, the local-diode finding), through a zero-volt source in the itail line between the bias and the channel. The macro has no such line, so the bench now runs on the macro and reads the vss_core pin, which carries the tail and the core's reference finger. Each 1% band is taken on the pin's final current less 0.11 mA, the most that the finger is delivered at any corner (the tail bench on the core's resistance extraction gave 97.3 to 106.3 uA at the four corners), so no band is wider than 1% of the tail alone. pd_settle divides by the prior state's current less the same 0.11 mA. On the tree that first split the input network out, with the bias and input still schematics, the worst edge at tt read 54.49 ns with bands of 1% of the pin's whole final current and 54.63 ns with the bands above, against 54.8 ns for the old reading in the CI run of b845a48.
+
+The tail bench, the noise bench and the model's block runs wire the leaves themselves, so signoff/upmix.toml also lists every leaf with its layout. spice/upmix_wires.spice holds the wiring between them as ground loads, each the macro's capacitance on that net less the leaves' own, from `signoff extract` of the macro and of each leaf on the tree that first assembled the macro:
+
+| Net | Estimate before | Macro |
+|---|---|---|
+| rfg_p, rfg_n | 20, 20 fF | 10, 18 fF |
+| log_p, log_n | 20, 20 fF | 7, 5 fF |
+| out_p, out_n | 30, 30 fF | 16, 14 fF |
+| itail, ifol | 20, 20 fF | 8, 13 fF |
+| if_p, if_n | 20, 20 fF | 2, 1 fF |
+
+rfb and lob carry about 37 fF each, which a DC bias node does not notice. The tank nets carry half the estimated wiring, so the tank moved up. With the quad balanced and the LO static, an AC scan of the tank (a scratch deck, not committed) peaked at 1.9609 GHz on the macro and 1.9634 GHz on the leaves with the loads above, so the loads stand for the macro's wiring within 2.5 MHz. The noise bench then read the frozen-quad peak at 1.9159 GHz with 18.45 um tank capacitors. The capacitors went to 18.65 um a side, which read 1.9013 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The balanced scan peaks about 60 MHz above the frozen one, because a half-on switch pair loads the tank less than one fully on, so the frozen reading stays the measure of the centre.
+
+### Faults
+
+small_rf_coupling now makes the capacitors ten times too small in both spice/upmix_input.spice and layout/upmix_input.tcl, and pd_branch_left_on ties the head switch's gate to vss in both the bias schematic and its layout script, each drawn so that LVS still matches. The follower fault could not stay as it was. It gave the follower an lp port and moved its hl port to a stub, and the macro's hl strap would have landed on the moved bar, so the patched macro no longer matched its schematic. The fault now makes its slip one level up: the channel gates the follower's high-linearity switches with lp instead of hl, in spice/upmix_channel.spice and in the macro's straps (layout/ip_plan.tcl), and its patched macro matches. On a patched copy the convert bench at tt drew 23.09 mW in low-power mode, which power_lp catches. Each of the three faults rebuilds the GDS (`make build`) before its row runs.
+
+### Resistance extraction of the macro
+
+tail_rc stays on the core's resistance extraction. A configuration listing the macro with parasitics "rc" (tried in a scratch copy, not committed) failed in `signoff extract`: Magic's resistance extraction joins vss and vss_core through the substrate in spite of the isolation marker (37 nets in the layout against 38 in the schematic), so neither the tail currents nor the ground drop between the bias and each sink row could be read on the macro. The tail bench also needs the delivered reference current, which the macro gives no place to read. The core's own resistance extraction holds each mode's tail within 2.74% of its reference times the drawn ratio at every corner, and the local reference finger on each sink row's source bus keeps the bias's ground out of the mirror ratio by construction.
+
+### Crossings and headroom on the macro
+
+The crossings were run on the macro with the re-centred tank (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5 --out build/crossings_ip`, not timed):
+
+| Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
+|---|---|---|---|---|---|---|
+| ss_1v98_cold | 1.50 dB | 1.83 dB | +8.4 dBm | +4.3 dBm | 42.4 mW | 16.1 mW |
+| ff_1v62_hot | 1.36 dB | 0.72 dB | +7.3 dBm | +5.1 dBm | 32.9 mW | 12.6 mW |
+| tt_cold | 2.46 dB | 2.38 dB | +6.9 dBm | +3.5 dBm | 37.4 mW | 14.2 mW |
+| tt_hot | 1.73 dB | 1.60 dB | +7.3 dBm | +3.8 dBm | 37.9 mW | 14.5 mW |
+| ss_low_rc | 2.16 dB | 1.68 dB | +6.0 dBm | +3.3 dBm | 32.6 mW | 12.5 mW |
+| ff_high_rc | 0.03 dB | 0.42 dB | +9.4 dBm | +6.0 dBm | 43.2 mW | 16.4 mW |
+
+Every gain and IIP3 limit holds. The weakest high-linearity IIP3 is +6.04 dBm at ss_low_rc, 0.35 dB above the tree of e5eaa59, and low-power IIP3 rose by 0.5 to 0.9 dB at every crossing. The macro puts 1 to 2 fF of wiring on each IF net where the estimate had 20 fF, which is the likely cause (the design review's IF-net finding), though no run separated it. The weakest gain is 0.03 dB at ff_high_rc, 0.11 dB below e5eaa59. The tank is centred at tt as before, but more of its capacitance is now MIM, which the high-capacitance corner raises, so that crossing's tank sits lower than it did. The power rows apply at typical, 1.8 V and 27 C only.
+
+The headroom bench ran at every corner on the macro (`signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/headroom_ip`):
+
+| Node or voltage | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Sink drain | 0.503 V | 0.368 V | 0.384 V | 0.646 V |
+| High-linearity finger drain | 0.472 V | 0.335 V | 0.343 V | 0.612 V |
+| RF pair drain-source | 0.376 V | 0.306 V | 0.318 V | 0.451 V |
+| LO switch drain-source | 0.859 V | 0.887 V | 0.858 V | 0.818 V |
+| Follower sink drain-source | 0.864 V | 0.649 V | 0.672 V | 1.092 V |
+| RF gate | 1.449 V | 1.344 V | 1.333 V | 1.550 V |
+| RF drain (quad common source) | 0.879 V | 0.674 V | 0.702 V | 1.097 V |
+| LO gate | 1.721 V | 1.557 V | 1.555 V | 1.885 V |
+| Tank | 1.738 V | 1.561 V | 1.560 V | 1.915 V |
+| Core reference output, source-drain from the head switch | 0.961 V | 0.753 V | 0.771 V | 1.173 V |
+| nfet output drain (pfet diode gate) | 0.518 V | 0.291 V | 0.396 V | 0.783 V |
+| Head switch drop | 26.3 mV | 31.9 mV | 32.4 mV | 23.4 mV |
+
+Each node lies within 0.01 V of the same node in the tables of the sections on headroom on the drawn blocks and on the head switch, so the margins there stand. The reference output's source-drain voltage is read from the head switch's common source, as the review mends of the power-down state made it.
