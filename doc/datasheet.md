@@ -9,24 +9,27 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
                     |split sinks|  (hl adds fingers, lp shunts the middle R_deg segment)
 ```
 
-The core (RF pair, split sinks with their high-linearity fingers and reference, degeneration and LO quad), the tuned load (tank capacitors and de-Q shunts) and the IF followers are drawn in Magic. The bias block is delivered as a schematic, and the coil is a lumped model of Q 8 a side that you must place outside the drawn blocks. Each mirror is closed in its own sink row: the bias block sends 0.1 mA to the core and to the followers, and a reference finger on each sink row's own source bars turns it back into the sinks' gate voltage, so a ground drop under a row moves its sinks and its reference alike.
+The IP is delivered as a hard macro, upmix_ip, drawn in Magic with a LEF abstract: the bias block, the input network (coupling capacitors and gate feed resistors), the core (RF pair, split sinks with their high-linearity fingers and reference, degeneration and LO quad), the tuned load (tank capacitors and de-Q shunts) and the IF followers. You must place the two 7 nH tank coils (Q 8) outside the macro, from vdd to out_p and out_n. Each mirror is closed in its own sink row: the bias block sends 0.1 mA to the core and to the followers, and a reference finger on each sink row's own source bars turns it back into the sinks' gate voltage, so a ground drop under a row moves its sinks and its reference alike.
 
 ## Pins
 
-| Pin | Direction | Use |
-|---|---|---|
-| rf_p, rf_n | input | RF input, AC-coupled through 4 pF a side, for a 100 ohm differential source |
-| lo_p, lo_n | input | LO input, AC-coupled through 2 pF a side, 0 dBm from a 100 ohm differential source |
-| if_p, if_n | output | IF output, DC-coupled source followers, for the next filter's input (2 kohm floating, 0.25 pF a side) |
-| iref | input | 100 uA reference current, sunk by a diode-connected nfet that feeds the bias block's pfet mirror |
-| hl | input | Mode pin, CMOS level, high adds the high-linearity tail and follower fingers |
-| lp | input | Mode pin, CMOS level, high shunts the middle degeneration segment |
-| pd | input | Power-down pin, CMOS level, high turns off the bias branch that feeds the core and the followers |
-| vdd | supply | 1.62 to 1.98 V for every block and the deep n-wells |
-| vss | ground | Ground of the bias block, the load and the followers |
-| vss_core | ground | Return of the tail sinks, their reference finger and the core's substrate ring |
+Edges and metals are those of the LEF abstract, whose places the README's pin table gives.
 
-vss and vss_core are joined through the substrate on silicon, so both must go to ground together. They are separate pins only so that a testbench can read the tail current, and no bench drives them apart. The 0.1 mA of the core's reference finger returns through vss_core with the tail, so a testbench reads the tail as the vss_core current less the reference current delivered to the core.
+| Pin | Direction | Edge | Metal | Use |
+|---|---|---|---|---|
+| rf_p, rf_n | input | top | metal4 | RF input, AC-coupled through 4 pF a side, for a 100 ohm differential source |
+| lo_p, lo_n | input | top | metal4 | LO input, AC-coupled through 2 pF a side, 0 dBm from a 100 ohm differential source |
+| out_p, out_n | tank | right | metal5 | Tank nodes, each to its 7 nH coil from vdd, outside the macro |
+| if_p, if_n | output | right | metal3 | IF output, DC-coupled source followers, for the next filter's input (2 kohm floating, 0.25 pF a side) |
+| iref | input | right | metal4 | 100 uA reference current, sunk by a diode-connected nfet that feeds the bias block's pfet mirror |
+| hl | input | left | metal4 | Mode pin, CMOS level, high adds the high-linearity tail and follower fingers |
+| lp | input | left | metal4 | Mode pin, CMOS level, high shunts the middle degeneration segment |
+| pd | input | right | metal4 | Power-down pin, CMOS level, high turns off the bias branch that feeds the core and the followers |
+| vdd | supply | right | metal5 | 1.62 to 1.98 V for every block and the deep n-wells |
+| vss | ground | bottom | metal4 | Ground of the bias block, the input network, the load and the followers |
+| vss_core | ground | bottom | metal4 | Return of the tail sinks, their reference finger and the core's substrate ring |
+
+vss and vss_core are joined through the substrate on silicon, so both must go to ground together. They are separate pins only so that a testbench can read the tail current, and no bench drives them apart. The 0.1 mA of the core's reference finger returns through vss_core with the tail.
 
 ## Modes
 
@@ -160,23 +163,25 @@ Conversion gain against RF input level from the model at tt, ss_hot and ff_hot, 
 
 ## Layout
 
-Three blocks are drawn in Magic from the kit's device generators, and each passes both of the kit's DRC decks and LVS in its own configuration. You must place the two 7 nH coils and the bias block around them, and keep the nets between the blocks near the wire loads that `spice/upmix_channel.spice` estimates (20 to 30 fF a net).
+The macro is 176.5 by 295.6 um (52,176 um^2) and passes both of the kit's DRC decks, LVS and signoff's LEF check, and each block passes them in its own configuration. Magic writes the LEF abstract (`make build` puts it in `build/lef/upmix_ip.lef`) with every pin on the macro's edge. vdd and the grounds run as wide straps on metal 4 and metal 5. Keep your own wiring off the macro except at its pins, and place the two coils close to out_p and out_n, whose straps are mirror images.
 
 | Block | Size | Area | Drawn as |
 |---|---|---|---|
 | upmix_core | 56.3 by 165.8 um | 9,332 um^2 | LO quad in two isolated p-wells, RF pair as a two-by-two common centroid, mirror-symmetric degeneration row with a three-finger lp shunt, one common-centroid sink row of two halves with a dummy finger at both ends of each, split two to a side, and the tail's reference finger between them, its drain-voltage replicas above the row |
+| upmix_input | 84.5 by 107.4 um | 9,077 um^2 | mirror-image pair of an RF and an LO capacitor column (three MIM units each, top plates on the pins) above a row of four feed resistors |
+| upmix_bias | 47.5 by 66.0 um | 3,135 um^2 | reference diode and nfet output side by side, the pfet diode and its two outputs as one row of ten fingers on one source with the head switch beside it, each divider's replica beside its resistors, the LO replica in its own isolated p-well |
 | upmix_follower | 29.9 by 67.0 um | 2,002 um^2 | one isolated p-well a follower, body on its source, one common-centroid sink row of two mirror-image halves with the reference finger between them, finger switches at the sides |
-| upmix_load | 44.6 by 24.8 um | 1,108 um^2 | tank capacitor and de-Q shunt a side, mirror-image pair about a vdd spine |
+| upmix_load | 45.0 by 24.9 um | 1,122 um^2 | tank capacitor and de-Q shunt a side, mirror-image pair about a vdd spine |
 
-The quad and the RF pair use 12.5 um fingers because the kit contacts each short-channel gate at one end only, and longer fingers put kilohms of poly before the LO switches. Each sink row ends its halves on drain strips, because an unshared outer source strip let one side's tail run 20 uA high in a resistance extraction, and metal2 source bars cross every sink finger, so the sinks and their reference finger share one source node.
+The quad and the RF pair use 12.5 um fingers because the kit contacts each short-channel gate at one end only, and longer fingers put kilohms of poly before the LO switches. Each sink row ends its halves on drain strips, because an unshared outer source strip let one side's tail run 20 uA high in a resistance extraction, and metal2 source bars cross every sink finger, so the sinks and their reference finger share one source node. The substrate-isolation marker covers the core, so its ground stays apart from vss in extraction.
 
-![Drawn blocks](layout.png)
+![Drawn macro](layout.png)
 
 ## Not covered
 
-- Every row but tail_rc runs on capacitance-only extractions. A resistance-and-capacitance extraction of the core holds the tail within 2.8% of its reference at every corner, but the netlist that signoff writes from it misplaces coupling capacitance, so the LO leakage cannot be judged on it and stays listed as open. Magic's own resistance netlist of the core leaks the LO about 6 dB more than the capacitance-only one, without mismatch.
-- Magic's extraction of the kit's MIM capacitor adds about 31 fF a side of metal 4 over metal 3 under the top plate, which the plate shields on silicon. The tank was centred on that extraction, so on silicon it will sit near 1.93 GHz.
-- The bias block and the coils are schematics. The coil is a lumped model of Q 8 with no substrate coupling, and the nets between the blocks carry estimated wire loads.
+- Every row but tail_rc runs on the capacitance-only extraction of the whole macro. A resistance-and-capacitance extraction of the core holds the tail within 2.8% of its reference at every corner, but the netlist that signoff writes from it misplaces coupling capacitance, so the LO leakage cannot be judged on it and stays listed as open. The macro's own resistance extraction could not be made, because Magic's resistance extraction joins vss and vss_core through the substrate in spite of the isolation marker, so no wire resistance between the blocks is simulated. Magic's own resistance netlist of the core leaks the LO about 6 dB more than the capacitance-only one, without mismatch.
+- Magic's extraction of the kit's MIM capacitor adds about 31 fF a side of metal 4 over metal 3 under the top plate, which the plate shields on silicon. The tank was centred on the macro's extraction with that artefact, so on silicon it will sit near 1.93 GHz.
+- The coils are lumped models of Q 8 outside the macro, with no substrate coupling and no coupling to the macro's straps. The model's block runs and the noise estimate wire the blocks themselves, with the macro's wiring as ground loads.
 - The follower wells' junction excess over Magic's linear well capacitance is carried as a diode scaled to match at the IF's operating point. The quad's excess was checked once, outside CI (see the design notes).
 - The unnamed mode-pin states were run at tt only, and not through the settling, stability or noise benches.
 - The noise figure is an estimate from a frozen quad, because ngspice has no periodic noise analysis.
