@@ -1,5 +1,7 @@
 # Input network floor plan
 
+source [file join [file dirname [info script]] mirror.tcl]
+
 namespace eval inputplan {
     # The p half lies left of the centre line at x = 0
     # The resistors are fixed, and the capacitor columns are set by the bottom plate's edge, the
@@ -198,22 +200,6 @@ proc inputplan::feedDrops {} {
             [list via1 $x0 [expr {$rowY - 0.655}] $x1 [expr {$rowY + 0.655}]] \
             [list via2 $x0 [expr {$rowY - 0.655}] $x1 [expr {$rowY + 0.655}]] \
             [list metal3 $x0 [bottom] $x1 [expr {$rowY + 0.655}]]]]
-}
-
-# Mirror shapes and devices about the centre line
-proc inputplan::mirrorShapes {shapes} {
-    lmap shape $shapes {
-        lassign $shape layer x0 y0 x1 y1
-        list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
-    }
-}
-
-proc inputplan::mirrorDevices {devices} {
-    set flips {0 h h 0 90 90h 90h 90}
-    lmap device $devices {
-        lassign $device name gencell x y orientation parameters
-        list [string map {p n} $name] $gencell [expr {-$x}] $y [dict get $flips $orientation] $parameters
-    }
 }
 
 # Return the port pads in the schematic's order, each {name layer x0 y0 x1 y1}

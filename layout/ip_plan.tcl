@@ -1,5 +1,7 @@
 # Macro floor plan
 
+source [file join [file dirname [info script]] mirror.tcl]
+
 namespace eval ipplan {
     # Channel and macro coordinates are the core's own
     # The core's out_p and out_n bars are mirror images about y = centre, so the load and the
@@ -88,19 +90,12 @@ proc ipplan::land {instance x0 y0 x1 y1} {
     return [list [list metal4 {*}$pad] [list via3 {*}[grow $pad -0.1]]]
 }
 
-# Mirror shapes about the tank's centre line, or about x = 0
+# Mirror shapes about the tank's centre line
 proc ipplan::mirror {shapes} {
     variable centre
     lmap shape $shapes {
         lassign $shape layer x0 y0 x1 y1
         list $layer $x0 [expr {2 * $centre - $y1}] $x1 [expr {2 * $centre - $y0}]
-    }
-}
-
-proc ipplan::mirrorX {shapes} {
-    lmap shape $shapes {
-        lassign $shape layer x0 y0 x1 y1
-        list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
     }
 }
 

@@ -1,5 +1,7 @@
 # Tuned load floor plan
 
+source [file join [file dirname [info script]] mirror.tcl]
+
 namespace eval loadplan {
     # The p half lies left of the centre line at x = 0
     # The tank capacitor's side is set by the tank centre, and its right edge stays 2.93 um from the line.
@@ -65,22 +67,6 @@ proc loadplan::spine {} {
         [list metal3 -$reach $bottom $reach [expr {$resistorY + 1.305}]] \
         [list metal4 -2.5 [expr {-$capSize / 2.0 - 0.14}] 2.5 [expr {$capSize / 2.0 + 0.14}]] \
         [list metal1 -$guard [expr {$resistorY - 2.9}] $guard [expr {$resistorY - 1.875}]]]
-}
-
-# Mirror shapes and devices about the centre line
-proc loadplan::mirrorShapes {shapes} {
-    lmap shape $shapes {
-        lassign $shape layer x0 y0 x1 y1
-        list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
-    }
-}
-
-proc loadplan::mirrorDevices {devices} {
-    set flips {0 h h 0 90 90h 90h 90}
-    lmap device $devices {
-        lassign $device name gencell x y orientation
-        list [string map {p n} $name] $gencell [expr {-$x}] $y [dict get $flips $orientation]
-    }
 }
 
 # Return the port labels in the schematic's order, each {name layer x y}

@@ -13,7 +13,7 @@ set loUnit {11.02 30.0}
 # Coupling columns and feed resistors, the n half mirrored
 # Each resistor's guard ring is its substrate tap, contacted on the side away from the columns.
 set devices [inputplan::devices $rfUnit $loUnit]
-foreach entry [concat $devices [inputplan::mirrorDevices $devices]] {
+foreach entry [concat $devices [mirror::devices $devices]] {
     lassign $entry name gencell x y orientation parameters
     device $name $gencell $x $y {*}$parameters orient $orientation
 }
@@ -21,7 +21,7 @@ foreach entry [concat $devices [inputplan::mirrorDevices $devices]] {
 # Straps of both halves, the shared bars and the drops of the two feeds
 set straps [inputplan::straps $rfUnit $loUnit]
 set drops [inputplan::feedDrops]
-foreach shape [concat $straps [inputplan::mirrorShapes $straps] [inputplan::spine] \
+foreach shape [concat $straps [mirror::shapes $straps] [inputplan::spine] \
     [dict get $drops rfb] [dict get $drops lob]] {
     rect {*}$shape
 }

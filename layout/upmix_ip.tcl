@@ -40,7 +40,7 @@ drawShapes [concat $leg [ipplan::mirror $leg]]
 
 # Gate straps from the input network to the core
 set lo [ipplan::loStrap]
-drawShapes [concat $lo [ipplan::mirrorX $lo]]
+drawShapes [concat $lo [mirror::shapes $lo]]
 dict for {net shapes} [ipplan::rfStraps] {
     drawShapes $shapes
 }

@@ -9,7 +9,7 @@ load upmix_load
 # Tank capacitors and de-Q shunts, the n half mirrored
 # The shunt's guard ring is its substrate tap, contacted on the side away from the capacitor.
 set devices [loadplan::devices]
-foreach entry [concat $devices [loadplan::mirrorDevices $devices]] {
+foreach entry [concat $devices [mirror::devices $devices]] {
     lassign $entry name gencell x y orientation
     if {[string match *cap_mim* $gencell]} {
         device $name $gencell $x $y w $loadplan::capSize l $loadplan::capSize orient $orientation
@@ -20,7 +20,7 @@ foreach entry [concat $devices [loadplan::mirrorDevices $devices]] {
 
 # Straps of both halves and the shared vdd spine and vss bar
 set straps [loadplan::straps]
-foreach shape [concat $straps [loadplan::mirrorShapes $straps] [loadplan::spine]] {
+foreach shape [concat $straps [mirror::shapes $straps] [loadplan::spine]] {
     rect {*}$shape
 }
 

@@ -33,7 +33,7 @@ puts "mirror halves"
 
 test mirror-1 {n devices sit at the mirrored places of the p devices, with the same parameters} -body {
     set devices [inputplan::devices $rfUnit $loUnit]
-    lmap p $devices n [inputplan::mirrorDevices $devices] {
+    lmap p $devices n [mirror::devices $devices] {
         lassign $p pName pCell pX pY - pParameters
         lassign $n nName nCell nX nY - nParameters
         list $nName [expr {$nCell eq $pCell && $nParameters eq $pParameters}] \
@@ -43,7 +43,7 @@ test mirror-1 {n devices sit at the mirrored places of the p devices, with the s
 
 test mirror-2 {n orientations are the p ones flipped left to right} -body {
     set devices [inputplan::devices $rfUnit $loUnit]
-    lmap p $devices n [inputplan::mirrorDevices $devices] {
+    lmap p $devices n [mirror::devices $devices] {
         lassign [dict get $matrices [lindex $p 4]] a b c d
         expr {[list [expr {-$a}] [expr {-$b}] $c $d] eq [dict get $matrices [lindex $n 4]]}
     }
@@ -56,7 +56,7 @@ test mirror-3 {p straps stay left of the line, the spine is symmetric and the fe
     set rfbMetal [lmap shape [dict get $drops rfb] {if {[lindex $shape 0] eq "metal3"} {set shape} continue}]
     set lobMetal [lmap shape [dict get $drops lob] {if {[lindex $shape 0] eq "metal3"} {set shape} continue}]
     list [lsort -unique [lmap shape $straps {expr {[lindex $shape 3] <= 0}}]] \
-        [expr {[sortShapes $spine] eq [sortShapes [inputplan::mirrorShapes $spine]]}] \
+        [expr {[sortShapes $spine] eq [sortShapes [mirror::shapes $spine]]}] \
         [expr {[lindex $rfbMetal 0 1] == -[lindex $lobMetal 0 3] && [lindex $rfbMetal 0 3] == -[lindex $lobMetal 0 1]}]
 } -result {1 1 1}
 

@@ -52,7 +52,7 @@ test mirror-1 {p tank straps and IF leg stay below the centre line, so their ima
 
 test mirror-2 {the log_p strap stays left of x = 0 and its image lands on the log_n pad} -body {
     set strap [ipplan::loStrap]
-    set image [ipplan::mirrorX $strap]
+    set image [mirror::shapes $strap]
     list [lsort -unique [lmap shape $strap {expr {[lindex $shape 3] < 0}}]] \
         [expr {[lrange [lindex $image 0] 1 end] eq [ipplan::place xinput 12.18 -57.0 14.285 -54.5]}]
 } -result {1 1}
@@ -67,7 +67,7 @@ puts "nets apart"
 test apart-1 {no strap of one net overlaps a strap of another on the same layer} -body {
     set nets [dict create out_p [ipplan::tankStraps] out_n [ipplan::mirror [ipplan::tankStraps]] \
         if_p [ipplan::ifLeg] if_n [ipplan::mirror [ipplan::ifLeg]] \
-        log_p [ipplan::loStrap] log_n [ipplan::mirrorX [ipplan::loStrap]]]
+        log_p [ipplan::loStrap] log_n [mirror::shapes [ipplan::loStrap]]]
     dict for {net shapes} [ipplan::rfStraps] {
         dict set nets $net $shapes
     }
@@ -90,7 +90,7 @@ test apart-1 {no strap of one net overlaps a strap of another on the same layer}
 } -result {}
 
 test apart-2 {gate straps never overlap a tank or IF strap on any metal} -body {
-    set gates [concat [ipplan::loStrap] [ipplan::mirrorX [ipplan::loStrap]] {*}[dict values [ipplan::rfStraps]]]
+    set gates [concat [ipplan::loStrap] [mirror::shapes [ipplan::loStrap]] {*}[dict values [ipplan::rfStraps]]]
     set outputs [concat [ipplan::tankStraps] [ipplan::mirror [ipplan::tankStraps]] \
         [ipplan::ifLeg] [ipplan::mirror [ipplan::ifLeg]]]
     set found {}

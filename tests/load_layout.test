@@ -20,7 +20,7 @@ puts "mirror halves"
 
 test mirror-1 {n devices sit at the mirrored places of the p devices} -body {
     set devices [loadplan::devices]
-    lmap p $devices n [loadplan::mirrorDevices $devices] {
+    lmap p $devices n [mirror::devices $devices] {
         lassign $p pName pCell pX pY
         lassign $n nName nCell nX nY
         list $nName [expr {$nCell eq $pCell}] [expr {$nX == -$pX && $nY == $pY && $pX < 0}]
@@ -29,7 +29,7 @@ test mirror-1 {n devices sit at the mirrored places of the p devices} -body {
 
 test mirror-2 {n orientations are the p ones flipped left to right} -body {
     set devices [loadplan::devices]
-    lmap p $devices n [loadplan::mirrorDevices $devices] {
+    lmap p $devices n [mirror::devices $devices] {
         lassign [dict get $matrices [lindex $p 4]] a b c d
         expr {[list [expr {-$a}] [expr {-$b}] $c $d] eq [dict get $matrices [lindex $n 4]]}
     }
@@ -39,7 +39,7 @@ test mirror-3 {p straps stay left of the centre line and the spine is symmetric}
     set straps [loadplan::straps]
     set spine [loadplan::spine]
     list [lsort -unique [lmap shape $straps {expr {[lindex $shape 3] <= 0}}]] \
-        [expr {[sortShapes $spine] eq [sortShapes [loadplan::mirrorShapes $spine]]}]
+        [expr {[sortShapes $spine] eq [sortShapes [mirror::shapes $spine]]}]
 } -result {1 1}
 
 test mirror-4 {ports in the schematic's order, out_p and out_n mirrored} -body {
