@@ -16,6 +16,10 @@ namespace eval inputplan {
     variable loInnerEdge -2.06
     variable rfOuterEdge -41.28
 
+    # Capacitor units {w l}, three to a column, as in the schematic
+    variable rfUnit {22.5 30.0}
+    variable loUnit {11.02 30.0}
+
     # Edges of the kit's MIM cell about its origin
     # The capacitor layer sits 0.73 um left of the bottom plate's centre, which carries the
     # metal 4 strip of the bottom plate 1.14 um past its right edge.

@@ -1,6 +1,7 @@
 # Macro floor plan
 
 source [file join [file dirname [info script]] mirror.tcl]
+source [file join [file dirname [info script]] input_plan.tcl]
 
 namespace eval ipplan {
     # Channel and macro coordinates are the core's own
@@ -325,8 +326,14 @@ proc ipplan::pins {} {
     variable right
     variable bottom
     set pins {}
-    foreach {name x} {rf_p -30.37 rf_n 26.37 lo_p -11.23 lo_n 7.23} {
-        lassign [place xinput $x 47.4 [expr {$x + 4.0}] 50.4] x0 y0 x1 y1
+
+    # Take the RF and LO pins from the input network's own top pads, wherever its units put them
+    set pads [dict create]
+    foreach port [inputplan::ports $inputplan::rfUnit $inputplan::loUnit] {
+        dict set pads [lindex $port 0] [lrange $port 2 end]
+    }
+    foreach name {rf_p rf_n lo_p lo_n} {
+        lassign [place xinput {*}[dict get $pads $name]] x0 y0 x1 y1
         lappend pins [list $name metal4 $x0 [expr {$y1 - 1.0}] $x1 $y1]
     }
     set edge [expr {$right - 1.0}]

@@ -6,9 +6,9 @@ source [file join [file dirname [info script]] input_plan.tcl]
 drc off
 load upmix_input
 
-# Capacitor units {w l}, three to a column, as in the schematic
-set rfUnit {22.5 30.0}
-set loUnit {11.02 30.0}
+# Take the capacitor units of the plan
+set rfUnit $inputplan::rfUnit
+set loUnit $inputplan::loUnit
 
 # Coupling columns and feed resistors, the n half mirrored
 # Each resistor's guard ring is its substrate tap, contacted on the side away from the columns.

@@ -7,12 +7,9 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout input_plan.tcl]
 
-# Read the capacitor units that the drawing script passes to the plan
-set channel [open [file join $root layout upmix_input.tcl] r]
-set script [read $channel]
-close $channel
-regexp {set rfUnit \{([^\}]*)\}} $script -> rfUnit
-regexp {set loUnit \{([^\}]*)\}} $script -> loUnit
+# Take the plan's capacitor units
+set rfUnit $inputplan::rfUnit
+set loUnit $inputplan::loUnit
 
 # Magic orientations as {a b c d}, with x' = a x + b y and y' = c x + d y
 set matrices {0 {1 0 0 1} h {-1 0 0 1} 90 {0 1 -1 0} 90h {0 -1 -1 0}}
