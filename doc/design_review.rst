@@ -160,7 +160,9 @@ the architecture, its row says so.
        macro would add 47 to 88 core-minutes.
      - serious
      - Each LO bench's settling was measured and the shortest that moves no figure by
-       more than 0.05 dB was kept. The followers' DC devices take 40 um fingers.
+       more than 0.05 dB was kept. The followers' DC devices take 40 um fingers. The
+       macro's flat extraction replaced the leaves in signoff/upmix.toml once a timed
+       clean-clone run of 121c583 held 24 min 25 s and 115.5 core-minutes.
      - CI wall time and core-minutes in the README, each bench's CPU and settling in the
        design notes
    * - One pfet mirror for two channels would let channel B's power-down edge kick

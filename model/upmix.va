@@ -34,8 +34,8 @@ module upmix_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, hl, lp, pd, vdd, vs
     // LO switching
     parameter real v_k = 0.02 from (0:inf);        // V, knee of the commutating function
 
-    // RF coupling of the bias block, at its design values
-    parameter real c_couple = 4.08e-12 from (0:inf);   // F a side, 45 um MIM at tt
+    // RF coupling of the input network, at its design values
+    parameter real c_couple = 4.11e-12 from (0:inf);   // F a side, three 22.5 x 30 um MIM units at tt
     parameter real r_feed = 5.0e3 from (0:inf);        // ohm a side, feed resistor to the gate bias
 
     // Ports

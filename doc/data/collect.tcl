@@ -20,9 +20,9 @@ set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 # Return the figures that one run printed, from its deck log and, where the bench has one, its post log
 proc figures {bench corner {logs {run.log post.log}}} {
     set folder build/datasheet_$bench
-    foreach cell {upmix_core upmix_load upmix_follower} {
+    foreach cell {upmix_ip} {
         if {![file isdirectory $folder/cells/$cell]} {
-            error "$folder: no extraction of $cell, so the run did not use the drawn block"
+            error "$folder: no extraction of $cell, so the run did not use the drawn macro"
         }
     }
     set figures {}
@@ -58,7 +58,7 @@ proc table {path title runs heading rows} {
         puts $channel "#   [dict get $::commands $run]"
     }
     puts $channel "# $title"
-    puts $channel "# Core, load and followers from their Magic extractions (capacitance only), bias and coils as schematics"
+    puts $channel "# Whole macro from its flat Magic extraction (capacitance only), coils as schematics"
     puts $channel "# $heading"
     foreach row $rows {
         puts $channel $row

@@ -74,7 +74,7 @@ proc spectrum::main {} {
     variable folder
     variable output
 
-    # check that the run simulated the drawn blocks
+    # check that the run simulated the drawn macro
     set cells [file join $folder cells.spice]
     if {![file isfile $cells]} {
         error "$cells: missing file, run $command first"
@@ -82,14 +82,14 @@ proc spectrum::main {} {
     set channel [open $cells r]
     set netlist [read $channel]
     close $channel
-    foreach cell {upmix_core upmix_load upmix_follower} {
+    foreach cell {upmix_ip} {
         if {![regexp -line "^\\* $cell, extracted by Magic\$" $netlist]} {
             error "$cells: $cell is not the extraction"
         }
     }
 
     # check that the schematic blocks are those of the tree
-    foreach cell {upmix_bias upmix_coil} {
+    foreach cell {upmix_coil} {
         set channel [open spice/$cell.spice r]
         set source [read $channel]
         close $channel
@@ -106,7 +106,7 @@ proc spectrum::main {} {
         "  $command" \
         "IF output spectrum at tt (1.8 V, 27 C), high-linearity mode" \
         "Tones at 50 and 75 MHz, -20 dBm each (available), LO 1.95 GHz at 0 dBm" \
-        "Core, load and followers from their Magic extractions (capacitance only), bias and coils as schematics" \
+        "Whole macro from its flat Magic extraction (capacitance only), coils as schematics" \
         "Level of v(if_p) - v(if_n) in dB against 1 V peak, 25 MHz bins of the last 40 ns"] $rows
 }
 

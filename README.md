@@ -66,28 +66,33 @@ From the top down the core holds the LO quad in two deep n-wells (each pair inte
 
 ## Results
 
-The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from the clean-clone CI run of commit b845a48 on 2026-12-26 (`signoff run` on every configuration in `signoff/`), apart from the noise figure, which that run left unmeasured and which comes from a run of the noise bench at the four corners on e5eaa59, with the core, load and followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics. The signoff table labels these rows "on the schematic", because the bias block is still a schematic, but every drawn block's netlist in those runs is its extraction. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from the clean-clone CI run of commit CIRUN on 2026-12-26 (`signoff run` on every configuration in `signoff/`). The whole mixer's rows ran on the flat capacitance-only extraction of the whole macro by Magic, wiring between the blocks included, with the follower wells' junction excess on the IF nets and the two coils as schematics. The signoff table labels these rows "on the schematic", because the coils, which are listed cells, are schematics. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.22 dB (ss_hot) | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.09 dB | 0.97 dB (ss_hot) | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +6.8 dBm (tt) | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +3.0 dBm | +1.8 dBm (ss_cold) | extracted blocks |
-| LO leakage below the wanted IF | at least 15 dB | | 30.1 dB (sample 7) | extracted blocks |
-| Power, high-linearity | at most 40 mW | 37.6 mW | | extracted blocks |
-| Power, low-power | at most 16 mW | 14.3 mW | | extracted blocks |
-| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 55 ns | 62 ns (ss_hot) | extracted blocks |
-| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.3 dB | -43.2 dB (ff_hot) | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.15 dB (ss_cold) | model and extracted blocks |
-| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | extracted blocks |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted blocks, .noise with the quad frozen, separate run on e5eaa59 |
-| Main function of the drawn core | at least -6 dB | 2.22 dB | 0.86 dB (ff_hot) | extracted core, `signoff/upmix_core.toml` |
-| Main function of the drawn followers | at least -6 dB | 1.76 dB | 0.16 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
-| Main function of the drawn load | at least -6 dB | 2.06 dB | 0.57 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
+| Conversion gain, high-linearity | at least -2 dB | 2.20 dB | 1.11 dB (ss_hot) | extracted macro |
+| Conversion gain, low-power | at least -2 dB | 2.08 dB | 0.91 dB (ss_hot) | extracted macro |
+| IIP3, high-linearity | at least +5 dBm | +7.1 dBm | +7.1 dBm (tt) | extracted macro |
+| IIP3, low-power | at least -3 dBm | +3.7 dBm | +2.5 dBm (ss_cold) | extracted macro |
+| LO leakage below the wanted IF | at least 15 dB | | 28.7 dB (sample 1) | extracted macro |
+| Power, high-linearity | at most 40 mW | 37.6 mW | | extracted macro |
+| Power, low-power | at most 16 mW | 14.3 mW | | extracted macro |
+| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 56 ns | 63 ns (ss_hot) | extracted macro |
+| Ringing 20 ns against 5 ns after a load kick | at most -20 dB | -46.0 dB | -43.0 dB (ff_hot) | extracted macro |
+| Model against transistors, gain | at most 0.5 dB | 0.10 dB | 0.17 dB (ff_hot) | model, extracted leaves and extracted macro |
+| Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | extracted macro |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted leaves wired with the macro's wiring as ground loads, .noise with the quad frozen |
+| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns (ss_cold) | extracted macro |
+| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | extracted macro |
+| Main function of the drawn macro | at least -6 dB | 2.08 dB | 0.91 dB (ss_hot) | extracted macro, `signoff/upmix_ip.toml` |
+| Main function of the drawn core | at least -6 dB | 2.26 dB | 0.77 dB (ff_hot) | extracted core, the other blocks schematics, `signoff/upmix_core.toml` |
+| Main function of the drawn followers | at least -6 dB | 1.66 dB | -0.01 dB (ff_hot) | extracted followers, `signoff/upmix_follower.toml` |
+| Main function of the drawn load | at least -6 dB | 2.00 dB | 0.42 dB (ff_hot) | extracted load, `signoff/upmix_load.toml` |
+| Main function of the drawn bias | at least -6 dB | 1.62 dB | -0.08 dB (ff_hot) | extracted bias, `signoff/upmix_bias.toml` |
+| Main function of the drawn input network | at least -6 dB | 1.56 dB | -0.13 dB (ff_hot) | extracted input network, `signoff/upmix_input.toml` |
 | Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.0% | 2.7% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
-| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 5.1 ns | 7.3 ns (ss_hot) | extracted blocks |
-| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | extracted blocks |
+
+A block's own configuration simulates that block's extraction and the other blocks as schematics, with no wiring between them, and the tank is centred for the whole macro, so its gain at ff_hot lies below the macro's.
 
 ## Getting started
 

@@ -37,17 +37,17 @@ The two mode pins act independently of each other and of pd. hl switches the ext
 
 | State | hl | lp | Use | Gain | IIP3 | Power |
 |---|---|---|---|---|---|---|
-| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.27 dB | +6.8 dBm | 37.6 mW |
-| Low-power | 0 | 1 | recommended | 2.09 dB | +3.0 dBm | 14.3 mW |
-| Both high | 1 | 1 | not recommended | 4.01 dB | +4.4 dBm | 37.6 mW |
-| Both low | 0 | 0 | not recommended | 0.65 dB | +5.1 dBm | 14.3 mW |
+| High-linearity | 1 | 0 | recommended, loaded cable plants | 2.20 dB | +7.1 dBm | 37.6 mW |
+| Low-power | 0 | 1 | recommended | 2.08 dB | +3.7 dBm | 14.3 mW |
+| Both high | 1 | 1 | not recommended | 3.95 dB | +4.8 dBm | 37.6 mW |
+| Both low | 0 | 0 | not recommended | 0.63 dB | +5.9 dBm | 14.3 mW |
 | Power-down | any | any | pd high, idle channel | off | off | 0.35 mW |
 
-The four states were simulated at tt with the core, load and followers extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all on the tree of e5eaa59 and into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
+The four states were simulated at tt with the whole macro extracted: the named ones by `signoff sim signoff/upmix.toml convert --corner tt` and `signoff sim signoff/upmix.toml iip3 --corner tt`, the others by `signoff sim signoff/design/upmix_datasheet.toml states --corner tt`, all on the tree of 8508db9 and into folders under build/ named in `doc/data/states.txt`, which `doc/data/collect.tcl` writes from them. Gain and power are read at RF 50 MHz and -20 dBm, IIP3 with tones at 50 and 75 MHz.
 
 The last row is pd high, in which the mode pins do nothing, from the powerdown bench (`doc/data/powerdown.txt`): see Power-down below.
 
-Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.6 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
+Both high gives more gain than high-linearity mode at the same power, for less IIP3, and both low gives more IIP3 than low-power mode at the same power, for less gain. Both high falls 0.2 dB short of the specification's +5 dBm in high-linearity mode. Neither has been run at other corners or through the mode-settling, stability and noise benches, and the Verilog-A model covers only the two recommended states, so you should use them only where you have checked that margin yourself.
 
 ## Supply power
 
@@ -72,11 +72,11 @@ In power-down each IF pin is held only by its follower's subthreshold current, s
 | Figure | tt | Worst | Source |
 |---|---|---|---|
 | Power, LO running at 0 dBm | 0.35 mW | 0.52 mW at ff_hot, outside CI | powerdown bench |
-| Tail below 1% of its prior value after pd rises | 5.1 ns | 7.3 ns at ss_hot | mode bench, project row pd_settle |
-| Tail within 1% after pd falls, into high-linearity / low-power mode | 53 / 55 ns | 60 / 62 ns at ss_hot | mode bench, row mode_settle |
+| Tail below 1% of its prior value after pd rises | 6.4 ns | 7.4 ns at ss_cold | mode bench, project row pd_settle |
+| Tail within 1% after pd falls, into high-linearity / low-power mode | 54 / 56 ns | 61 / 63 ns at ss_hot | mode bench, row mode_settle |
 | Gain within 0.1 dB after pd falls, high-linearity / low-power mode | 55 / 57.5 ns | 57.5 / 65 ns at ss_cold | wake bench, outside CI, tt and ss_cold only |
 
-The tt power and gain wake come from `doc/data/powerdown.txt`, which `doc/data/collect.tcl` writes from the runs it names (on the tree of e5eaa59), the edges from the CI run of the Performance section, and the ff_hot power and the ss_cold wake from single runs on the tree of b845a48 recorded in the design notes. The wake reads gain with RF 50 MHz at -20 dBm, over 20 ns windows stepped by 2.5 ns, and is the end of the first window after which every window lies within 0.1 dB of the last.
+The tt power and gain wake come from `doc/data/powerdown.txt`, which `doc/data/collect.tcl` writes from the runs it names (on the tree of 8508db9, the whole macro extracted), the edges from the CI run of the Performance section, and the ff_hot power and the ss_cold wake from single runs on the tree of b845a48 (bias a schematic) recorded in the design notes. The wake reads gain with RF 50 MHz at -20 dBm, over 20 ns windows stepped by 2.5 ns, and is the end of the first window after which every window lies within 0.1 dB of the last.
 
 ## Operating conditions
 
@@ -93,34 +93,37 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high pas
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit b845a48 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on every configuration), apart from the noise figure, which that run left unmeasured (design notes, Power-down state) and which comes from `signoff sim signoff/upmix.toml noise` at the four corners on e5eaa59, with the core, the load and the followers extracted by Magic (capacitance only), the follower wells' junction excess on the IF nets, and the bias block and coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the bias block is still a schematic. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
+Every figure below comes from the clean-clone CI run of commit CIRUN on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on every configuration), with the whole macro extracted flat by Magic (capacitance only, wiring between the blocks included), the follower wells' junction excess on the IF nets and the coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the coils are schematics. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least -2 dB | 2.27 dB | 1.71 dB | 1.22 dB | 1.42 dB | 1.22 dB | extracted blocks |
-| Conversion gain, low-power | at least -2 dB | 2.09 dB | 1.58 dB | 0.97 dB | 1.09 dB | 0.97 dB | extracted blocks |
-| IIP3, high-linearity | at least +5 dBm | +6.8 dBm | +7.9 dBm | +9.0 dBm | +8.0 dBm | +6.8 dBm | extracted blocks |
-| IIP3, low-power | at least -3 dBm | +3.0 dBm | +1.8 dBm | +2.2 dBm | +4.6 dBm | +1.8 dBm | extracted blocks |
-| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 30.1 dB | | | | 30.1 dB (sample 7) | extracted blocks, mismatch |
-| Power, high-linearity | at most 40 mW | 37.6 mW | | | | | extracted blocks |
-| Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted blocks |
-| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 55 ns | 58 ns | 62 ns | 52 ns | 62 ns | extracted blocks |
-| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.3 dB | -50.1 dB | -45.9 dB | -43.2 dB | -43.2 dB | extracted blocks |
-| Model against transistors, gain | at most 0.5 dB | 0.05 dB | 0.15 dB | 0.14 dB | 0.10 dB | 0.15 dB | model and extracted blocks |
-| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | | | | extracted blocks |
-| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted blocks, .noise, separate run on e5eaa59 |
-| Main function of the drawn core | at least -6 dB | 2.22 dB | 2.21 dB | 1.65 dB | 0.86 dB | 0.86 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
-| Main function of the drawn followers | at least -6 dB | 1.76 dB | 2.40 dB | 1.92 dB | 0.16 dB | 0.16 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
-| Main function of the drawn load | at least -6 dB | 2.06 dB | 2.41 dB | 1.92 dB | 0.57 dB | 0.57 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
+| Conversion gain, high-linearity | at least -2 dB | 2.20 dB | 1.60 dB | 1.11 dB | 1.36 dB | 1.11 dB | extracted macro |
+| Conversion gain, low-power | at least -2 dB | 2.08 dB | 1.52 dB | 0.91 dB | 1.08 dB | 0.91 dB | extracted macro |
+| IIP3, high-linearity | at least +5 dBm | +7.1 dBm | +8.2 dBm | +9.5 dBm | +8.3 dBm | +7.1 dBm | extracted macro |
+| IIP3, low-power | at least -3 dBm | +3.7 dBm | +2.5 dBm | +2.8 dBm | +5.2 dBm | +2.5 dBm | extracted macro |
+| LO leakage below the wanted IF, worst of 20 samples | at least 15 dB | 28.7 dB | | | | 28.7 dB (sample 1) | extracted macro, mismatch |
+| Power, high-linearity | at most 40 mW | 37.6 mW | | | | | extracted macro |
+| Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted macro |
+| Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 56 ns | 60 ns | 63 ns | 53 ns | 63 ns | extracted macro |
+| Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.0 dB | -49.8 dB | -45.7 dB | -43.0 dB | -43.0 dB | extracted macro |
+| Model against transistors, gain | at most 0.5 dB | 0.10 dB | 0.07 dB | 0.07 dB | 0.17 dB | 0.17 dB | model from the extracted leaves, against the extracted macro |
+| Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | | | | extracted macro |
+| DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted leaves with the macro's wiring as ground loads, .noise |
+| Main function of the drawn macro | at least -6 dB | 2.08 dB | 1.52 dB | 0.91 dB | 1.08 dB | 0.91 dB | extracted macro (`signoff/upmix_ip.toml`) |
+| Main function of the drawn core | at least -6 dB | 2.26 dB | 2.42 dB | 1.87 dB | 0.77 dB | 0.77 dB | extracted core, other blocks as schematics (`signoff/upmix_core.toml`) |
+| Main function of the drawn followers | at least -6 dB | 1.66 dB | 2.45 dB | 1.99 dB | -0.01 dB | -0.01 dB | extracted followers, other blocks as schematics (`signoff/upmix_follower.toml`) |
+| Main function of the drawn load | at least -6 dB | 2.00 dB | 2.51 dB | 2.03 dB | 0.42 dB | 0.42 dB | extracted load, other blocks as schematics (`signoff/upmix_load.toml`) |
+| Main function of the drawn bias | at least -6 dB | 1.62 dB | 2.49 dB | 2.04 dB | -0.08 dB | -0.08 dB | extracted bias, other blocks as schematics (`signoff/upmix_bias.toml`) |
+| Main function of the drawn input network | at least -6 dB | 1.56 dB | 2.44 dB | 1.98 dB | -0.13 dB | -0.13 dB | extracted input network, other blocks as schematics (`signoff/upmix_input.toml`) |
 | Tail against its reference times the drawn ratio (project row) | within 3% | 2.0% | 2.3% | 2.7% | 1.9% | 2.7% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
-| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 5.1 ns | 5.5 ns | 7.3 ns | 5.4 ns | 7.3 ns | extracted blocks |
-| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | | | | extracted blocks |
+| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns | 5.6 ns | 3.8 ns | 7.4 ns | extracted macro |
+| Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | | | | extracted macro |
 
-Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 29.7 dB at tt. The power-down branch added devices to the bias block, so every mismatch sample is a new draw against earlier runs. The single-block configurations simulate the other blocks as schematics, whose tank sits higher than the re-centred extraction, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
+Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 29.6 dB at tt. The single-block configurations simulate the other blocks as schematics, with no wiring between them, so their tank sits higher than the macro's, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI, with the core, load and followers extracted, at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, on the tree of e5eaa59). Every gain and IIP3 limit holds there. The weakest gain is 0.14 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +5.7 dBm with slow transistors and low passives, 0.7 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
+The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, with the whole macro extracted, on the tree of e4df75a). Every gain and IIP3 limit holds there. The weakest gain is 0.03 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +6.0 dBm with slow transistors and low passives, 1.0 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
 
 ## Noise
 
@@ -132,30 +135,30 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. The 
 
 v(if_p, if_n) = (pi/2) (a1 x + a3 x^3) s + (pi/4) leak s, with x = v(gate_p, gate_n) and s = tanh(v(lo_p, lo_n) / V_k).
 
-x is the voltage behind an input network of the bias block's coupling capacitor and feed resistor at their design values (4.08 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled. pd above half the supply turns the output off, leaves each IF pin at v_cm_pd behind 1 Mohm and draws idd_pd. The model bench reads both from an operating point of the block runs with pd high, and no row checks the model in power-down.
+x is the voltage behind an input network of the input block's coupling capacitor and feed resistor at their design values (4.11 pF and 5.0 kohm) and the core's gate admittance. The output drives each IF pin through the followers' output resistance, and the supply draws the mode's current. The mode blends smoothly from the difference of the hl and lp pins, so only the two recommended states are modelled. pd above half the supply turns the output off, leaves each IF pin at v_cm_pd behind 1 Mohm and draws idd_pd. The model bench reads both from an operating point of the block runs with pd high, and no row checks the model in power-down.
 
 | Parameter | Meaning | tt, high-linearity | tt, low-power |
 |---|---|---|---|
-| a1 | conversion, gate to open-circuit IF, V/V | 1.440 | 1.450 |
-| a3 | cubic term, 1/V^2 | -0.559 | -1.451 |
-| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 12.4 | 5.7 |
+| a1 | conversion, gate to open-circuit IF, V/V | 1.439 | 1.452 |
+| a3 | cubic term, 1/V^2 | -0.533 | -1.297 |
+| leak | LO amplitude at the open-circuit IF from the worst sample, mV | 12.6 | 8.3 |
 | idd | supply current, mA | 20.9 | 7.9 |
 | r_out | output resistance a side, ohm | 28.8 | 47.7 |
-| c_gate | gate capacitance a side, pF | 0.21 | 0.24 |
+| c_gate | gate capacitance a side, pF | 0.20 | 0.23 |
 | idd_pd | supply current with pd high, mA | 0.19 | 0.19 |
 | v_cm_pd | IF level with pd high, V, mean of the two mode-pin settings | 1.67 | 1.67 |
 
-The parameters are those of the tt run of the CI run above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted blocks: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
+The parameters are those of the tt run of the CI run above. The model bench (`model/bench.tcl`, the bench `model` of `signoff/upmix.toml`) derives them at every corner from block runs on the extracted leaves, wired with the macro's wiring as ground loads: a two-tone run of the core, load and followers driven at the core's gates gives a1, a3, c_gate and the supply current, an AC run of the follower into the next filter's input gives r_out and turns the loaded gain into an open-circuit one, and 20 fixed-seed mismatch operating points of the core give the worst difference between the RF halves' currents, which a nominal transient with a known imbalance turns into the LO amplitude. The bench then runs the model and the whole mixer, the extracted macro with its coils, at the convert point, and the row model_gain compares them. The parameters of each run are in `model.params` in its folder. `doc/sweeps.md` holds the model's sweeps over input level, tone level and RF frequency at tt, ss_hot and ff_hot, each with one transistor point, made by `make sweeps`.
 
 ## Plots
 
 ![Conversion gain against RF frequency](gain_vs_frequency.png)
 
-Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the core, load and followers extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3` on the tree of e5eaa59, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.66 dB (high-linearity) and 0.60 dB (low-power) at tt, 0.73 and 0.85 dB at ss_hot, and 1.15 and 0.11 dB at ff_hot. The lowest point is 0.27 dB, high-linearity at ff_hot and 550 MHz.
+Conversion gain against RF frequency at tt, ss_hot and ff_hot, high-linearity solid and low-power dashed, with RF at -20 dBm and the LO 1.9 GHz above it, with the whole macro extracted. The run is `signoff sim signoff/design/upmix_datasheet.toml response --corner tt,ss_hot,ff_hot -j 3` on the tree of 8508db9, the table `doc/data/response.txt` comes from `doc/data/collect.tcl` and the plot from `doc/plot_gain.tcl`. Across the nine points the gain varies by 0.66 dB (high-linearity) and 0.57 dB (low-power) at tt, 0.75 and 0.81 dB at ss_hot, and 1.16 and 0.09 dB at ff_hot. The lowest point is 0.20 dB, high-linearity at ff_hot and 550 MHz.
 
 ![Two-tone output spectrum](two_tone_spectrum.png)
 
-IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the core, load and followers extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt` on the tree of e5eaa59, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 dBV, the third-order products at -73.3 and -72.4 dBV, and the LO at -59.5 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.3 to 0.6 dB below the wanted IF.
+IF output spectrum of the two-tone test at tt in high-linearity mode, tones at 50 and 75 MHz and -20 dBm each, with the whole macro extracted. The run is `signoff sim signoff/upmix.toml iip3 --corner tt` on the tree of 8508db9, the table `doc/data/two_tone.txt` comes from `doc/data/spectrum.tcl` and the plot from `doc/plot_spectrum.tcl`. The wanted tones sit at -18.8 and -18.9 dBV, the third-order products at -73.1 and -73.9 dBV, and the LO at -56.7 dBV (nominal blocks, no mismatch). The upper sideband at 2.000 and 2.025 GHz is only 0.4 to 0.6 dB below the wanted IF.
 
 ![Conversion gain against input level](compression.png)
 

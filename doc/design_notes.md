@@ -732,11 +732,11 @@ The coupling network left the bias block for a leaf of its own, upmix_input, whi
 
 layout/upmix_input.tcl draws the network in 84.5 by 107.4 um (9,066 um^2 as signoff reports it). The kit's MIM generator stops at 30 um a side, so each 4 pF RF capacitor is three parallel 22.5 by 30 um units (2,025 um^2, as the 45 um square of the schematic was) and each 2 pF LO capacitor three 11.02 by 30 um units, so that the LO column stands as tall as the RF one. Each half has its RF column outside and its LO column inside, with the top plates on the pins along the block's top edge and the four feed resistors in one row below, their guard rings tapping vss. The n half is the mirror image of the p half. Only the pads of the shared feeds rfb and lob differ, one either side of the centre line.
 
-Magic extracts 41.3 fF from each RF gate net to vss and 22.5 fF from each LO gate net, and between the plates it adds 180.6 fF to each RF capacitor and 93.2 fF to each LO capacitor (metal 4 over metal 3 under the capacitor layer, about 4.5%, the artefact of the section on the drawn load). A log net couples 2.8 fF to the rfg net of its own half and 3.4 fF to the other log net. Its own configuration, with only the input network drawn, gave function_input between -0.33 dB (ff_hot) and 2.36 dB (ss_cold) (`signoff run signoff/upmix_input.toml`).
+Magic extracts 41.3 fF from each RF gate net to vss and 22.5 fF from each LO gate net, and between the plates it adds 180.6 fF to each RF capacitor and 93.2 fF to each LO capacitor (metal 4 over metal 3 under the capacitor layer, about 4.5%, the artefact of the section on the drawn load). A log net couples 2.8 fF to the rfg net of its own half and 3.4 fF to the other log net. The three units have more edge than the square, so each RF capacitor is 4.11 pF at tt against 4.08 pF (2 fF/um^2 of area and 0.19 fF/um of edge, the kit's generator figures), and the model's coupling capacitor follows. Its own configuration, with only the input network drawn and the other blocks as schematics, gave function_input between -0.13 dB (ff_hot) and 2.44 dB (ss_cold) in the CI run of CIRUN.
 
 ### Bias
 
-layout/upmix_bias.tcl draws the bias in 47.5 by 66.0 um (3,135 um^2). The reference diode and the nfet output sit side by side at one orientation. The pfet diode and its two outputs are one row of ten 30 um fingers at L 2 um on one source (drains in the order T F D F T, so the three share a centre), with the head switch beside the row as one 32 um finger. The RF replica lies between the two resistors of its divider in one column, and the LO replica sits in its own isolated p-well, its body on its source, beside the upper LO resistor. Every port is a metal3 pad on the block's edge with nothing of the block above it, and the internal nets phead and pgate carry labels so that the headroom bench can probe them. Its own configuration gave function_bias between -0.27 dB (ff_hot) and 2.41 dB (ss_cold). The extracted bias took 10.9 s of CPU for the convert bench at tt, against 9.5 s for its schematic.
+layout/upmix_bias.tcl draws the bias in 47.5 by 66.0 um (3,135 um^2). The reference diode and the nfet output sit side by side at one orientation. The pfet diode and its two outputs are one row of ten 30 um fingers at L 2 um on one source (drains in the order T F D F T, so the three share a centre), with the head switch beside the row as one 32 um finger. The RF replica lies between the two resistors of its divider in one column, and the LO replica sits in its own isolated p-well, its body on its source, beside the upper LO resistor. Every port is a metal3 pad on the block's edge with nothing of the block above it, and the internal nets phead and pgate carry labels so that the headroom bench can probe them. Its own configuration gave function_bias between -0.08 dB (ff_hot) and 2.49 dB (ss_cold) in the same run. The extracted bias took 10.9 s of CPU for the convert bench at tt, against 9.5 s for its schematic.
 
 ### Macro
 
@@ -745,6 +745,8 @@ layout/upmix_ip.tcl builds the schematic's hierarchy: a cell upmix_channel holds
 The tank straps, the IF legs, the pins and the LO gate straps are mirror images. The RF gate straps are not: every path from the input's right-hand rfg_n pad to the core's rfg_n spine from that side would cross the tank straps, so both come down the core's left side and rfg_n crosses log_p and log_n once each on metal 5 with equal overlap, so that the two LO phases cancel on it. No gate strap overlaps a tank or IF strap, no strap runs over a capacitor of the load or of the input (tests/ip_layout.test checks the first), and the LO-to-tank coupling of the macro is within 0.08 fF of the core's alone.
 
 The core's ground is vss_core, and its tap ring and the other blocks' rings tap one substrate, which Magic's extraction would join into one net. The substrate-isolation marker (81/53) covers the core, with holes at its deep n-wells, so LVS keeps vss and vss_core apart. The flat extraction of the macro holds 202 devices (161 nfet, 11 pfet, 14 MIM units and 16 resistors) and 251 coupling capacitors, with 2,795 fF of wiring in all. signoff/upmix_ip.toml judges it alone (DRC in both decks, LVS, extraction, the LEF and function_ip at every corner), and signoff/upmix.toml lists it with its layout, so every bench that instantiates the mixer simulates the macro's flat extraction, wiring included. The extracted convert bench at tt took 33.2 s of CPU with the macro flat, against 29.7 s for the reference run of 11c8c4f with the leaves and their estimated wire loads.
+
+The macro's wiring lets a little more LO through. In the two-tone spectrum at tt (nominal devices, no mismatch) the LO at the IF reads -56.7 dBV, against -59.5 dBV in the same run on e5eaa59 with the leaves and estimated loads. The extra path was not traced. The leak row's worst mismatch sample is 28.7 dB (sample 1) against 30.1 dB (sample 7) before, 13.7 dB above the specification's 15 dB. The flat netlist orders the devices afresh, so every sample is a new draw and the two worst samples do not compare one to one.
 
 ### Benches on the macro
 
@@ -766,7 +768,9 @@ rfb and lob carry about 37 fF each, which a DC bias node does not notice. The ta
 
 ### Faults
 
-small_rf_coupling now makes the capacitors ten times too small in both spice/upmix_input.spice and layout/upmix_input.tcl, and pd_branch_left_on ties the head switch's gate to vss in both the bias schematic and its layout script, each drawn so that LVS still matches. The follower fault could not stay as it was. It gave the follower an lp port and moved its hl port to a stub, and the macro's hl strap would have landed on the moved bar, so the patched macro no longer matched its schematic. The fault now makes its slip one level up: the channel gates the follower's high-linearity switches with lp instead of hl, in spice/upmix_channel.spice and in the macro's straps (layout/ip_plan.tcl), and its patched macro matches. On a patched copy the convert bench at tt drew 23.09 mW in low-power mode, which power_lp catches. Each of the three faults rebuilds the GDS (`make build`) before its row runs.
+small_rf_coupling now makes the RF capacitors ten times too small in both spice/upmix_input.spice and the input network's plan (layout/input_plan.tcl), and pd_branch_left_on ties the head switch's gate to vss in both the bias schematic and its layout script, each drawn so that LVS still matches. The follower fault could not stay as it was. It gave the follower an lp port and moved its hl port to a stub, and the macro's hl strap would have landed on the moved bar, so the patched macro no longer matched its schematic. The fault now makes its slip one level up: the channel gates the follower's high-linearity switches with lp instead of hl, in spice/upmix_channel.spice and in the macro's straps (layout/ip_plan.tcl), and its patched macro matches. On a patched copy the convert bench at tt drew 23.09 mW in low-power mode, which power_lp catches. Each of the three faults rebuilds the GDS (`make build`) before its row runs, and each patched macro was matched against its patched schematic once by `signoff extract signoff/upmix_ip.toml upmix_ip` in a scratch copy.
+
+The first clean-clone CI run of the macro (121c583) caught small_rf_coupling with a model_gain of 90.5 to 92.6 dB, not the 4.95 to 7.68 dB of earlier runs. The narrower units moved the RF column's top pads, while the macro's RF pins stood at the nominal places, so in the patched macro the RF capacitors hung from no pin and the mixer lost all its gain. The input network alone still matched, because LVS joined the pad and the pin by their one label, and the fault's run of the models configuration simulated the unmatched extraction, so nothing but the figure showed it. The RF capacitor units now live in the input network's plan, the macro takes its RF and LO pins from that plan's pads, and the fault patches the plan. Its patched macro matches, and the convert bench at tt on it gives -3.40 and -3.49 dB in the two modes against 2.20 and 2.08 dB.
 
 ### Resistance extraction of the macro
 
@@ -774,7 +778,7 @@ tail_rc stays on the core's resistance extraction. A configuration listing the m
 
 ### Crossings and headroom on the macro
 
-The crossings were run on the macro with the re-centred tank (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5 --out build/crossings_ip`, not timed):
+The crossings were run on the macro with the re-centred tank (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5 --out build/crossings_ip` on the tree of e4df75a, whose drawing later commits left unchanged, not timed):
 
 | Crossing | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
 |---|---|---|---|---|---|---|
@@ -787,7 +791,7 @@ The crossings were run on the macro with the re-centred tank (`signoff sim signo
 
 Every gain and IIP3 limit holds. The weakest high-linearity IIP3 is +6.04 dBm at ss_low_rc, 0.35 dB above the tree of e5eaa59, and low-power IIP3 rose by 0.5 to 0.9 dB at every crossing. The macro puts 1 to 2 fF of wiring on each IF net where the estimate had 20 fF, which is the likely cause (the design review's IF-net finding), though no run separated it. The weakest gain is 0.03 dB at ff_high_rc, 0.11 dB below e5eaa59. The tank is centred at tt as before, but more of its capacitance is now MIM, which the high-capacitance corner raises, so that crossing's tank sits lower than it did. The power rows apply at typical, 1.8 V and 27 C only.
 
-The headroom bench ran at every corner on the macro (`signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/headroom_ip`):
+The headroom bench ran at every corner on the macro (`signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/headroom_ip`, same tree):
 
 | Node or voltage | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -805,3 +809,8 @@ The headroom bench ran at every corner on the macro (`signoff sim signoff/upmix.
 | Head switch drop | 26.3 mV | 31.9 mV | 32.4 mV | 23.4 mV |
 
 Each node lies within 0.01 V of the same node in the tables of the sections on headroom on the drawn blocks and on the head switch, so the margins there stand. The reference output's source-drain voltage is read from the head switch's common source, as the review mends of the power-down state made it.
+
+### CI
+
+signoff/upmix.toml lists the macro with its layout only if CI stays under 30 minutes and about 180 core-minutes (design review, the CI-budget finding). `bash .ci/run` in a fresh clone of 121c583, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores of the earlier runs, passed in 24 min 25 s, with `make check` at 1,461 s of wall time and 115.5 core-minutes (6,878 s user plus 52 s system), the whole mixer's rows at 778 s and its faults at 470 s. Every configuration ended SIGNOFF PASS, and the four faults were caught (small_rf_coupling for the wrong reason, as the section on faults above says). The reference run right after took 32.8 s of CPU. The reference bench now simulates the flat macro, so it is heavier than before: the same command on the tree of e708ab6, run next on the same machine, took 29.8 s, as it did after the CI run of 11c8c4f (29.7 s). On one machine speed the macro therefore costs 10% on the reference bench and 14% on CI (115.5 against 101.6 core-minutes), of which the three new configurations take about 2 minutes of wall time together. CI holds both bounds, so the macro replaces the leaves in the whole mixer's configuration. Scaled by 1.14 from the estimate in the README's CI section for the slower machine recorded, it would take about 125 to 140 core-minutes there, which has not been run.
+
