@@ -31,6 +31,7 @@ build:
 	  || { tail -20 build/upmix_ip.magic.log; exit 1; }
 	@grep -E '^macro |^wrote' build/upmix_ip.magic.log
 	@test -s build/gds/upmix_ip.gds -a -s build/lef/upmix_ip.lef || { tail -20 build/upmix_ip.magic.log; exit 1; }
+	tclsh layout/abstract.tcl build/lef/upmix_ip.lef
 
 test:
 	tclsh tests/all.tcl

@@ -24,7 +24,7 @@ vloadn load_n 0 0
 voffp log_ip log_p {freeze_p}
 voffn log_in log_n {freeze_n}
 
-* Blocks wired as in the macro, with the offsets in the LO gate lines and the estimated wire loads
+* Blocks wired as in the macro, with the offsets in the LO gate lines and the macro's wiring as ground loads
 xbias iref rfb lob itail ifol pd vdd 0 upmix_bias
 xinput rf_p rf_n lo_p lo_n rfb lob rfg_p rfg_n log_ip log_in 0 upmix_input
 xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core

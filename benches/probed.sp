@@ -1,6 +1,6 @@
 * Gerbera-Upmix fixture with the bias and the channel wired as in the macro
 * The core's reference current is read on its way from the bias. The tail bench that uses this
-* fixture reads DC currents, so it carries none of the estimated wire loads.
+* fixture reads DC currents, so it carries none of the wire loads.
 .include fixture.sp
 
 xbias iref rfb lob itail_bias ifol pd vdd 0 upmix_bias

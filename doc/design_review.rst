@@ -135,8 +135,11 @@ the architecture, its row says so.
    * - Once the core is drawn, a planted patch to its schematic moves no figure, so the
        lp-shunt fault would go uncaught.
      - moderate
-     - Circuit faults patch blocks that stay schematics. The follower's high-linearity
-       switches gated by lp instead of hl add about 8.6 mW in low-power mode.
+     - While a block stayed a schematic, its faults patched that schematic alone. Now
+       that every block of the macro is drawn, each circuit fault makes the same slip in a
+       schematic and in the drawing, so LVS still matches: the channel gating the
+       follower's high-linearity switches with lp instead of hl adds about 8.6 mW in
+       low-power mode.
      - follower_finger_on_lp fault (power_lp)
    * - A resistance extraction of the drawn core ran the tail at 8.65 mA against
        12.16 mA, because the sinks' sources sat about 32 mV above the core's ground

@@ -285,13 +285,13 @@ proc ipplan::biasStraps {} {
         [list metal4 108.0 34.7 110.0 118.3] \
         [list via3 108.1 34.8 109.9 37.6]]
 
-    # Followers' ground down the right side onto the bias's bottom strap and the edge
+    # Followers' ground down the right side onto the bias's bottom strap, and on metal 5 to the edge
     lassign [place xfol -9.4 -23.9 9.4 -21.1] x0 y0 x1 y1
     dict set straps vss_bias [list \
         [list metal4 $x0 94.2 $x1 $y0] \
         [list via4 [expr {$x0 + 0.1}] 94.4 [expr {$x1 - 0.1}] 95.6] \
         [list metal5 124.2 -28.0 127.4 95.72] \
-        [list metal5 118.7 -28.0 127.4 -25.0] \
+        [list metal5 118.7 $bottom 127.4 -25.0] \
         [list via4 119.0 -27.8 123.3 -25.2] \
         [list metal4 118.9 $bottom 123.4 -25.1] \
         [list via3 119.0 -28.075 123.3 -25.2]]
@@ -348,7 +348,7 @@ proc ipplan::pins {} {
     lassign [place xbias 0.0 25.9 2.2 28.1] - y0 - y1
     lappend pins [list pd metal4 $edge $y0 $right $y1]
     lappend pins [list vdd metal5 $edge [expr {$centre - 2.0}] $right [expr {$centre + 2.0}]]
-    lappend pins [list vss metal4 118.9 $bottom 123.4 [expr {$bottom + 1.0}]]
+    lappend pins [list vss metal5 118.9 $bottom 123.4 [expr {$bottom + 1.0}]]
     lappend pins [list vss_core metal4 -13.4 $bottom 13.4 [expr {$bottom + 1.0}]]
     return $pins
 }

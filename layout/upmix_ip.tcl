@@ -80,17 +80,27 @@ foreach entry [ipplan::macroLabels] {
     pin {*}$entry 0
 }
 
-# Pins in the schematic's order
+# Pins in the schematic's order, with their directions and uses for the abstract
+set kinds {
+    rf_p {input analog} rf_n {input analog} lo_p {input analog} lo_n {input analog}
+    out_p {inout analog} out_n {inout analog} if_p {output analog} if_n {output analog}
+    iref {input analog} hl {input signal} lp {input signal} pd {input signal}
+    vdd {inout power} vss {inout ground} vss_core {inout ground}
+}
 foreach entry [ipplan::pins] {
     lassign $entry name layer x0 y0 x1 y1
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+    lassign [dict get $kinds $name] direction use
+    port class $direction
+    port use $use
 }
 
 # Write the GDS and the LEF abstract
-# Each pin is written on its top metal only, because Magic otherwise follows the grounds through the
-# substrate into every tap ring's local interconnect, which lies off the pins' own metal.
+# Each pin's metal is written on its top layer only, because Magic otherwise follows the grounds
+# through the substrate into every tap ring's local interconnect, which lies off the pins' own metal.
+# Wells under a pin still come with it.
 writeGds upmix_ip macro
 file mkdir build/lef
 lef write build/lef/upmix_ip.lef -toplayer

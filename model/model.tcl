@@ -91,7 +91,7 @@ proc model::step {path} {
     return [lindex $steps 0]
 }
 
-# Return the estimated wire loads between the blocks, returned to ground
+# Return the wire loads between the blocks, returned to ground
 proc model::wireLoads {} {
     variable root
     set loads {}
@@ -293,7 +293,7 @@ proc model::gainAt {a1 a3 amplitude} {
 # so the coupling network is left out of a1, as a fault in it must show.
 proc model::blocks {} {
     return [join [list \
-        "* Blocks, the core driven at its gates, with the estimated wire loads" \
+        "* Blocks, the core driven at its gates, with the wire loads" \
         "xbias iref rfb lob itail ifol pd vdd 0 upmix_bias" \
         "xinput 0 0 lo_p lo_n rfb lob rfb_p rfb_n log_p log_n 0 upmix_input" \
         "xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core" \

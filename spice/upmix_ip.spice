@@ -1,6 +1,7 @@
 * Gerbera-Upmix hard macro: the bias and one channel
-* This is the level that layout/upmix_ip.tcl draws. Its wiring is drawn, so it carries no estimated
-* wire loads: a run that lists the macro with its layout simulates the wires as extracted.
+* This is the level that layout/upmix_ip.tcl draws and that LVS compares with it, so it holds no
+* wire loads, which as ideal capacitors would fail LVS. A run that lists the macro with its layout
+* simulates the wires as extracted, and a run of it as a schematic has no wiring between the blocks.
 
 .include upmix_bias.spice
 .include upmix_input.spice

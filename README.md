@@ -11,7 +11,7 @@ Gerbera-Upmix is a double-balanced Gilbert-cell upconversion mixer in SKY130 for
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit in `spice/`, and every block is drawn in Magic. `spice/upmix_channel.spice` joins the input network, the core, the load and the followers, `spice/upmix_ip.spice` is the hard macro (the bias block and one channel), and `spice/upmix.spice` adds the two coils, which stay lumped outside the macro, and the follower wells' junction excess. Every bench that instantiates the mixer simulates the flat extraction of the whole macro, wiring between the blocks included.
+Every block is one hand-written SPICE subcircuit in `spice/`, and every block of the macro is drawn in Magic. `spice/upmix_channel.spice` joins the input network, the core, the load and the followers, `spice/upmix_ip.spice` is the hard macro (the bias block and one channel), and `spice/upmix.spice` adds the two coils, which stay lumped outside the macro, and the follower wells' junction excess. Every bench that instantiates the mixer simulates the flat extraction of the whole macro, wiring between the blocks included.
 
 | Block | Contents |
 |---|---|
@@ -26,7 +26,7 @@ Each mirror is closed in its own sink row: the bias block sends a reference curr
 
 ## Pins
 
-The macro, upmix_ip, has the pins below. Edges and places are those of the LEF abstract `build/lef/upmix_ip.lef`, in um from the macro's origin, which sits at the core's centre line, 46.0 um from the left edge and 32.215 um above the bottom edge. `spice/upmix.spice` adds the two coils at out_p and out_n, so its level has the same pins less those two.
+The macro, upmix_ip, has the pins below. Edges and places are those of the LEF abstract `build/lef/upmix_ip.lef`, in um from the macro's origin, which sits at the core's centre line, 46.0 um from the left edge and 32.215 um above the bottom edge. `spice/upmix.spice` adds the two coils at out_p and out_n, so its level has the same pins less those two. It also adds the follower wells' junction excess on if_p and if_n, which Magic's extraction leaves out, so a simulation of your own top level should place `upmix_ip`, both coils and `upmix_well` as that file does. The LEF gives each pin its direction and use (analog, signal, power or ground), and `make build` fails if a pin has no metal on the macro's edge (`layout/abstract.tcl`).
 
 | Pin | Edge | Metal | Place | Use |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The macro, upmix_ip, has the pins below. Edges and places are those of the LEF a
 | pd | right | metal4 | y -2.28 to -0.08 | Power-down pin, CMOS level, high turns the channel's bias branch off: the core and followers carry no current, the gate dividers stay on |
 | hl, lp | left | metal4 | y 27.0 to 27.6, 63.85 to 64.45 | Mode pins, CMOS levels, driven as a complementary pair (hl high selects high-linearity mode) |
 | vdd | right | metal5 | y 114.61 to 118.61 | Supply of bias, load and followers, and of the deep n-wells under the quad, the followers and the LO replica |
-| vss | bottom | metal4 | x 118.9 to 123.4 | Ground of bias, input network, load and followers |
+| vss | bottom | metal5 | x 118.9 to 123.4 | Ground of bias, input network, load and followers |
 | vss_core | bottom | metal4 | x -13.4 to 13.4 | Return of the tail sinks and their reference finger, and ground of the core's substrate ring, kept apart so that a testbench can read the tail current |
 
 vss and vss_core are joined through the substrate, so both must go to ground together.
@@ -47,7 +47,7 @@ The IP has no control logic, so it has no logic bench, reset test or OpenROAD fl
 
 ## Layout
 
-Every block is drawn in Magic from the kit's device generators, each by its own short script, and `layout/upmix_ip.tcl` places them from their GDS, draws the straps between them and puts the pins on the macro's edge. `make build` writes every GDS into `build/gds` and the macro's LEF abstract into `build/lef`. The macro is 176.5 by 295.6 um (52,176 um^2).
+Every block of the macro is drawn in Magic from the kit's device generators, each by its own short script, and `layout/upmix_ip.tcl` places them from their GDS, draws the straps between them and puts the pins on the macro's edge. `make build` writes every GDS into `build/gds` and the macro's LEF abstract into `build/lef`. The macro is 176.5 by 295.6 um (52,176 um^2).
 
 | Block | Script | Size | Area | Devices |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ The full results, with the mode-pin states, the supply power of every pin state,
 | Main function of the drawn input network | at least -6 dB | 1.56 dB | -0.13 dB (ff_hot) | extracted input network, `signoff/upmix_input.toml` |
 | Tail within 3% of its reference times the drawn ratio (project row tail_rc) | within 3% | 2.0% | 2.7% (ss_hot) | core extracted with wire resistance, `signoff/upmix_core_rc.toml` |
 
-A block's own configuration simulates that block's extraction and the other blocks as schematics, with no wiring between them, and the tank is centred for the whole macro, so its gain at ff_hot lies below the macro's.
+A block's own configuration simulates that block's extraction and the other blocks as schematics, with no wiring between them, because the macro's schematic is the netlist that LVS compares with the drawing and holds no wire loads. That departs from the specification's rule that schematics carry estimated wire loads (design notes, Benches on the macro). The tank is centred for the whole macro, so such a configuration's gain at ff_hot lies below the macro's.
 
 ## Getting started
 
@@ -147,7 +147,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 
 ## CI
 
-`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. Most of its time is the whole mixer's configuration, because every finger of the drawn blocks is a device in the extracted netlists, and the model bench runs once more under its planted fault at every corner. The configurations of the single drawn blocks and of tail_rc take about 2 minutes of wall time together. Each run below is one whole run in a fresh clone, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on 8 cores; the machines differed in speed.
+`.ci/run` installs its Debian packages, checks that ngspice, Magic, Netgen, KLayout, OpenVAF, tclsh, gnuplot, signoff and the PDK are present, and runs `make check`. Most of its time is the whole mixer's configuration, because every finger of the drawn macro is a device in its flat extraction, and the model bench runs once more under its planted fault at every corner. The configurations of the drawn macro, of the single drawn blocks and of tail_rc take about 3 minutes of wall time together. Each run below is one whole run in a fresh clone, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on 8 cores; the machines differed in speed.
 
 | Commit | CI wall time | `make check` wall time | CPU | Whole mixer: rows, faults | Reference run |
 |---|---|---|---|---|---|
@@ -163,8 +163,10 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | 2e2a101 | 22 min 31 s | 1,347 s | 103.8 core-minutes (6,175 s user, 51 s system) | 719 s, 482 s | 43.2 s (42.60 s user, 0.57 s system) |
 | 830c227 | 20 min 58 s | 1,255 s | 106.9 core-minutes (6,367 s user, 46 s system) | 748 s, 392 s | 26.3 s (25.92 s user, 0.40 s system) |
 | 11c8c4f | 20 min 3 s | 1,200 s | 101.6 core-minutes (6,056 s user, 42 s system) | 713 s, 370 s | 29.7 s (29.31 s user, 0.35 s system) |
+| 121c583 | 24 min 25 s | 1,461 s | 115.5 core-minutes (6,878 s user, 52 s system) | 778 s, 470 s | 32.8 s (32.44 s user, 0.39 s system), on the flat macro |
+| b468c94 | 24 min 34 s | 1,470 s | 117.3 core-minutes (6,987 s user, 52 s system) | 808 s, 451 s | not run |
 
-The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. The next drawn blocks therefore need CPU room first.
+The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. That is why the LO benches' CPU was cut before the macro was drawn.
 
 The reference run is `signoff sim signoff/upmix.toml convert --corner tt -j 1`, run on the same machine right after CI (for b845a48 about 40 minutes later, with nothing else running), and its column is the user plus system CPU of that one command. A later run on another machine can be scaled by the ratio of the two reference runs. The c342c01 row was reported with the issue that asked for this column and has no reference run.
 
@@ -173,3 +175,6 @@ From ee13f53 on, each LO bench runs with the longest time step that its trial al
 b845a48 added the power-down pin: a longer mode bench (1,950 ns, LO static), the powerdown bench at tt and a third planted fault. Its CPU is within the spread of the two runs before it. Its faults took 354 s of wall time against 188 and 199 s, because signoff gives each of the three faults two jobs, so the model fault's four corners ran two at a time. 2e2a101 added little besides text: the noise bench, which had stopped at once in b845a48's run, ran again (about 1 core-minute). Yet it took 24% more CPU, while its reference run took 44% more than b845a48's. The machine was slower at that hour, and the reference run shows it. 830c227 took 106.9 core-minutes, yet its reference run right after was the fastest recorded, and every bench of that run took 1.1 to 2 times the wall time of the same bench in b845a48's run, so the machine's speed changed within the run and one reference run after CI does not always capture it.
 
 To measure the power-down pin's own cost, `make check` of 9784c4e (before it) and of 830c227 ran side by side in fresh clones on one machine of 8 cores, each with an empty HOME and nothing else running. 9784c4e took 96.9 core-minutes (5,775 s user, 42 s system) and 1,511 s of wall time, and 830c227 took 97.5 core-minutes (5,808 s user, 44 s system) and 1,702 s, with its third fault running alone at the end. The power-down pin costs 0.6% of CPU, so CI keeps the half of c342c01's CPU that the previous work reached.
+
+From 121c583 on, the whole mixer's rows run on the flat extraction of the drawn macro, and CI has three more configurations (the bias, the input network and the macro), which take about 70 s of wall time together. The macro stays in the whole mixer's configuration because the timed run of 121c583 held both of the project's bounds, 30 minutes on 8 cores and about 180 core-minutes. The reference bench now simulates the macro too, so it is heavier than before: on the same machine right after 121c583's run, the reference command took 29.8 s on the tree of e708ab6 and 32.8 s on 121c583's, so the macro costs about 10% on that bench and 14% on CI against 11c8c4f's run (115.5 against 101.6 core-minutes) on a machine of the same speed. Scaled from the estimate above, the slower machine recorded would take about 125 to 140 core-minutes, or 63 to 70 minutes on 2 cores. That has not been run. b468c94 changed the model's coupling capacitor and the RF coupling fault, and its run took 117.3 core-minutes.
+

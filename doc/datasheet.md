@@ -13,7 +13,7 @@ The IP is delivered as a hard macro, upmix_ip, drawn in Magic with a LEF abstrac
 
 ## Pins
 
-Edges and metals are those of the LEF abstract, whose places the README's pin table gives.
+Edges and metals are those of the LEF abstract, whose places the README's pin table gives. The iref pin sits at 0.75 to 0.80 V over the four corners (operating point of the extracted macro in a scratch deck, not committed), so your reference source must keep its current down to about 0.7 V.
 
 | Pin | Direction | Edge | Metal | Use |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Edges and metals are those of the LEF abstract, whose places the README's pin ta
 | lp | input | left | metal4 | Mode pin, CMOS level, high shunts the middle degeneration segment |
 | pd | input | right | metal4 | Power-down pin, CMOS level, high turns off the bias branch that feeds the core and the followers |
 | vdd | supply | right | metal5 | 1.62 to 1.98 V for every block and the deep n-wells |
-| vss | ground | bottom | metal4 | Ground of the bias block, the input network, the load and the followers |
+| vss | ground | bottom | metal5 | Ground of the bias block, the input network, the load and the followers |
 | vss_core | ground | bottom | metal4 | Return of the tail sinks, their reference finger and the core's substrate ring |
 
 vss and vss_core are joined through the substrate on silicon, so both must go to ground together. They are separate pins only so that a testbench can read the tail current, and no bench drives them apart. The 0.1 mA of the core's reference finger returns through vss_core with the tail.
@@ -166,7 +166,7 @@ Conversion gain against RF input level from the model at tt, ss_hot and ff_hot, 
 
 ## Layout
 
-The macro is 176.5 by 295.6 um (52,176 um^2) and passes both of the kit's DRC decks, LVS and signoff's LEF check, and each block passes them in its own configuration. Magic writes the LEF abstract (`make build` puts it in `build/lef/upmix_ip.lef`) with every pin on the macro's edge. vdd and the grounds run as wide straps on metal 4 and metal 5. Keep your own wiring off the macro except at its pins, and place the two coils close to out_p and out_n, whose straps are mirror images.
+The macro is 176.5 by 295.6 um (52,176 um^2) and passes both of the kit's DRC decks, LVS and signoff's LEF check, and each block passes both DRC decks and LVS in its own configuration. Magic writes the LEF abstract (`make build` puts it in `build/lef/upmix_ip.lef`) with every pin on the macro's edge and each pin's direction and use. vdd and the grounds run as wide straps on metal 4 and metal 5. Keep your own wiring off the macro except at its pins, and place the two coils close to out_p and out_n, whose straps are mirror images. The tank was centred with no capacitance beyond the macro's pins: each femtofarad a side that your route to the coils or the coils themselves add lowers the tank by about 1 MHz (15 fF a side moved it from 1.916 to 1.901 GHz), so keep that route short and mirror-image, or re-centre the tank capacitors for it.
 
 | Block | Size | Area | Drawn as |
 |---|---|---|---|
@@ -184,6 +184,7 @@ The quad and the RF pair use 12.5 um fingers because the kit contacts each short
 
 - Every row but tail_rc runs on the capacitance-only extraction of the whole macro. A resistance-and-capacitance extraction of the core holds the tail within 2.8% of its reference at every corner, but the netlist that signoff writes from it misplaces coupling capacitance, so the LO leakage cannot be judged on it and stays listed as open. The macro's own resistance extraction could not be made, because Magic's resistance extraction joins vss and vss_core through the substrate in spite of the isolation marker, so no wire resistance between the blocks is simulated. Magic's own resistance netlist of the core leaks the LO about 6 dB more than the capacitance-only one, without mismatch.
 - Magic's extraction of the kit's MIM capacitor adds about 31 fF a side of metal 4 over metal 3 under the top plate, which the plate shields on silicon. The tank was centred on the macro's extraction with that artefact, so on silicon it will sit near 1.93 GHz.
+- Where the macro runs as a schematic (each block's own configuration, the core's resistance extraction, the design configurations), the nets between the blocks carry no wiring, against the specification's rule of estimated wire loads, because the macro's schematic is the one LVS compares with the drawing. Every row of the whole mixer runs on the extraction and is not affected.
 - The coils are lumped models of Q 8 outside the macro, with no substrate coupling and no coupling to the macro's straps. The model's block runs and the noise estimate wire the blocks themselves, with the macro's wiring as ground loads.
 - The follower wells' junction excess over Magic's linear well capacitance is carried as a diode scaled to match at the IF's operating point. The quad's excess was checked once, outside CI (see the design notes).
 - The unnamed mode-pin states were run at tt only, and not through the settling, stability or noise benches.

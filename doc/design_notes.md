@@ -742,11 +742,11 @@ layout/upmix_bias.tcl draws the bias in 47.5 by 66.0 um (3,135 um^2). The refere
 
 layout/upmix_ip.tcl builds the schematic's hierarchy: a cell upmix_channel holds xinput, xcore, xload and xfol, and the top cell upmix_ip holds xbias and xchan. The core sits at the centre with the input network above it on its centre line, the load and the followers turned onto the tank pair's mirror line to the core's right, and the bias below the followers. The macro is 176.5 by 295.6 um (52,176 um^2). Its pins sit on the edges (README, Layout), vdd and the grounds run as wide straps on metal 4 and metal 5, and Magic writes the LEF abstract build/lef/upmix_ip.lef with each pin on its top metal. No leaf needed an access pad.
 
-The tank straps, the IF legs, the pins and the LO gate straps are mirror images. The RF gate straps are not: every path from the input's right-hand rfg_n pad to the core's rfg_n spine from that side would cross the tank straps, so both come down the core's left side and rfg_n crosses log_p and log_n once each on metal 5 with equal overlap, so that the two LO phases cancel on it. No gate strap overlaps a tank or IF strap, no strap runs over a capacitor of the load or of the input (tests/ip_layout.test checks the first), and the LO-to-tank coupling of the macro is within 0.08 fF of the core's alone.
+The tank straps, the IF legs, the pins and the LO gate straps are mirror images. The RF gate straps are not: every path from the input's right-hand rfg_n pad to the core's rfg_n spine from that side would cross the tank straps, so both come down the core's left side and rfg_n crosses log_p and log_n once each on metal 5 with the same drawn overlap, so that the two LO phases nearly cancel on it. Against the leaves the macro's extraction adds 0.74 fF from rfg_n to log_p and 0.85 fF to log_n, 0.36 fF from rfg_n to out_n and 0.02 fF to out_p, and almost nothing to rfg_p. No gate strap overlaps a tank or IF strap, no strap runs over a capacitor of the load or of the input (tests/ip_layout.test checks the first), and the LO-to-tank coupling of the macro is within 0.08 fF of the core's alone.
 
-The core's ground is vss_core, and its tap ring and the other blocks' rings tap one substrate, which Magic's extraction would join into one net. The substrate-isolation marker (81/53) covers the core, with holes at its deep n-wells, so LVS keeps vss and vss_core apart. The flat extraction of the macro holds 202 devices (161 nfet, 11 pfet, 14 MIM units and 16 resistors) and 251 coupling capacitors, with 2,795 fF of wiring in all. signoff/upmix_ip.toml judges it alone (DRC in both decks, LVS, extraction, the LEF and function_ip at every corner), and signoff/upmix.toml lists it with its layout, so every bench that instantiates the mixer simulates the macro's flat extraction, wiring included. The extracted convert bench at tt took 33.2 s of CPU with the macro flat, against 29.7 s for the reference run of 11c8c4f with the leaves and their estimated wire loads.
+The core's ground is vss_core, and its tap ring and the other blocks' rings tap one substrate, which Magic's extraction would join into one net. The substrate-isolation marker (81/53) covers the core, with holes at its deep n-wells, so LVS keeps vss and vss_core apart. The flat extraction of the macro holds 202 devices (161 nfet, 11 pfet, 14 MIM units and 16 resistors) and 251 coupling capacitors, with 2,795 fF of wiring in all. signoff/upmix_ip.toml judges it alone (DRC in both decks, LVS, extraction, the LEF and function_ip at every corner), and signoff/upmix.toml lists it with its layout, so every bench that instantiates the mixer simulates the macro's flat extraction, wiring included. The extracted convert bench at tt took 32.8 s of CPU with the macro flat, against 29.8 s for the same command on the tree of e708ab6 (the leaves with their estimated wire loads), run next on the same machine (CI below).
 
-The macro's wiring lets a little more LO through. In the two-tone spectrum at tt (nominal devices, no mismatch) the LO at the IF reads -56.7 dBV, against -59.5 dBV in the same run on e5eaa59 with the leaves and estimated loads. The extra path was not traced. The leak row's worst mismatch sample is 28.7 dB (sample 1) against 30.1 dB (sample 7) before, 13.7 dB above the specification's 15 dB. The flat netlist orders the devices afresh, so every sample is a new draw and the two worst samples do not compare one to one.
+The macro's wiring lets a little more LO through. In the two-tone spectrum at tt (nominal devices, no mismatch) the LO at the IF reads -56.7 dBV, against -59.5 dBV in the same run on e5eaa59 with the leaves and estimated loads. The extra path was not traced. The 0.11 fF by which rfg_n couples more to log_n than to log_p, and its 0.36 fF to out_n, are the asymmetries that the extraction shows. The leak row's worst mismatch sample is 28.7 dB (sample 1) against 30.1 dB (sample 7) before, 13.7 dB above the specification's 15 dB. The flat netlist orders the devices afresh, so every sample is a new draw and the two worst samples do not compare one to one.
 
 ### Benches on the macro
 
@@ -754,7 +754,7 @@ A probe inside the macro is rewritten to its flat name only when the macro's ins
 
 The mode bench read the tail as the vss_core current less the reference current delivered to the core (design review, the local-diode finding), through a zero-volt source in the itail line between the bias and the channel. The macro has no such line, so the bench now runs on the macro and reads the vss_core pin, which carries the tail and the core's reference finger. Each 1% band is taken on the pin's final current less 0.11 mA, the most that the finger is delivered at any corner (the tail bench on the core's resistance extraction gave 97.3 to 106.3 uA at the four corners), so no band is wider than 1% of the tail alone. pd_settle divides by the prior state's current less the same 0.11 mA. On the tree that first split the input network out, with the bias and input still schematics, the worst edge at tt read 54.49 ns with bands of 1% of the pin's whole final current and 54.63 ns with the bands above, against 54.8 ns for the old reading in the CI run of b845a48.
 
-The tail bench, the noise bench and the model's block runs wire the leaves themselves, so signoff/upmix.toml also lists every leaf with its layout. spice/upmix_wires.spice holds the wiring between them as ground loads, each the macro's capacitance on that net less the leaves' own, from `signoff extract` of the macro and of each leaf on the tree that first assembled the macro:
+The noise bench and the model's block runs wire the leaves themselves, so signoff/upmix.toml also lists every leaf with its layout, as signoff/upmix_core_rc.toml does for the tail bench. spice/upmix_wires.spice holds the wiring between them as ground loads, each the macro's capacitance on that net less the leaves' own, from `signoff extract` of the macro and of each leaf on the tree that first assembled the macro:
 
 | Net | Estimate before | Macro |
 |---|---|---|
@@ -764,13 +764,15 @@ The tail bench, the noise bench and the model's block runs wire the leaves thems
 | itail, ifol | 20, 20 fF | 8, 13 fF |
 | if_p, if_n | 20, 20 fF | 2, 1 fF |
 
-rfb and lob carry about 37 fF each, which a DC bias node does not notice. The tank nets carry half the estimated wiring, so the tank moved up. With the quad balanced and the LO static, an AC scan of the tank (a scratch deck, not committed) peaked at 1.9609 GHz on the macro and 1.9634 GHz on the leaves with the loads above, so the loads stand for the macro's wiring within 2.5 MHz. The noise bench then read the frozen-quad peak at 1.9159 GHz with 18.45 um tank capacitors. The capacitors went to 18.65 um a side, which read 1.9013 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The balanced scan peaks about 60 MHz above the frozen one, because a half-on switch pair loads the tank less than one fully on, so the frozen reading stays the measure of the centre.
+rfb and lob carry about 37 fF each, which a DC bias node does not notice.
+
+The specification asks that schematics be simulated with estimated wire loads. The macro's schematic is the netlist that LVS compares with the drawn macro, where an ideal capacitor fails, so it holds none. The rows of signoff/upmix.toml run on the macro's extraction and are not affected. Where the macro runs as a schematic, the nets between the blocks carry no wiring at all: in each block's own configuration (its function row, with the other blocks as schematics), in signoff/upmix_core_rc.toml (DC currents, which wiring capacitance does not move), in the design configurations and in any run with `--schematic`. Those runs depart from the specification's rule, and the datasheet lists it as not covered. The tank nets carry half the estimated wiring, so the tank moved up. With the quad balanced and the LO static, an AC scan of the tank (a scratch deck, not committed) peaked at 1.9609 GHz on the macro and 1.9634 GHz on the leaves with the loads above, so the loads stand for the macro's wiring within 2.5 MHz. The noise bench then read the frozen-quad peak at 1.9159 GHz with 18.45 um tank capacitors. The capacitors went to 18.65 um a side, which read 1.9013 GHz (`signoff sim signoff/upmix.toml noise --corner tt`). The balanced scan peaks about 60 MHz above the frozen one, because a half-on switch pair loads the tank less than one fully on, so the frozen reading stays the measure of the centre.
 
 ### Faults
 
-small_rf_coupling now makes the RF capacitors ten times too small in both spice/upmix_input.spice and the input network's plan (layout/input_plan.tcl), and pd_branch_left_on ties the head switch's gate to vss in both the bias schematic and its layout script, each drawn so that LVS still matches. The follower fault could not stay as it was. It gave the follower an lp port and moved its hl port to a stub, and the macro's hl strap would have landed on the moved bar, so the patched macro no longer matched its schematic. The fault now makes its slip one level up: the channel gates the follower's high-linearity switches with lp instead of hl, in spice/upmix_channel.spice and in the macro's straps (layout/ip_plan.tcl), and its patched macro matches. On a patched copy the convert bench at tt drew 23.09 mW in low-power mode, which power_lp catches. Each of the three faults rebuilds the GDS (`make build`) before its row runs, and each patched macro was matched against its patched schematic once by `signoff extract signoff/upmix_ip.toml upmix_ip` in a scratch copy.
+small_rf_coupling now makes the RF capacitors ten times too small in both spice/upmix_input.spice and the input network's plan (layout/input_plan.tcl), and pd_branch_left_on ties the head switch's gate to vss in both the bias schematic and its layout script, each drawn so that LVS still matches. The follower fault could not stay as it was. It gave the follower an lp port and moved its hl port to a stub, and the macro's hl strap would have landed on the moved bar, so the patched macro no longer matched its schematic. The fault now makes its slip one level up: the channel gates the follower's high-linearity switches with lp instead of hl, in spice/upmix_channel.spice and in the macro's straps (layout/ip_plan.tcl), and its patched macro matches. On a patched copy the convert bench at tt drew 23.09 mW in low-power mode, which power_lp catches. Each of the three faults rebuilds the GDS (`make build`) before its row runs. A fault run simulates its one row and runs no LVS, so each patched macro was matched against its patched schematic once by `signoff extract signoff/upmix_ip.toml upmix_ip` in a scratch copy: the follower fault on the tree of e4df75a, the other two on 8508db9.
 
-The first clean-clone CI run of the macro (121c583) caught small_rf_coupling with a model_gain of 90.5 to 92.6 dB, not the 4.95 to 7.68 dB of earlier runs. The narrower units moved the RF column's top pads, while the macro's RF pins stood at the nominal places, so in the patched macro the RF capacitors hung from no pin and the mixer lost all its gain. The input network alone still matched, because LVS joined the pad and the pin by their one label, and the fault's run of the models configuration simulated the unmatched extraction, so nothing but the figure showed it. The RF capacitor units now live in the input network's plan, the macro takes its RF and LO pins from that plan's pads, and the fault patches the plan. Its patched macro matches, and the convert bench at tt on it gives -3.40 and -3.49 dB in the two modes against 2.20 and 2.08 dB.
+The first clean-clone CI run of the macro (121c583) caught small_rf_coupling with a model_gain of 90.5 to 92.6 dB, not the 4.95 to 7.68 dB of earlier runs. The narrower units moved the RF column's top pads, while the macro's RF pins stood at the nominal places, so in the patched macro the RF capacitors hung from no pin and the mixer lost all its gain. The input network alone still matched, because its pads moved with its plates, and the fault's run of the models configuration simulated the unmatched extraction, so nothing but the figure showed it. The RF capacitor units now live in the input network's plan, the macro takes its RF and LO pins from that plan's pads, and the fault patches the plan. Its patched macro matches, and the convert bench at tt on it (`signoff sim signoff/upmix.toml convert --corner tt` in the patched copy of 8508db9) gives -3.40 and -3.49 dB in the two modes against 2.20 and 2.08 dB.
 
 ### Resistance extraction of the macro
 
@@ -812,5 +814,7 @@ Each node lies within 0.01 V of the same node in the tables of the sections on h
 
 ### CI
 
-signoff/upmix.toml lists the macro with its layout only if CI stays under 30 minutes and about 180 core-minutes (design review, the CI-budget finding). `bash .ci/run` in a fresh clone of 121c583, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores of the earlier runs, passed in 24 min 25 s, with `make check` at 1,461 s of wall time and 115.5 core-minutes (6,878 s user plus 52 s system), the whole mixer's rows at 778 s and its faults at 470 s. Every configuration ended SIGNOFF PASS, and the four faults were caught (small_rf_coupling for the wrong reason, as the section on faults above says). The reference run right after took 32.8 s of CPU. The reference bench now simulates the flat macro, so it is heavier than before: the same command on the tree of e708ab6, run next on the same machine, took 29.8 s, as it did after the CI run of 11c8c4f (29.7 s). On one machine speed the macro therefore costs 10% on the reference bench and 14% on CI (115.5 against 101.6 core-minutes), of which the three new configurations take about 2 minutes of wall time together. CI holds both bounds, so the macro replaces the leaves in the whole mixer's configuration. Scaled by 1.14 from the estimate in the README's CI section for the slower machine recorded, it would take about 125 to 140 core-minutes there, which has not been run.
+signoff/upmix.toml lists the macro with its layout only if CI stays under 30 minutes and about 180 core-minutes (design review, the CI-budget finding). `bash .ci/run` in a fresh clone of 121c583, beside a read-only copy of the shared folder, with an empty HOME and nothing else running on the machine of 8 cores of the earlier runs, passed in 24 min 25 s, with `make check` at 1,461 s of wall time and 115.5 core-minutes (6,878 s user plus 52 s system), the whole mixer's rows at 778 s and its faults at 470 s. Every configuration ended SIGNOFF PASS, and the four faults were caught (small_rf_coupling for the wrong reason, as the section on faults above says). The reference run right after took 32.8 s of CPU. The reference bench now simulates the flat macro, so it is heavier than before: the same command on the tree of e708ab6, run next on the same machine, took 29.8 s, as it did after the CI run of 11c8c4f (29.7 s). On one machine speed the macro therefore costs 10% on the reference bench and 14% on CI (115.5 against 101.6 core-minutes). The three new configurations take about 70 s of wall time together (bias 9 s, input network 13 s, macro 46 s from their reports). CI holds both bounds, so the macro replaces the leaves in the whole mixer's configuration. Scaled by 1.14 from the estimate in the README's CI section for the slower machine recorded, it would take about 125 to 140 core-minutes there, which has not been run.
+
+`bash .ci/run` in a fresh clone of b468c94 (the model's 4.11 pF, the mended RF coupling fault and the remade datasheet tables) passed in 24 min 34 s in the same way, with `make check` at 1,470 s of wall time and 117.3 core-minutes (6,987 s user plus 52 s system), rows 808 s and faults 451 s. Every configuration ended SIGNOFF PASS and the four faults were caught: power_lp at 23.09 mW, power_pd at 0.808 mW, model_gain at 4.44 to 7.18 dB under small_rf_coupling, and the core's miswired quarter by LVS. Every row gave the figures of 121c583's run but model_gain, which moved by at most 0.005 dB with the model's capacitor.
 
