@@ -66,7 +66,7 @@ From the top down the core holds the LO quad in two deep n-wells (each pair inte
 
 ## Results
 
-The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from the clean-clone CI run of commit CIRUN on 2026-12-26 (`signoff run` on every configuration in `signoff/`). The whole mixer's rows ran on the flat capacitance-only extraction of the whole macro by Magic, wiring between the blocks included, with the follower wells' junction excess on the IF nets and the two coils as schematics. The signoff table labels these rows "on the schematic", because the coils, which are listed cells, are schematics. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
+The full results, with the mode-pin states, the supply power of every pin state, the plots and the model, are in the datasheet, `doc/datasheet.md`. The summary below comes from the clean-clone CI run of commit b468c94 on 2026-12-26 (`signoff run` on every configuration in `signoff/`). The whole mixer's rows ran on the flat capacitance-only extraction of the whole macro by Magic, wiring between the blocks included, with the follower wells' junction excess on the IF nets and the two coils as schematics. The signoff table labels these rows "on the schematic", because the coils, which are listed cells, are schematics. The worst corner is the worst of tt, ss_cold, ss_hot and ff_hot, and LO leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|

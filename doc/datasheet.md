@@ -93,7 +93,7 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high pas
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit CIRUN on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on every configuration), with the whole macro extracted flat by Magic (capacitance only, wiring between the blocks included), the follower wells' junction excess on the IF nets and the coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the coils are schematics. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
+Every figure below comes from the clean-clone CI run of commit b468c94 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on every configuration), with the whole macro extracted flat by Magic (capacitance only, wiring between the blocks included), the follower wells' junction excess on the IF nets and the coils as schematics, unless the source column says otherwise. The signoff table calls these rows "met on the schematic", because the coils are schematics. The conditions of each row are those of the specification: gain and power at RF 50 MHz and -20 dBm with the LO at 1.95 GHz, IIP3 with two tones at 50 and 75 MHz (-20 dBm each in high-linearity and -25 dBm in low-power mode), and LO leakage at RF -10 dBm in high-linearity mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Every figure below comes from the clean-clone CI run of commit CIRUN on 2026-12-
 | Power, low-power | at most 16 mW | 14.3 mW | | | | | extracted macro |
 | Tail settling after a mode edge or a wake (pd falling) | at most 500 ns | 56 ns | 60 ns | 63 ns | 53 ns | 63 ns | extracted macro |
 | Ringing 20 ns against 5 ns after a kick | at most -20 dB | -46.0 dB | -49.8 dB | -45.7 dB | -43.0 dB | -43.0 dB | extracted macro |
-| Model against transistors, gain | at most 0.5 dB | 0.10 dB | 0.07 dB | 0.07 dB | 0.17 dB | 0.17 dB | model from the extracted leaves, against the extracted macro |
+| Model against transistors, gain | at most 0.5 dB | 0.10 dB | 0.07 dB | 0.06 dB | 0.17 dB | 0.17 dB | model from the extracted leaves, against the extracted macro |
 | Gain flatness, RF 50, 450, 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | | | | extracted macro |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 16.9 dB | 17.9 dB | 17.2 dB | 17.9 dB | extracted leaves with the macro's wiring as ground loads, .noise |
 | Main function of the drawn macro | at least -6 dB | 2.08 dB | 1.52 dB | 0.91 dB | 1.08 dB | 0.91 dB | extracted macro (`signoff/upmix_ip.toml`) |

@@ -732,7 +732,7 @@ The coupling network left the bias block for a leaf of its own, upmix_input, whi
 
 layout/upmix_input.tcl draws the network in 84.5 by 107.4 um (9,066 um^2 as signoff reports it). The kit's MIM generator stops at 30 um a side, so each 4 pF RF capacitor is three parallel 22.5 by 30 um units (2,025 um^2, as the 45 um square of the schematic was) and each 2 pF LO capacitor three 11.02 by 30 um units, so that the LO column stands as tall as the RF one. Each half has its RF column outside and its LO column inside, with the top plates on the pins along the block's top edge and the four feed resistors in one row below, their guard rings tapping vss. The n half is the mirror image of the p half. Only the pads of the shared feeds rfb and lob differ, one either side of the centre line.
 
-Magic extracts 41.3 fF from each RF gate net to vss and 22.5 fF from each LO gate net, and between the plates it adds 180.6 fF to each RF capacitor and 93.2 fF to each LO capacitor (metal 4 over metal 3 under the capacitor layer, about 4.5%, the artefact of the section on the drawn load). A log net couples 2.8 fF to the rfg net of its own half and 3.4 fF to the other log net. The three units have more edge than the square, so each RF capacitor is 4.11 pF at tt against 4.08 pF (2 fF/um^2 of area and 0.19 fF/um of edge, the kit's generator figures), and the model's coupling capacitor follows. Its own configuration, with only the input network drawn and the other blocks as schematics, gave function_input between -0.13 dB (ff_hot) and 2.44 dB (ss_cold) in the CI run of CIRUN.
+Magic extracts 41.3 fF from each RF gate net to vss and 22.5 fF from each LO gate net, and between the plates it adds 180.6 fF to each RF capacitor and 93.2 fF to each LO capacitor (metal 4 over metal 3 under the capacitor layer, about 4.5%, the artefact of the section on the drawn load). A log net couples 2.8 fF to the rfg net of its own half and 3.4 fF to the other log net. The three units have more edge than the square, so each RF capacitor is 4.11 pF at tt against 4.08 pF (2 fF/um^2 of area and 0.19 fF/um of edge, the kit's generator figures), and the model's coupling capacitor follows. Its own configuration, with only the input network drawn and the other blocks as schematics, gave function_input between -0.13 dB (ff_hot) and 2.44 dB (ss_cold) in the CI run of b468c94.
 
 ### Bias
 
