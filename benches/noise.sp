@@ -24,15 +24,9 @@ vloadn load_n 0 0
 voffp log_ip log_p {freeze_p}
 voffn log_in log_n {freeze_n}
 
-* Blocks wired as in the macro, with the offsets in the LO gate lines and the macro's wiring as ground loads
-xbias iref rfb lob itail ifol pd vdd 0 upmix_bias
-xinput rf_p rf_n lo_p lo_n rfb lob rfg_p rfg_n log_ip log_in 0 upmix_input
-xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core
-xload out_p out_n vdd 0 upmix_load
-xfol out_p out_n if_p if_n ifol hl vdd 0 upmix_follower
-xwires rfg_p rfg_n log_p log_n out_p out_n itail ifol if_p if_n 0 upmix_wires
-xcoil out_p out_n vdd upmix_coil
-xwell if_p if_n vdd upmix_well
+* Leaves wired as in the macro, with the offsets between the input network and the LO gates
+xleaves rf_p rf_n lo_p lo_n rfg_p rfg_n rfg_p rfg_n log_ip log_in log_p log_n out_p out_n if_p if_n
++ iref hl lp pd vdd 0 vss_core upmix_leaves
 
 .control
 set wr_singlescale

@@ -136,7 +136,7 @@ proc model::halves {netlist} {
             set ends [lsort [list $drain $source]]
             if {$gate eq "rfg_$side" && $ends eq [lsort [list d$side s$side]]} {
                 dict lappend sides $side \
-                    "@m.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
+                    "@m.xleaves.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
             }
         }
     }
@@ -293,15 +293,9 @@ proc model::gainAt {a1 a3 amplitude} {
 # so the coupling network is left out of a1, as a fault in it must show.
 proc model::blocks {} {
     return [join [list \
-        "* Blocks, the core driven at its gates, with the wire loads" \
-        "xbias iref rfb lob itail ifol pd vdd 0 upmix_bias" \
-        "xinput 0 0 lo_p lo_n rfb lob rfb_p rfb_n log_p log_n 0 upmix_input" \
-        "xcore rfg_p rfg_n log_p log_n out_p out_n itail hl lp vdd vss_core upmix_core" \
-        "xload out_p out_n vdd 0 upmix_load" \
-        "xfol out_p out_n if_p if_n ifol hl vdd 0 upmix_follower" \
-        "xwires rfg_p rfg_n log_p log_n out_p out_n itail ifol if_p if_n 0 upmix_wires" \
-        "xcoil out_p out_n vdd upmix_coil" \
-        "xwell if_p if_n vdd upmix_well" \
+        "* Leaves, the core driven at its gates" \
+        "xleaves 0 0 lo_p lo_n rfb_p rfb_n rfg_p rfg_n log_p log_n log_p log_n out_p out_n if_p if_n" \
+        "+ iref hl lp pd vdd 0 vss_core upmix_leaves" \
         "" \
         "* Gate drive, two tones on the bias level and a known offset" \
         "vg1p rfg_p mid_p dc {offset/2} sin({offset/2} {a_gate} {f_1})" \

@@ -2,7 +2,7 @@
 
 .include upmix_ip.spice
 .include upmix_coil.spice
-* For decks that wire the leaf blocks themselves
+* Leaves wired as in the macro, for the decks that drive or offset the core's gates
 .include upmix_wires.spice
 
 * The macro with its two coils, which stay lumped outside it, and the follower wells' junction excess

@@ -1,5 +1,4 @@
 * Gerbera-Upmix bias and gate dividers
-* The dividers' nodes rfb and lob feed each channel's input network (upmix_input).
 
 .subckt upmix_bias iref rfb lob itail ifol pd vdd vss
 
@@ -38,6 +37,7 @@ xmdt itail pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 xmdf ifol pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RF gate divider with an RF-half replica in its lower leg
+* rfb, and lob below, feed each channel's input network.
 * The replica runs the pair's 30 uA/um at its 93 uA, so the sink drains sit at the lower resistor's drop.
 * The lower leg takes 0.6 of what the replica leaves, so the sinks keep 0.36 V at the slow corners.
 xrr1 vdd rfb vss sky130_fd_pr__res_high_po w=1.41 l=15.3

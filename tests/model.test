@@ -18,7 +18,7 @@ configure -tmpdir $scratch
 test halves-swapped {fingers count on their side whichever end is the drain} -body {
     set sides [model::halves [file join $cases core_pair.spice]]
     join [list {*}[dict get $sides p] / {*}[dict get $sides n]]
-} -result {@m.xcore.x0.msky130_fd_pr__nfet_01v8[id] @m.xcore.x1.msky130_fd_pr__nfet_01v8[id] / @m.xcore.x2.msky130_fd_pr__nfet_01v8[id] @m.xcore.x3.msky130_fd_pr__nfet_01v8[id]}
+} -result {@m.xleaves.xcore.x0.msky130_fd_pr__nfet_01v8[id] @m.xleaves.xcore.x1.msky130_fd_pr__nfet_01v8[id] / @m.xleaves.xcore.x2.msky130_fd_pr__nfet_01v8[id] @m.xleaves.xcore.x3.msky130_fd_pr__nfet_01v8[id]}
 
 test halves-one-sided {a side with no RF device is an error} -body {
     model::halves [file join $cases core_one_sided.spice]
@@ -35,9 +35,9 @@ test imbalances-two-points {each operating point gives p minus n by magnitude} -
 } -result {2.000e-05 -5.000e-05}
 
 test imbalances-missing {a device with no printed current is an error} -body {
-    set sides {p {@m.xcore.x0.msky130_fd_pr__nfet_01v8[id]} n {@m.xcore.x9.msky130_fd_pr__nfet_01v8[id]}}
+    set sides {p {@m.xleaves.xcore.x0.msky130_fd_pr__nfet_01v8[id]} n {@m.xleaves.xcore.x9.msky130_fd_pr__nfet_01v8[id]}}
     model::imbalances [model::slurp [file join $cases two_operating_points.log]] $sides
-} -returnCodes error -match glob -result {no current printed for @m.xcore.x9*}
+} -returnCodes error -match glob -result {no current printed for @m.xleaves.xcore.x9*}
 
 test mismatch-header {the sample header switches mismatch on with its own seed} -body {
     model::mismatchHeader ".param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n" 7

@@ -143,7 +143,7 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | response | RF 50 to 850 MHz in 100 MHz steps with the LO 1.9 GHz above, each mode (outside CI) | gain at each point |
 | wake | RF 50 MHz at -20 dBm and LO running from a power-down operating point, pd falling at 10 ns, 240 ns after it, each mode (outside CI) | wake_hl_ns, wake_lp_ns: time from the edge to the end of the first 20 ns window after which every window's gain lies within 0.1 dB of the last |
 
-Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins and pd through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and `benches/macro.sp` places the macro, the coils and the well junctions at the deck's top level, so that a probe inside the macro reaches its flat extraction. `benches/probed.sp` wires the bias block and the channel as the macro does, with a zero-volt source in the core's reference line, so the tail bench can read the delivered reference current, and the noise deck wires the leaves itself with the LO offsets. The noise deck and the model's block runs take the macro's wiring from `spice/upmix_wires.spice` as ground loads, each the macro's extracted capacitance on that net less the leaves' own. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak). The model's two-tone runs drive the core's gates directly and settle for 150 ns. Each LO bench takes the longest time step at which its figures stay within their tolerance of a 2.5 ps run at tt and ss_hot, with reltol 1e-4: 10 ps for convert, flatness, noise and the gain runs of the datasheet decks, 6.25 ps for leak, and 5 ps for iip3 and every two-tone run. The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
+Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO through 50 ohm a side, feeds iref from a 100 uA source with 200 kohm of output resistance, drives the mode pins and pd through 1 kohm, and loads the IF with the next filter's input. `benches/harness.sp` adds the whole mixer to it, and `benches/macro.sp` places the macro, the coils and the well junctions at the deck's top level, so that a probe inside the macro reaches its flat extraction. `benches/probed.sp` wires the bias block and the channel as the macro does, with a zero-volt source in the core's reference line, so the tail bench can read the delivered reference current. The noise deck (with its LO offsets) and the model's block runs (driving the core's gates) place `upmix_leaves` from `spice/upmix_wires.spice`: the leaves wired as the macro wires them, with the input network's gate outputs apart from the core's gates and the macro's wiring as ground loads, each the macro's extracted capacitance on that net less the leaves' own. The LO benches settle for 40 ns where no figure moves by more than 0.05 dB against 200 ns, and for 200 ns where the IM3 products or the LO residue need it (iip3, leak). The model's two-tone runs drive the core's gates directly and settle for 150 ns. Each LO bench takes the longest time step at which its figures stay within their tolerance of a 2.5 ps run at tt and ss_hot, with reltol 1e-4: 10 ps for convert, flatness, noise and the gain runs of the datasheet decks, 6.25 ps for leak, and 5 ps for iip3 and every two-tone run. The design notes give each bench's CPU and the trials. Spectra are read by the Tcl DFT in `measure/` from records written by `wrdata`.
 
 ## CI
 

@@ -754,7 +754,7 @@ A probe inside the macro is rewritten to its flat name only when the macro's ins
 
 The mode bench read the tail as the vss_core current less the reference current delivered to the core (design review, the local-diode finding), through a zero-volt source in the itail line between the bias and the channel. The macro has no such line, so the bench now runs on the macro and reads the vss_core pin, which carries the tail and the core's reference finger. Each 1% band is taken on the pin's final current less 0.11 mA, the most that the finger is delivered at any corner (the tail bench on the core's resistance extraction gave 97.3 to 106.3 uA at the four corners), so no band is wider than 1% of the tail alone. pd_settle divides by the prior state's current less the same 0.11 mA. On the tree that first split the input network out, with the bias and input still schematics, the worst edge at tt read 54.49 ns with bands of 1% of the pin's whole final current and 54.63 ns with the bands above, against 54.8 ns for the old reading in the CI run of b845a48.
 
-The noise bench and the model's block runs wire the leaves themselves, so signoff/upmix.toml also lists every leaf with its layout, as signoff/upmix_core_rc.toml does for the tail bench. spice/upmix_wires.spice holds the wiring between them as ground loads, each the macro's capacitance on that net less the leaves' own, from `signoff extract` of the macro and of each leaf on the tree that first assembled the macro:
+The noise bench and the model's block runs must offset or drive the core's gates, which the macro hides, so they place upmix_leaves (spice/upmix_wires.spice), the leaves wired once as the macro wires them, with the input network's gate outputs apart from the core's gates. signoff/upmix.toml therefore also lists every leaf with its layout, as signoff/upmix_core_rc.toml does for the tail bench. The same file holds the wiring between the leaves as ground loads, each the macro's capacitance on that net less the leaves' own, from `signoff extract` of the macro and of each leaf on the tree that first assembled the macro:
 
 | Net | Estimate before | Macro |
 |---|---|---|
