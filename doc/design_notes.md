@@ -819,3 +819,5 @@ signoff/upmix.toml lists the macro with its layout only if CI stays under 30 min
 `bash .ci/run` in a fresh clone of b468c94 (the model's 4.11 pF, the mended RF coupling fault and the remade datasheet tables) passed in 24 min 34 s in the same way, with `make check` at 1,470 s of wall time and 117.3 core-minutes (6,987 s user plus 52 s system), rows 808 s and faults 451 s. Every configuration ended SIGNOFF PASS and the four faults were caught: power_lp at 23.09 mW, power_pd at 0.808 mW, model_gain at 4.44 to 7.18 dB under small_rf_coupling, and the core's miswired quarter by LVS. Every row gave the figures of 121c583's run but model_gain, which moved by at most 0.005 dB with the model's capacitor.
 
 `bash .ci/run` in a fresh clone of f6b7fc9 (the vss pin on the macro's edge, the pins' directions and uses in the LEF, the build-time check of the abstract's pins and the review's mends to the documents) passed in 25 min 25 s in the same way, with `make check` at 1,521 s of wall time and 124.1 core-minutes (7,389 s user plus 54 s system), rows 868 s and faults 471 s. Every configuration ended SIGNOFF PASS, the four faults were caught with the figures of b468c94's run, and every row gave the same figures. Its reference run right after took 35.3 s of CPU against 32.8 s after 121c583's run, so the machine ran about 7% slower, which is nearly all of the 7% more CPU.
+
+`bash .ci/run` in a fresh clone of 62c82e9 (the leaves wired once, in upmix_leaves, for the noise bench and the model's block runs) passed in 26 min 25 s in the same way, with `make check` at 1,581 s of wall time and 130.9 core-minutes (7,800 s user plus 56 s system), rows 892 s and faults 462 s. Every configuration ended SIGNOFF PASS, the four faults were caught with the same figures, and every row gave the figures of b468c94's run. Its reference run right after took 40.0 s of CPU against 35.3 s after f6b7fc9's, so the machine ran slower again, and the 5% more CPU is the machine's.
