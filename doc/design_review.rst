@@ -184,8 +184,8 @@ the architecture, its row says so.
        each 1% band on the pin's final current less 0.11 mA, the most the core's
        reference finger is delivered at any corner, so no band is wider than 1% of the
        tail alone. Wake edges into a working state fall under mode_settle, and the edge
-       into power-down has the project's row pd_settle: the tail below 1% of its prior
-       value within 500 ns.
+       into power-down from high-linearity mode has the project's row pd_settle: the
+       tail below 1% of its prior value within 500 ns.
      - mode_settle row with its wake edges, pd_settle row at every corner
    * - Magic extracts the follower's p-well as a linear 0.12 fF/um^2, so about two
        thirds of the junction would leave each IF node once the followers are drawn.

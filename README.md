@@ -82,7 +82,7 @@ The full results, with the mode-pin states, the supply power of every pin state,
 | Model against transistors, gain | at most 0.5 dB | 0.10 dB | 0.17 dB (ff_hot) | model, extracted leaves and extracted macro |
 | Gain flatness, RF 50, 450 and 850 MHz (stretch) | at most 1.5 dB | 0.66 dB | | extracted macro |
 | DSB noise figure, estimate (stretch) | at most 18 dB | 17.0 dB | 17.9 dB (ss_hot) | extracted leaves wired with the macro's wiring as ground loads, .noise with the quad frozen |
-| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns (ss_cold) | extracted macro |
+| Tail below 1% of its prior value after pd rises from high-linearity mode (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns (ss_cold) | extracted macro |
 | Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | extracted macro |
 | Main function of the drawn macro | at least -6 dB | 2.08 dB | 0.91 dB (ss_hot) | extracted macro, `signoff/upmix_ip.toml` |
 | Main function of the drawn core | at least -6 dB | 2.26 dB | 0.77 dB (ff_hot) | extracted core, the other blocks schematics, `signoff/upmix_core.toml` |
@@ -119,7 +119,7 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | signoff/upmix_follower.toml | analog | The same for the drawn followers |
 | signoff/upmix_load.toml | analog | The same for the drawn load |
 | signoff/upmix_core_rc.toml | models | The project's row tail_rc: each mode's tail against its delivered reference current times the drawn ratio, on the core extracted with wire resistance, at every corner. The macro's resistance extraction joins vss and vss_core through the substrate, so the row stays on the core (design notes) |
-| signoff/design/upmix_crossings.toml | (not run by CI) | The crossings of the specified ranges |
+| signoff/design/upmix_crossings.toml | (not run by CI) | Six crossings of the specified ranges |
 | signoff/design/upmix_pwell.toml | (not run by CI) | The extracted core with the full p-well junction added on the RF drains |
 | signoff/design/upmix_rc.toml | (not run by CI) | LO leakage with a resistance and capacitance extraction of the core |
 | signoff/design/upmix_datasheet.toml | (not run by CI) | The unnamed mode-pin states, the gain across the RF band and the gain after a wake from power-down, for the datasheet |
@@ -131,7 +131,7 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 | convert | RF 50 MHz at -20 dBm, LO 1.95 GHz, each mode, one 20 ns period after 40 ns | gain_hl_db, gain_lp_db, gain_db, power_hl_mw, power_lp_mw |
 | iip3 | Tones at 50 and 75 MHz, -20 dBm (high-linearity) and -25 dBm (low-power), one 40 ns period after 200 ns, and a one-tone run for the numerical floor | iip3_hl_dbm, iip3_lp_dbm (worse side), floor_hl_db, floor_lp_db |
 | leak | RF 50 MHz at -10 dBm, high-linearity mode, 20 mismatch samples | lo_leak_db |
-| mode | LO static, 1 ns edges: a wake (pd falling) into high-linearity mode, the mode pins stepped both ways, pd rising, the mode pins changed one at a time inside power-down, and a wake into low-power mode; the tail read on the macro's vss_core pin, each 1% band taken on its final current less 0.11 mA, the most the core's reference finger is delivered | settle_ns (worst edge into a working state), pd_settle_ns (edge into power-down) |
+| mode | LO static, 1 ns edges: a wake (pd falling) into high-linearity mode, the mode pins stepped both ways, pd rising, the mode pins changed one at a time inside power-down, and a wake into low-power mode; the tail read on the macro's vss_core pin, each 1% band taken on its final current less 0.11 mA, the most the core's reference finger is delivered | settle_ns (worst edge into a working state), pd_settle_ns (edge into power-down from high-linearity mode) |
 | powerdown | pd high from the operating point, LO at 0 dBm for 40 ns, RF idle, mode pins set as for each mode | power_pd_hl_mw, power_pd_lp_mw, power_pd_mw, IF pin and tank levels |
 | stability | LO static, far ends of the load capacitors stepped in opposite directions, then together, both modes | decay_db |
 | flatness | RF 50, 450 and 850 MHz with LO 1.95, 2.35 and 2.75 GHz, 40 ns of settling | flatness_db |

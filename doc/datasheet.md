@@ -72,9 +72,11 @@ In power-down each IF pin is held only by its follower's subthreshold current, s
 | Figure | tt | Worst | Source |
 |---|---|---|---|
 | Power, LO running at 0 dBm | 0.35 mW | 0.52 mW at ff_hot, outside CI | powerdown bench |
-| Tail below 1% of its prior value after pd rises | 6.4 ns | 7.4 ns at ss_cold | mode bench, project row pd_settle |
+| Tail below 1% of its prior value after pd rises from high-linearity mode | 6.4 ns | 7.4 ns at ss_cold | mode bench, project row pd_settle |
 | Tail within 1% after pd falls, into high-linearity / low-power mode | 54 / 56 ns | 61 / 63 ns at ss_hot | mode bench, row mode_settle |
 | Gain within 0.1 dB after pd falls, high-linearity / low-power mode | 55 / 57.5 ns | 57.5 / 65 ns at ss_cold | wake bench, outside CI, tt and ss_cold only |
+
+From low-power mode the tail takes longer to turn off.
 
 The tt power and gain wake come from `doc/data/powerdown.txt`, which `doc/data/collect.tcl` writes from the runs it names (on the tree of 8508db9, the whole macro extracted), the edges from the CI run of the Performance section, and the ff_hot power and the ss_cold wake from single runs on the tree of b845a48 (bias a schematic) recorded in the design notes. The wake reads gain with RF 50 MHz at -20 dBm, over 20 ns windows stepped by 2.5 ns, and is the end of the first window after which every window lies within 0.1 dB of the last.
 
@@ -116,14 +118,14 @@ Every figure below comes from the clean-clone CI run of commit b468c94 on 2026-1
 | Main function of the drawn bias | at least -6 dB | 1.62 dB | 2.49 dB | 2.04 dB | -0.08 dB | -0.08 dB | extracted bias, other blocks as schematics (`signoff/upmix_bias.toml`) |
 | Main function of the drawn input network | at least -6 dB | 1.56 dB | 2.44 dB | 1.98 dB | -0.13 dB | -0.13 dB | extracted input network, other blocks as schematics (`signoff/upmix_input.toml`) |
 | Tail against its reference times the drawn ratio (project row) | within 3% | 2.0% | 2.3% | 2.7% | 1.9% | 2.7% | core extracted with wire resistance (`signoff/upmix_core_rc.toml`) |
-| Tail below 1% of its prior value after pd rises (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns | 5.6 ns | 3.8 ns | 7.4 ns | extracted macro |
+| Tail below 1% of its prior value after pd rises from high-linearity mode (project row pd_settle) | at most 500 ns | 6.4 ns | 7.4 ns | 5.6 ns | 3.8 ns | 7.4 ns | extracted macro |
 | Power in power-down, LO running (project row power_pd) | at most 0.5 mW | 0.35 mW | | | | | extracted macro |
 
 Power is specified at tt only. The leakage row holds the quad's own mismatch as well as the sinks', and the model's leak from the sinks' imbalance alone gives 29.6 dB at tt. The single-block configurations simulate the other blocks as schematics, with no wiring between them, so their tank sits higher than the macro's, which is why their ff_hot figures are lowest. The two-tone spectrum below shows the upper sideband (LO + RF, 2.000 and 2.025 GHz) close to the wanted IF, because the tank's loaded Q near 3.6 does not separate sidebands 100 MHz apart, so the next filter must reject it. Every row but the tail's uses a capacitance-only extraction, which cannot show wire and gate resistance (see Not covered).
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI at the crossings that the specification's ranges allow and no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 0 C and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, with the whole macro extracted, on the tree of e4df75a). Every gain and IIP3 limit holds there. The weakest gain is 0.03 dB with fast transistors and high passives, and the weakest high-linearity IIP3 is +6.0 dBm with slow transistors and low passives, 1.0 dB above the limit and the least margin of any IIP3 figure. The tables are in `doc/design_notes.md`.
+The convert and iip3 benches were also run outside CI at six crossings of the specification's ranges that no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 1.8 V and 0 C and at 1.8 V and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, with the whole macro extracted, on the tree of e4df75a). Every gain and IIP3 limit holds at these six. The weakest gain among them is 0.03 dB with fast transistors and high passives, and the weakest high-linearity IIP3 among them is +6.0 dBm with slow transistors and low passives. Fast transistors at 0 C, typical transistors at 1.62 V and 1.98 V, and slow transistors at 1.98 V and 85 C were not run. The tables are in `doc/design_notes.md`.
 
 ## Noise
 

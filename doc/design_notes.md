@@ -54,7 +54,7 @@ The p-well junctions were first written as the kit's sky130_fd_pr__model__parasi
 
 ## Crossings
 
-The convert and iip3 benches were run once at each crossing that the specification's ranges allow and no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/design/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
+The convert and iip3 benches were run once at six crossings of the specification's ranges that no locked corner holds, with the p-well junctions in both the core and the followers. The corners are defined in signoff/design/upmix_crossings.toml, which includes the project's configuration and is not run by CI. The command was `signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 4 --out build/crossings_sch`, which took 7 min 55 s of CPU.
 
 | Crossing | Process, supply, temperature, passives | Gain hl | Gain lp | IIP3 hl | IIP3 lp | Power hl | Power lp |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The same command with the core extracted (`--out build/crossings_ext`), run on t
 | ss_low_rc | 1.84 dB | 1.37 dB | +7.5 dBm | +4.6 dBm | 32.6 mW | 12.3 mW |
 | ff_high_rc | -0.98 dB | -0.56 dB | +11.3 dBm | +7.5 dBm | 42.2 mW | 15.7 mW |
 
-Every gain and IIP3 limit holds at every crossing, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.02 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
+Every gain and IIP3 limit holds at the crossings run, on the schematic and on the extracted core, so no crossing became a corner of the project's configuration. The power rows apply at typical, 1.8 V and 27 C only, so the 42 mW at 1.98 V is no miss. The weakest case is fast transistors with high passives, where the tank sits low in frequency and high resistors degenerate the pair further, which leaves 1.02 dB above the gain limit on the extracted core. In the schematic runs the typical corner gave 1.65 and 1.54 dB of gain and +9.0 and +5.0 dBm of IIP3 in the two modes.
 
 The extracted crossings were run once more on the final core, with 183 ohm of degeneration and the mended sink row, by the same command (`--out build/crossings_ext -j 6`), which took 34 min 48 s of CPU.
 
@@ -670,7 +670,7 @@ From the clean-clone CI run of b845a48 (bias a schematic, core, load and followe
 | High-linearity to low-power | 21.4 ns | 20.5 ns | 23.1 ns | 23.1 ns |
 | Low-power to high-linearity | 19.7 ns | 19.2 ns | 21.7 ns | 21.2 ns |
 | Wake into low-power mode, tail within 1% | 54.8 ns | 58.3 ns | 61.5 ns | 52.4 ns |
-| Into power-down, tail below 1% (pd_settle) | 5.1 ns | 5.5 ns | 7.3 ns | 5.4 ns |
+| Into power-down from high-linearity mode, tail below 1% (pd_settle) | 5.1 ns | 5.5 ns | 7.3 ns | 5.4 ns |
 | Tail in power-down, highest in the last 50 ns of that window, against the prior tail | 8.9e-6 | 9.9e-6 | 1.3e-5 | 8.9e-6 |
 | The same, 100 to 150 ns after hl and lp changed inside power-down | 4.3e-6 | 5.7e-6 | 8.3e-6 | 3.6e-6 |
 
@@ -791,7 +791,7 @@ The crossings were run on the macro with the re-centred tank (`signoff sim signo
 | ss_low_rc | 2.16 dB | 1.68 dB | +6.0 dBm | +3.3 dBm | 32.6 mW | 12.5 mW |
 | ff_high_rc | 0.03 dB | 0.42 dB | +9.4 dBm | +6.0 dBm | 43.2 mW | 16.4 mW |
 
-Every gain and IIP3 limit holds. The weakest high-linearity IIP3 is +6.04 dBm at ss_low_rc, 0.35 dB above the tree of e5eaa59, and low-power IIP3 rose by 0.5 to 0.9 dB at every crossing. The macro puts 1 to 2 fF of wiring on each IF net where the estimate had 20 fF, which is the likely cause (the design review's IF-net finding), though no run separated it. The weakest gain is 0.03 dB at ff_high_rc, 0.11 dB below e5eaa59. The tank is centred at tt as before, but more of its capacitance is now MIM, which the high-capacitance corner raises, so that crossing's tank sits lower than it did. The power rows apply at typical, 1.8 V and 27 C only.
+Every gain and IIP3 limit holds. The weakest high-linearity IIP3 is +6.04 dBm at ss_low_rc, 0.35 dB above the tree of e5eaa59, and low-power IIP3 rose by 0.5 to 0.9 dB at each crossing run. The macro puts 1 to 2 fF of wiring on each IF net where the estimate had 20 fF, which is the likely cause (the design review's IF-net finding), though no run separated it. The weakest gain is 0.03 dB at ff_high_rc, 0.11 dB below e5eaa59. The tank is centred at tt as before, but more of its capacitance is now MIM, which the high-capacitance corner raises, so that crossing's tank sits lower than it did. The power rows apply at typical, 1.8 V and 27 C only.
 
 The headroom bench ran at every corner on the macro (`signoff sim signoff/upmix.toml headroom --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/headroom_ip`, same tree):
 
