@@ -167,6 +167,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | b468c94 | 24 min 34 s | 1,470 s | 117.3 core-minutes (6,987 s user, 52 s system) | 808 s, 451 s | not run |
 | f6b7fc9 | 25 min 25 s | 1,521 s | 124.1 core-minutes (7,389 s user, 54 s system) | 868 s, 471 s | 35.3 s (34.75 s user, 0.50 s system), on the flat macro |
 | 62c82e9 | 26 min 25 s | 1,581 s | 130.9 core-minutes (7,800 s user, 56 s system) | 892 s, 462 s | 40.0 s (39.49 s user, 0.46 s system), on the flat macro |
+| 8b02274 | 17 min 24 s | 1,039 s | 76.2 core-minutes (4,507 s user, 66 s system) | 489 s, 362 s | 31.4 s (30.78 s user, 0.64 s system), on the flat macro |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. That is why the LO benches' CPU was cut before the macro was drawn.
 
@@ -183,3 +184,5 @@ From 121c583 on, the whole mixer's rows run on the flat extraction of the drawn 
 f6b7fc9 put the macro's vss pin on the edge and gave the pins their directions in the LEF, and checks the abstract's pins at build time. Its run gave every row the figures of b468c94's. It took 124.1 core-minutes, while its reference run took 35.3 s against 32.8 s after 121c583's run, so nearly all of the 7% more CPU is the machine's.
 
 62c82e9 wires the leaves once for the noise bench and the model's block runs. Its run gave every row the figures of b468c94's, and its 130.9 core-minutes against f6b7fc9's 124.1 follow its reference run, which took 13% longer.
+
+8b02274 changed only text. Its run, on 8 AMD EPYC cores (the design notes record Intel Xeon cores for b845a48's run), gave every row's worst figure and every caught fault's figure of b468c94's. It took 76.2 core-minutes, 42% less than 62c82e9's, while its reference run took 31.4 s, 22% less, so here the reference run did not scale CI's whole CPU between the two machines. Why was not traced.
