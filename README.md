@@ -185,4 +185,4 @@ f6b7fc9 put the macro's vss pin on the edge and gave the pins their directions i
 
 62c82e9 wires the leaves once for the noise bench and the model's block runs. Its run gave every row the figures of b468c94's, and its 130.9 core-minutes against f6b7fc9's 124.1 follow its reference run, which took 13% longer.
 
-8b02274 changed only text. Its run, on 8 AMD EPYC cores (the design notes record Intel Xeon cores for b845a48's run), gave every row's worst figure and every caught fault's figure of b468c94's. It took 76.2 core-minutes, 42% less than 62c82e9's, while its reference run took 31.4 s, 22% less, so here the reference run did not scale CI's whole CPU between the two machines. Why was not traced.
+8b02274 changed only text. Its run, unlike the others, had the shared folder itself beside the clone rather than a read-only copy, on 8 AMD EPYC cores (the design notes record Intel Xeon cores for b845a48's run), gave the whole mixer's rows the worst figures of b468c94's run, and caught its four faults with the same figures and the same LVS mismatch. It took 76.2 core-minutes, 42% less than 62c82e9's, while its reference run took 31.4 s, 22% less, so here the reference run did not scale CI's whole CPU between the two machines. Why was not traced.

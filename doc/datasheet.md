@@ -125,7 +125,7 @@ Power is specified at tt only. The leakage row holds the quad's own mismatch as 
 
 ## Crossings
 
-The convert and iip3 benches were also run outside CI at six crossings of the specification's ranges that no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 1.8 V and 0 C and at 1.8 V and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, with the whole macro extracted, on the tree of e4df75a). Every gain and IIP3 limit holds at these six. The weakest gain among them is 0.03 dB with fast transistors and high passives, and the weakest high-linearity IIP3 among them is +6.0 dBm with slow transistors and low passives. Fast transistors at 0 C, typical transistors at 1.62 V and 1.98 V, and slow transistors at 1.98 V and 85 C were not run. The tables are in `doc/design_notes.md`.
+The convert and iip3 benches were also run outside CI at six crossings of the specification's ranges that no corner above holds: slow at 1.98 V and 0 C, fast at 1.62 V and 85 C, typical at 1.8 V and 0 C and at 1.8 V and 85 C, slow transistors with low passives and fast transistors with high ones (`signoff sim signoff/design/upmix_crossings.toml convert iip3 --corner ss_1v98_cold,ff_1v62_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc -j 5`, with the whole macro extracted, on the tree of e4df75a). Every gain and IIP3 limit holds at these six. The weakest gain among them is 0.03 dB with fast transistors and high passives, and the weakest high-linearity IIP3 among them is +6.0 dBm with slow transistors and low passives. Among the crossings not run are fast transistors at 0 C, typical transistors at 1.62 V and 1.98 V, and slow transistors at 1.98 V and 85 C. The tables are in the design notes, section Crossings and headroom on the macro.
 
 ## Noise
 
