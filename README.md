@@ -168,6 +168,7 @@ Every deck includes one fixture, `benches/fixture.sp`, which drives RF and LO th
 | f6b7fc9 | 25 min 25 s | 1,521 s | 124.1 core-minutes (7,389 s user, 54 s system) | 868 s, 471 s | 35.3 s (34.75 s user, 0.50 s system), on the flat macro |
 | 62c82e9 | 26 min 25 s | 1,581 s | 130.9 core-minutes (7,800 s user, 56 s system) | 892 s, 462 s | 40.0 s (39.49 s user, 0.46 s system), on the flat macro |
 | 8b02274 | 17 min 24 s | 1,039 s | 76.2 core-minutes (4,507 s user, 66 s system) | 489 s, 362 s | 31.4 s (30.78 s user, 0.64 s system), on the flat macro |
+| a3cac61 | 17 min 48 s | 1,064 s | 77.0 core-minutes (4,556 s user, 65 s system) | 512 s, 374 s | 23.4 s (22.80 s user, 0.55 s system), on the flat macro |
 
 The last two runs were on one slower machine. cbbcfcf's tree differs from 258d2a8's only in the sink row's end dummies, which cost little CPU (on that machine the extracted convert bench at tt took 77.0 s for 258d2a8's tree and 79.2 s for cbbcfcf's), and 4e23dfe changed only text, so their 2.3 and 2.6 times the CPU is the machine's, and the 12% between them is that machine's spread from run to run. On a 2-core machine of that speed CI would take 110 to 123 minutes, which can pass its two hours, and it is over the 180 core-minutes that the project aims at. On the faster machines CI takes 90 to 137 core-minutes, or 45 to 70 minutes on 2 cores. That is why the LO benches' CPU was cut before the macro was drawn.
 
@@ -186,3 +187,5 @@ f6b7fc9 put the macro's vss pin on the edge and gave the pins their directions i
 62c82e9 wires the leaves once for the noise bench and the model's block runs. Its run gave every row the figures of b468c94's, and its 130.9 core-minutes against f6b7fc9's 124.1 follow its reference run, which took 13% longer.
 
 8b02274 changed only text. Its run, unlike the others, had the shared folder itself beside the clone rather than a read-only copy, on 8 AMD EPYC cores (the design notes record Intel Xeon cores for b845a48's run), gave the whole mixer's rows the worst figures of b468c94's run, and caught its four faults with the same figures and the same LVS mismatch. It took 76.2 core-minutes, 42% less than 62c82e9's, while its reference run took 31.4 s, 22% less, so here the reference run did not scale CI's whole CPU between the two machines. Why was not traced.
+
+a3cac61 changed only text, and its run, on the same machine about 20 minutes later, with a read-only copy of the shared folder beside the clone, gave the same rows and faults. Its CPU came within 1% of 8b02274's, while its reference run took 23.4 s against 31.4 s, so on this machine one reference run varies by a third from run to run while CI's CPU does not.
